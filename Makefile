@@ -1,0 +1,59 @@
+# Duftank build and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/duftank.toml
+BUILD := build
+COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
+BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
+
+.PHONY: all rtl whole unit logic-test cosim-test signoff test cpu timestep pending clean
+
+all: whole
+
+# Build the counter for d_cosim
+rtl: $(COSIM)
+
+$(COSIM): rtl/duftank_counter_cosim.sv rtl/duftank_counter.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s duftank_counter_cosim -o $@ $^
+
+# Run the whole circuit at typical
+whole: rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# Run the measurement and logic tests
+unit:
+	tclsh tests/run_tests.tcl
+
+logic-test:
+	tclsh tests/rtl/run.tcl $(BUILD)/rtl-test
+
+cosim-test: rtl
+	tclsh tests/cosim/run.tcl $(BUILD)/cosim-build $(BUILD)/cosim-run
+
+# Sign off every configuration, then print what is still open
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit logic-test cosim-test pending signoff
+
+# Record the CPU time of every bench at typical
+cpu: rtl
+	@mkdir -p $(BUILD)
+	@for bench in $(BENCHES); do \
+		/usr/bin/time -f "$$bench: %U s user, %e s wall" -a -o $(BUILD)/cpu.txt \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/cpu_$$bench.log 2>&1 \
+			|| echo "$$bench: failed, see $(BUILD)/cpu_$$bench.log" >> $(BUILD)/cpu.txt; \
+	done
+	@cat $(BUILD)/cpu.txt
+
+# Compare the tuning bench at half the maximum timestep
+timestep: rtl
+	tclsh tests/timestep.tcl $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

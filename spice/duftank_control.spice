@@ -1,0 +1,169 @@
+* Duftank control
+
+.subckt duftank_control en test band0 band1 ref fast tank_p bank0 bank1 bank_off0 bank_off1
++ run ref_gated vdd vss
+
+* buffer the enable
+xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xen_buf_n en_high en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xen_buf_p en_high en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* charge the timing capacitor from the buffered enable
+* About 73 kohm with 1.8 pF gives 108 ns at typical with the threshold below.
+xtime_res en_high timer vss sky130_fd_pr__res_high_po w=0.35 l=75.5
+xtime_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* clear the timing capacitor while en is low
+* The switch empties 1.8 pF to a few millivolts within 5 ns, so any low pulse re-arms the one-shot.
+xclear timer en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* detect the end of the pulse
+* The PMOS is five times the NMOS on purpose. Its trip point then falls with slow, cold
+* devices and rises with fast, hot ones, which offsets most of the resistor and MIM spread.
+xtrip_n trip_b timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+xtrip_p trip_b timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdone_n done trip_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xdone_p done trip_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* pull the timer up once it trips, so the slow ramp crosses the threshold only once
+xsnap timer trip_b en_high vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* gate the pulse with the enable
+xfast_nor_n1 fast_int en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xfast_nor_n2 fast_int done vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xfast_nor_p1 fast_nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xfast_nor_p2 fast_int done fast_nor_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* drive the fast-charge switch
+xfast_inv_n fast_b fast_int vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xfast_inv_p fast_b fast_int vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xfast_drv_n fast fast_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xfast_drv_p fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* kick tank_p when the pulse ends
+xkick_inv_n kick_b done vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xkick_inv_p kick_b done vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xkick_drv_n kick kick_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xkick_drv_p kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+* top plate on the tank, so the bottom-plate parasitic stays on the driver
+xkick_cap tank_p kick sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* select the bank switches
+xbank0_nand_n1 bank0_b band0 bank0_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank0_nand_n2 bank0_mid en_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank0_nand_p1 bank0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank0_nand_p2 bank0_b en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank0_drv_n bank0 bank0_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbank0_drv_p bank0 bank0_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xbank1_nand_n1 bank1_b band1 bank1_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank1_nand_n2 bank1_mid en_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank1_nand_p1 bank1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank1_nand_p2 bank1_b en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbank1_drv_n bank1 bank1_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbank1_drv_p bank1 bank1_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* select the off-state bias, not band and en
+xoff0_nor_n1 off0_sel band0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff0_nor_n2 off0_sel en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff0_nor_p1 off0_mid band0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xoff0_nor_p2 off0_sel en_b off0_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xoff0_inv_n off0_sel_b off0_sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff0_inv_p off0_sel_b off0_sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xoff1_nor_n1 off1_sel band1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff1_nor_n2 off1_sel en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff1_nor_p1 off1_mid band1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xoff1_nor_p2 off1_sel en_b off1_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xoff1_inv_n off1_sel_b off1_sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xoff1_inv_p off1_sel_b off1_sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* off-state bias followers, one Vgs below vdd
+* The 16 um bleeder draws about 3.5 uA, so the follower's Vgs, not junction leakage,
+* sets the level (1.16 V typical, 0.97 V at ss_cold, 1.34 V at ff_hot).
+xoff0_follow vdd off0_sel bank_off0 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xoff0_bleed bank_off0 off0_sel vss vss sky130_fd_pr__nfet_01v8 l=16 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+xoff0_clamp bank_off0 off0_sel_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xoff1_follow vdd off1_sel bank_off1 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xoff1_bleed bank_off1 off1_sel vss vss sky130_fd_pr__nfet_01v8 l=16 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+xoff1_clamp bank_off1 off1_sel_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* run = en and test
+xrun_nand_n1 run_b test run_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrun_nand_n2 run_mid en_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrun_nand_p1 run_b test vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrun_nand_p2 run_b en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrun_drv_n run run_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrun_drv_p run run_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* gate the reference for the counter
+xref_nand_n1 ref_b run ref_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xref_nand_n2 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xref_nand_p1 ref_b run vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xref_nand_p2 ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xref_drv_n ref_gated ref_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xref_drv_p ref_gated ref_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends duftank_control

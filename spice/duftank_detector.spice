@@ -1,0 +1,145 @@
+* Duftank detector
+
+.subckt duftank_detector tank_p tank_n vthr ref en flag vdd vss
+
+* buffer the enable
+xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xen_buf_n en_high en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xen_buf_p en_high en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* sense the tank common mode, 50 kohm a side
+xsense_p tank_p tank_cm vss sky130_fd_pr__res_high_po w=0.35 l=53
+xsense_n tank_n tank_cm vss sky130_fd_pr__res_high_po w=0.35 l=53
+xcm_cap tank_cm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* switch the follower supply
+xsupply follow_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* peak followers on both tank nodes
+* W = 4 um by L = 0.5 um balances offset (3.9 mV) against about 10 fF on each tank node.
+xpeak_p follow_supply tank_p peak vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpeak_n follow_supply tank_n peak vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 85 kohm keeps the followers in weak inversion, where the rectified step is largest
+xpeak_res peak vss vss sky130_fd_pr__res_high_po w=0.35 l=90
+xpeak_cap peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* replica followers on the common mode
+xreplica_1 follow_supply tank_cm replica vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xreplica_2 follow_supply tank_cm replica vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xreplica_res replica vss vss sky130_fd_pr__res_high_po w=0.35 l=90
+xreplica_cap replica vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* filter the threshold and its zero reference alike
+* The comparator kicks both gates of the threshold pair by some 40 mV, so the grounded
+* side gets the same RC and the kick stays common mode.
+xthr_res vthr thr vss sky130_fd_pr__res_high_po w=0.35 l=20
+xthr_cap thr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xzero_res zero vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* gate the reference with the enable
+xclk_nand_n1 clk_nand ref clk_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xclk_nand_n2 clk_mid en_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xclk_nand_p1 clk_nand ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xclk_nand_p2 clk_nand en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xclk_inv_n clk clk_nand vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xclk_inv_p clk clk_nand vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xclk_drv_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xclk_drv_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* StrongARM comparator with two PMOS input pairs
+* Side l wins when peak - replica exceeds thr - zero.
+xtail tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=8 nf=2
++ ad=1.16 as=2.32 pd=9.16 ps=18.3
+xin_replica side_l replica tail vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xin_thr side_l thr tail vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xin_peak side_r peak tail vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xin_zero side_r zero tail vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xlatch_pl out_l out_r side_l vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xlatch_pr out_r out_l side_r vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xlatch_nl out_l out_r vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xlatch_nr out_r out_l vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xreset_sl side_l clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xreset_sr side_r clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xreset_ol out_l clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xreset_or out_r clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* load both outputs alike
+xout_l_n out_l_b out_l vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xout_l_p out_l_b out_l vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xout_r_n out_r_b out_r vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xout_r_p out_r_b out_r vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xout_r_buf_n out_r_buf out_r_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xout_r_buf_p out_r_buf out_r_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* set only on a resolved decision, out_l high and out_r low
+* Both outputs rise together before the latch regenerates, so out_r gates the set.
+xset_n1 set out_l_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xset_n2 set out_r_buf vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xset_p1 set_mid out_l_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xset_p2 set out_r_buf set_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* hold the flag until en falls
+xhold_n1 hold en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xhold_n2 hold hold_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xhold_p1 hold_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xhold_p2 hold hold_b hold_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xhold_b_n1 hold_b set vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xhold_b_n2 hold_b hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xhold_b_p1 hold_b_mid set vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xhold_b_p2 hold_b hold hold_b_mid vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* drive the flag
+xflag_n flag hold_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xflag_p flag hold_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends duftank_detector

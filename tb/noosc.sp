@@ -1,0 +1,30 @@
+* Duftank bench without oscillation
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/tb/harness.spice
+.include $ROOT/tb/counter.spice
+.param vdd=1.8 vtune=0.9 band0=0 band1=1 vthr=0.15
+.options num_threads=1 klu
+
+* enable with test mode on
+ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
+vtest test_source 0 {vdd}
+vband0 band0_source 0 {band0*vdd}
+vband1 band1_source 0 {band1*vdd}
+vvtune vtune_source 0 {vtune}
+
+* bias current off, so the core never oscillates
+ibias ibias 0 0
+
+* counter on the logic pins, slow pin into a tester load
+xcounter ref_gated clk_div run flag sout duftank_counter_logic
+csout sout 0 1p
+
+.control
+save v(tank_p) v(tank_n) v(lo_p) v(clk_div) v(ref_gated) v(sout)
+tran 20p 1.56u 0 20p
+set wr_singlescale
+set wr_vecnames
+let vdiff = v(tank_p) - v(tank_n)
+wrdata noosc vdiff v(lo_p) v(clk_div) v(ref_gated) v(sout)
+.endc
+.end

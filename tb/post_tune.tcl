@@ -1,0 +1,85 @@
+# Tuning figures
+
+source [file join [file dirname [info script]] vco_measure.tcl]
+
+set folder [vco::environment SIGNOFF_DIR]
+set band_low 2400.0
+set band_high 2483.5
+set csv [open [file join $folder tune.csv] w]
+puts $csv "code,vtune_v,frequency_mhz"
+
+# Measure each plateau near its end, after the varactor gates have settled
+foreach code {0 1 2 3} {
+    puts "post_tune: reading $folder/tune$code"
+    set data [measure::read_wrdata [file join $folder tune$code]]
+    set times [dict get $data time]
+    set steps [vco::plateaus $times [dict get $data vtune_step] 20e-9]
+    if {[llength $steps] != 15} {
+        error "post_tune: code $code has [llength $steps] Vtune plateaus, expected 15"
+    }
+    set curve {}
+    foreach step $steps {
+        lassign $step start end level
+        set f [expr {[vco::mean_frequency $times [dict get $data vdiff] \
+            [expr {$end - 12e-9}] [expr {$end - 1e-9}]] / 1e6}]
+        lappend curve $level $f
+        puts $csv [format "%d,%.2f,%.3f" $code $level $f]
+    }
+    set curves($code) $curve
+}
+close $csv
+
+# Range, monotonic fall and peak Kvco of each code
+set rising 0
+set kvco_peak 0.0
+set best_margin -Inf
+foreach code {0 1 2 3} {
+    set frequencies [dict values $curves($code)]
+    set top($code) [tcl::mathfunc::max {*}$frequencies]
+    set bottom($code) [tcl::mathfunc::min {*}$frequencies]
+    vco::report range_mhz_code$code [expr {$top($code) - $bottom($code)}]
+    foreach {v0 f0} [lrange $curves($code) 0 end-2] {v1 f1} [lrange $curves($code) 2 end] {
+        if {$f1 > $f0} {
+            incr rising
+        }
+        set kvco_peak [expr {max($kvco_peak, abs($f1 - $f0) / ($v1 - $v0))}]
+    }
+    set margin [expr {min($top($code) - $band_high, $band_low - $bottom($code))}]
+    vco::report band_margin_mhz_code$code $margin
+    set best_margin [expr {max($best_margin, $margin)}]
+}
+vco::report band_margin_mhz $best_margin
+vco::report rising_steps $rising %d
+vco::report kvco_peak_mhz_per_v $kvco_peak
+vco::report span_mhz [expr {$top(0) - $bottom(3)}]
+
+# Steps between codes at the same Vtune and overlap of neighbours
+set step_max 0.0
+set overlap_min Inf
+foreach code {0 1 2} {
+    set next [expr {$code + 1}]
+    foreach {v f} $curves($code) {v_next f_next} $curves($next) {
+        set step_max [expr {max($step_max, $f - $f_next)}]
+    }
+    set overlap_min [expr {min($overlap_min, $top($next) - $bottom($code))}]
+}
+vco::report code_step_max_mhz $step_max
+vco::report overlap_min_mhz $overlap_min
+
+# Largest voltage across the bank switches and the varactors, from the deck's log
+set channel [open [file join $folder run.log] r]
+set log [read $channel]
+close $channel
+set stress {}
+foreach {line name value} [regexp -all -inline -line {^(switch_v_code\d|varactor_v_code\d) = (\S+)$} $log] {
+    if {![measure::is_number $value]} {
+        error "post_tune: $name is not a number: $value"
+    }
+    lappend stress $name $value
+}
+if {[llength $stress] != 16} {
+    error "post_tune: the deck reported [expr {[llength $stress] / 2}] terminal voltages, expected 8"
+}
+lassign [measure::worst_max $stress] worst_name worst_value
+puts "post_tune: largest terminal voltage at $worst_name"
+vco::report terminal_v $worst_value

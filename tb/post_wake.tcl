@@ -1,0 +1,46 @@
+# Wake-up figures
+
+source [file join [file dirname [info script]] vco_measure.tcl]
+
+set folder [vco::environment SIGNOFF_DIR]
+set vdd [vco::environment SIGNOFF_VDD]
+puts "post_wake: reading $folder/wake.txt"
+set data [measure::read_wrdata [file join $folder wake.txt]]
+set times [dict get $data time]
+set vdiff [vco::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]]
+
+# Take the en edge at the pin as the start
+set en_edge [lindex [measure::crossings $times [dict get $data v(en)] [expr {$vdd / 2.0}] rise] 0]
+set result [vco::settling $times $vdiff $en_edge 100e-9]
+vco::report settle_ns [expr {[dict get $result settle] * 1e9}]
+vco::report frequency_settle_ns [expr {[dict get $result frequency_settle] * 1e9}]
+vco::report amplitude_settle_ns [expr {[dict get $result amplitude_settle] * 1e9}]
+vco::report carrier_mhz [expr {[dict get $result frequency] / 1e6}]
+vco::report amplitude_v [dict get $result amplitude]
+
+# Measure the one-shot
+set fast [dict get $data fast]
+set up [measure::crossings $times $fast [expr {$vdd / 2.0}] rise]
+set down [measure::crossings $times $fast [expr {$vdd / 2.0}] fall]
+if {[llength $up] != 1 || [llength $down] != 1} {
+    error "post_wake: the one-shot fired [llength $up] times and ended [llength $down] times"
+}
+vco::report oneshot_ns [expr {([lindex $down 0] - [lindex $up 0]) * 1e9}]
+
+# Settle the tail gate to 1 % of the final tail current
+set t_final [expr {[lindex $times end] - 50e-9}]
+set tail_id [expr {abs([measure::final_value $times [dict get $data tail_id] $t_final])}]
+set tail_gm [measure::final_value $times [dict get $data tail_gm] $t_final]
+lassign [vco::columns [vco::window_average $times [dict get $data pgate] 4e-9]] pgate_times pgate
+set pgate_final [measure::final_value $pgate_times $pgate $t_final]
+set tolerance [expr {0.01 * $tail_id / $tail_gm / abs($pgate_final)}]
+set pgate_settle [measure::settle_time $pgate_times $pgate $pgate_final $tolerance $en_edge]
+vco::report pgate_settle_ns [expr {$pgate_settle * 1e9}]
+
+# Report the headroom after settling
+set common [measure::final_value $times [dict get $data v(tank_n)] $t_final]
+set source_p [measure::final_value $times [dict get $data source_p] $t_final]
+vco::report vgs_n_v $common
+vco::report vgs_p_v [expr {$source_p - $common}]
+vco::report tail_vds_v [expr {$vdd - $source_p}]
+vco::report tail_ma [expr {$tail_id * 1e3}]

@@ -1,0 +1,64 @@
+* Duftank tuning bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/tb/harness.spice
+.param vdd=1.8 band0=0 band1=0 vthr=0.15
+.options num_threads=1 klu
+
+* enable, test mode and Vtune
+ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
+vtest test_source 0 0
+vband0 band0_source 0 {band0*vdd}
+vband1 band1_source 0 {band1*vdd}
+* Vtune at 0.2 V through wake-up, then steps of 0.1 V every 25 ns to 1.6 V
+vvtune vtune_source 0 pwl(
++ 0 0.2 300n 0.2 325n 0.2 326n 0.3 350n 0.3 351n 0.4 375n 0.4 376n 0.5 400n 0.5 401n 0.6
++ 425n 0.6 426n 0.7 450n 0.7 451n 0.8 475n 0.8 476n 0.9 500n 0.9 501n 1.0 525n 1.0 526n 1.1
++ 550n 1.1 551n 1.2 575n 1.2 576n 1.3 600n 1.3 601n 1.4 625n 1.4 626n 1.5 650n 1.5 651n 1.6
++ 675n 1.6)
+
+* bias current drawn from the pin, started with en
+ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
+
+.control
+let supply = @vdd[dc]
+let code = 0
+while code < 4
+  let bit0 = code % 2
+  let bit1 = floor(code / 2)
+  let level0 = bit0 * supply
+  let level1 = bit1 * supply
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  save v(tank_p) v(tank_n) v(vtune_source) v(vtune) v(xdut.vwell)
+  + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.bank0) v(xdut.bank1)
+  + v(xdut.xcore.bit0_p) v(xdut.xcore.bit0_n) v(xdut.xcore.bit1_p) v(xdut.xcore.bit1_n)
+  tran 5p 675n 0 5p
+
+  * record the carrier for the post script
+  let vdiff = v(tank_p) - v(tank_n)
+  let vtune_step = v(vtune_source)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tune$&code vdiff vtune_step
+
+  * find the largest voltage across the bank switches and the varactors
+  let switch_max = vecmax(abs(v(xdut.xcore.bit0_p) - v(xdut.bank0)))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit0_n) - v(xdut.bank0))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit0_p) - v(xdut.xcore.bit0_n))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_p) - v(xdut.bank1))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_n) - v(xdut.bank1))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_p) - v(xdut.xcore.bit1_n))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit0_p))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_p))))
+  let varactor_max = vecmax(abs(v(xdut.xcore.gate_p) - v(vtune)))
+  let varactor_max = max(varactor_max, vecmax(abs(v(xdut.xcore.gate_n) - v(vtune))))
+  let varactor_max = max(varactor_max, vecmax(abs(v(xdut.xcore.gate_p) - v(xdut.vwell))))
+  let varactor_max = max(varactor_max, vecmax(abs(v(xdut.xcore.gate_n) - v(xdut.vwell))))
+  let varactor_max = max(varactor_max, vecmax(abs(v(vtune) - v(xdut.vwell))))
+  echo "switch_v_code$&code = $&switch_max"
+  echo "varactor_v_code$&code = $&varactor_max"
+  destroy all
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,156 @@
+# Duftank carrier measurements
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
+package provide vco_measure 1.0
+
+namespace eval vco {}
+
+# Subtract two series sample by sample
+proc vco::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "vco::difference: series differ in length"
+    }
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+# Give the carrier frequency cycle by cycle, each the mean over a few periods
+proc vco::cycle_frequency {times values {span 4}} {
+    set rises [measure::crossings $times $values 0.0 rise]
+    set count [llength $rises]
+    if {$count < $span + 1} {
+        error "vco::cycle_frequency: $count rising crossings, need [expr {$span + 1}]"
+    }
+    set result {}
+    for {set i $span} {$i < $count} {incr i} {
+        set t0 [lindex $rises [expr {$i - $span}]]
+        set t1 [lindex $rises $i]
+        lappend result [list [expr {($t0 + $t1) / 2.0}] [expr {$span / ($t1 - $t0)}]]
+    }
+    return $result
+}
+
+# Split a list of {t value} pairs into two lists
+proc vco::columns {pairs} {
+    set times {}
+    set values {}
+    foreach pair $pairs {
+        lappend times [lindex $pair 0]
+        lappend values [lindex $pair 1]
+    }
+    return [list $times $values]
+}
+
+# Keep the samples later than t_ref
+proc vco::after_time {times values t_ref} {
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t > $t_ref} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+# Mean frequency over whole periods inside a time window
+proc vco::mean_frequency {times values t0 t1 {level 0.0}} {
+    set rises {}
+    foreach t [measure::crossings $times $values $level rise] {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend rises $t
+        }
+    }
+    set count [llength $rises]
+    if {$count < 3} {
+        error "vco::mean_frequency: $count rising crossings between $t0 and $t1, need 3"
+    }
+    return [expr {($count - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+}
+
+# Settling of frequency (0.1 %) and amplitude (10 %) after t_ref, finals over the last span
+proc vco::settling {times vdiff t_ref final_span} {
+    set t_end [lindex $times end]
+    set t_final [expr {$t_end - $final_span}]
+    if {$t_final <= $t_ref} {
+        error "vco::settling: the final span starts before the reference time"
+    }
+    lassign [columns [cycle_frequency $times $vdiff]] f_times f_values
+    lassign [columns [measure::cycle_amplitude $times $vdiff]] a_times a_values
+    set f_final [measure::final_value $f_times $f_values $t_final]
+    set a_final [measure::final_value $a_times $a_values $t_final]
+
+    # Count the time up to the first cycle after t_ref as unsettled
+    lassign [after_time $f_times $f_values $t_ref] f_times f_values
+    lassign [after_time $a_times $a_values $t_ref] a_times a_values
+    set f_settle [measure::settle_time [linsert $f_times 0 $t_ref] [linsert $f_values 0 0.0] \
+        $f_final 1e-3 $t_ref]
+    set a_settle [measure::settle_time [linsert $a_times 0 $t_ref] [linsert $a_values 0 0.0] \
+        $a_final 0.1 $t_ref]
+    return [dict create frequency $f_final amplitude $a_final \
+        frequency_settle $f_settle amplitude_settle $a_settle \
+        settle [expr {max($f_settle, $a_settle)}]]
+}
+
+# Print a figure the way the benches report them
+proc vco::report {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+# Read the environment a post script needs
+proc vco::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "vco::environment: $name is not set"
+    }
+    return $::env($name)
+}
+
+# Find the plateaus of a stepped source, as {start end level}, at least min_length long
+proc vco::plateaus {times values min_length} {
+    set result {}
+    set start [lindex $times 0]
+    set level [lindex $values 0]
+    set previous $start
+    foreach t $times v $values {
+        if {abs($v - $level) > 1e-6} {
+            if {$previous - $start >= $min_length} {
+                lappend result [list $start $previous $level]
+            }
+            set start $t
+            set level $v
+        }
+        set previous $t
+    }
+    if {$previous - $start >= $min_length} {
+        lappend result [list $start $previous $level]
+    }
+    return $result
+}
+
+# Average a series over consecutive windows, as {t_mid mean}, to remove carrier ripple
+proc vco::window_average {times values width} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "vco::window_average: need two equal series of at least two points"
+    }
+    set result {}
+    set t0 [lindex $times 0]
+    set area 0.0
+    set previous_t $t0
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set area [expr {$area + ($previous_v + $v) * ($t - $previous_t) / 2.0}]
+        set previous_t $t
+        set previous_v $v
+        if {$t - $t0 >= $width} {
+            lappend result [list [expr {($t0 + $t) / 2.0}] [expr {$area / ($t - $t0)}]]
+            set t0 $t
+            set area 0.0
+        }
+    }
+    return $result
+}

@@ -1,0 +1,30 @@
+* Duftank wake-up bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/tb/harness.spice
+.param vdd=1.8 vtune=0.9 band0=0 band1=1 vthr=0.15
+.options num_threads=1 klu
+
+* enable, test mode and Vtune
+ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
+vtest test_source 0 0
+vband0 band0_source 0 {band0*vdd}
+vband1 band1_source 0 {band1*vdd}
+vvtune vtune_source 0 {vtune}
+
+* bias current drawn from the pin, started with en
+ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
+
+.control
+save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(xdut.xcore.source_p)
++ @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
+tran 5p 650n 0 5p
+set wr_singlescale
+set wr_vecnames
+let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
+let tail_gm = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
+let source_p = v(xdut.xcore.source_p)
+let fast = v(xdut.fast)
+let pgate = v(xdut.pgate)
+wrdata wake.txt v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm
+.endc
+.end
