@@ -44,9 +44,10 @@ test: unit logic-test cosim-test pending signoff
 # Record the CPU time of every bench at typical
 cpu: rtl
 	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/cpu.txt
 	@for bench in $(BENCHES); do \
 		/usr/bin/time -f "$$bench: %U s user, %e s wall" -a -o $(BUILD)/cpu.txt \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/cpu_$$bench.log 2>&1 \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/cpu_$$bench.log 2>&1 \
 			|| echo "$$bench: failed, see $(BUILD)/cpu_$$bench.log" >> $(BUILD)/cpu.txt; \
 	done
 	@cat $(BUILD)/cpu.txt

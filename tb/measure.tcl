@@ -147,16 +147,34 @@ proc measure::read_wrdata {path} {
         }
     }
 
-    # Check the scale
+    # Check the scale and keep the later of two rows at one time
+    # ngspice writes a time point twice where an XSPICE event steps a node.
     set times [lindex $columns 0]
-    set previous [lindex $times 0]
+    set keep [list 0]
     set row_number 2
-    foreach t [lrange $times 1 end] {
+    for {set i 1} {$i < [llength $times]} {incr i} {
         incr row_number
-        if {$t <= $previous} {
+        set t [lindex $times $i]
+        set previous [lindex $times [lindex $keep end]]
+        if {$t < $previous} {
             fail "$path line $row_number: time $t does not increase"
         }
-        set previous $t
+        if {$t == $previous} {
+            lset keep end $i
+        } else {
+            lappend keep $i
+        }
+    }
+    if {[llength $keep] != [llength $times]} {
+        set kept_columns {}
+        foreach column $columns {
+            set kept {}
+            foreach i $keep {
+                lappend kept [lindex $column $i]
+            }
+            lappend kept_columns $kept
+        }
+        set columns $kept_columns
     }
 
     set result [dict create]

@@ -18,8 +18,9 @@ ibias ibias 0 dc 100u pulse(0 100u 10n 1n 1n 2u 4u)
 * small-signal probes, idle in the transients
 iac tank_n tank_p dc 0 ac 0
 isource 0 xdut.xcore.source_p dc 0 ac 0
-igate 0 xdut.xcore.gate_p dc 0
-iwell 0 xdut.vwell dc 0
+igate 0 xdut.xcore.gate_p dc 0 ac 0
+iwell 0 xdut.vwell dc 0 ac 0
+ipgate 0 xdut.pgate dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -41,6 +42,9 @@ let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
 wrdata pnoise_pushed vdiff tail_id
 destroy all
 alter @ibias[pulse] = [ 0 100u 10n 1n 1n 2u 4u ]
+
+* clear the transients' save list, which would also hide the noise vectors
+delete all
 
 * linearise at the enabled operating point
 op
@@ -90,7 +94,6 @@ noise v(xdut.xcore.source_p) iac lin 1 1meg 1meg 1
 setplot noise1
 let tail_path = onoise.m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8^2
 let tail_path = tail_path + onoise.m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8^2
-let tail_path = tail_path + onoise.r.xdut.xbias.xrf.rbody^2 + onoise.r.xdut.xbias.xrf.rhead^2
 echo "tail_path_noise_v2 = $&tail_path"
 destroy all
 
@@ -101,6 +104,28 @@ let source_z = abs(v(xdut.xcore.source_p))
 echo "source_impedance_ohm = $&source_z"
 destroy all
 alter @isource[acmag] = 0
+
+* resistance of each baseband node at 1 MHz
+* The kit's res_high_po is noiseless in ngspice, so the post script adds 4kT Re(Z) of
+* these nodes to the device noise that .noise finds there.
+alter @igate[acmag] = 1
+ac lin 1 1meg 1meg
+let gate_r = real(v(xdut.xcore.gate_p))
+echo "gate_resistance_ohm = $&gate_r"
+destroy all
+alter @igate[acmag] = 0
+alter @iwell[acmag] = 1
+ac lin 1 1meg 1meg
+let well_r = real(v(xdut.vwell))
+echo "well_resistance_ohm = $&well_r"
+destroy all
+alter @iwell[acmag] = 0
+alter @ipgate[acmag] = 1
+ac lin 1 1meg 1meg
+let pgate_r = real(v(xdut.pgate))
+echo "pgate_resistance_ohm = $&pgate_r"
+destroy all
+alter @ipgate[acmag] = 0
 
 * resonance shifts for Kvco, gate and well sensitivity
 alter @iac[acmag] = 1

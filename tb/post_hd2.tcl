@@ -15,3 +15,4 @@ set t_start [expr {$t_end - 1e-9 - $cycles / $f0}]
 vco::report carrier_mhz [expr {$f0 / 1e6}]
 vco::report hd2_dbc [measure::harmonic_dbc $times [dict get $data output] $f0 2 $t_start $cycles]
 vco::report hd3_dbc [measure::harmonic_dbc $times [dict get $data output] $f0 3 $t_start $cycles]
+vco::print_figures

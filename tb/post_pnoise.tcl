@@ -44,7 +44,8 @@ puts "post_pnoise: reading $folder"
 set values [logged $folder]
 foreach name {op_gm_n_s op_gm_p_s noise_total_v2 noise_active_v2 gate_noise_v2 well_noise_v2
         tail_path_noise_v2 source_impedance_ohm probe_gate_v0 probe_gate_v2 probe_well_v0
-        probe_well_v3 probe_tune_v0 probe_tune_v1} {
+        probe_well_v3 probe_tune_v0 probe_tune_v1 op_gm_tail_s gate_resistance_ohm
+        well_resistance_ohm pgate_resistance_ohm} {
     if {![dict exists $values $name]} {
         error "post_pnoise: the deck did not report $name"
     }
@@ -97,12 +98,25 @@ set kgate [expr {([lindex $f0_probe 2] - [lindex $f0_probe 0]) /
 set kwell [expr {([lindex $f0_probe 3] - [lindex $f0_probe 0]) /
     ([dict get $values probe_well_v3] - [dict get $values probe_well_v0])}]
 
+# Add the thermal noise of the kit's resistors, which are noiseless in .noise
+# Nyquist's 4kT Re(Z) of each node counts every loss there as a resistor, so it errs high.
+set four_kt [expr {4.0 * 1.380649e-23 * $temperature}]
+foreach name {gate_resistance_ohm well_resistance_ohm pgate_resistance_ohm} {
+    if {[dict get $values $name] <= 0} {
+        error "post_pnoise: $name [dict get $values $name] is not positive"
+    }
+}
+set gate_noise [expr {[dict get $values gate_noise_v2] + $four_kt * [dict get $values gate_resistance_ohm]}]
+set well_noise [expr {[dict get $values well_noise_v2] + $four_kt * [dict get $values well_resistance_ohm]}]
+set pgate_noise [expr {$four_kt * [dict get $values pgate_resistance_ohm]}]
+
 # Estimate the phase noise at 1 MHz
 set leeson [measure::leeson_dbc $factor_db $temperature $power $frequency(nominal) $quality $offset]
-set varactor [expr {[measure::fm_dbc $kgate [dict get $values gate_noise_v2] $offset] + 10.0 * log10(2.0)}]
-set well [measure::fm_dbc $kwell [dict get $values well_noise_v2] $offset]
-set tail_noise [expr {[dict get $values tail_path_noise_v2] / [dict get $values source_impedance_ohm] ** 2}]
-set tail_fm [measure::fm_dbc $pushing $tail_noise $offset]
+set varactor [expr {[measure::fm_dbc [expr {abs($kgate)}] $gate_noise $offset] + 10.0 * log10(2.0)}]
+set well [measure::fm_dbc [expr {abs($kwell)}] $well_noise $offset]
+set tail_noise [expr {[dict get $values tail_path_noise_v2] / [dict get $values source_impedance_ohm] ** 2
+    + $pgate_noise * [dict get $values op_gm_tail_s] ** 2}]
+set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
 set total_pn [measure::power_sum_db $leeson $varactor $well $tail_fm]
 
 vco::report f0_mhz [expr {$frequency(nominal) / 1e6}]
@@ -121,3 +135,5 @@ vco::report fm_varactor_dbc $varactor
 vco::report fm_well_dbc $well
 vco::report fm_tail_dbc $tail_fm
 vco::report pn_1mhz_dbc $total_pn
+puts "post_pnoise: the phase noise is an estimate, Leeson's term plus the FM terms"
+vco::print_figures

@@ -37,3 +37,4 @@ foreach t_up $up {
 }
 vco::report oneshots [llength $up] %d
 vco::report last_oneshot_ns [expr {([lindex $down end] - [lindex $up end]) * 1e9}]
+vco::print_figures

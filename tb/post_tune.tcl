@@ -83,3 +83,4 @@ if {[llength $stress] != 16} {
 lassign [measure::worst_max $stress] worst_name worst_value
 puts "post_tune: largest terminal voltage at $worst_name"
 vco::report terminal_v $worst_value
+vco::print_figures

@@ -44,3 +44,4 @@ vco::report vgs_n_v $common
 vco::report vgs_p_v [expr {$source_p - $common}]
 vco::report tail_vds_v [expr {$vdd - $source_p}]
 vco::report tail_ma [expr {$tail_id * 1e3}]
+vco::print_figures

@@ -34,6 +34,7 @@ set window_end [lindex $edges 33]
 if {$run eq "noosc"} {
     set carrier_edges [measure::count_edges $times [dict get $data vdiff] 0.0 $window_start $window_end]
     vco::report carrier_edges $carrier_edges %d
+    vco::print_figures
     return
 }
 
@@ -61,3 +62,4 @@ foreach t0 [lrange $div_edges 0 end-1] t1 [lrange $div_edges 1 end] {
 }
 vco::report divide_ratio_min [tcl::mathfunc::min {*}$ratios] %d
 vco::report divide_ratio_max [tcl::mathfunc::max {*}$ratios] %d
+vco::print_figures

@@ -4,7 +4,9 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 package provide vco_measure 1.0
 
-namespace eval vco {}
+namespace eval vco {
+    variable figures {}
+}
 
 # Subtract two series sample by sample
 proc vco::difference {a b} {
@@ -97,9 +99,20 @@ proc vco::settling {times vdiff t_ref final_span} {
         settle [expr {max($f_settle, $a_settle)}]]
 }
 
-# Print a figure the way the benches report them
+# Hold a figure, formatted the way the benches report them
 proc vco::report {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
+    variable figures
+    lappend figures "$name = [format $format $value]"
+}
+
+# Print the held figures. A post script calls this last, so that a script that
+# fails part way prints no figure at all.
+proc vco::print_figures {} {
+    variable figures
+    foreach line $figures {
+        puts $line
+    }
+    set figures {}
 }
 
 # Read the environment a post script needs

@@ -117,9 +117,14 @@ test read_wrdata-9 {row longer than the header} -body {
     measure::read_wrdata [makeFile " time v(sout)\n 0.0 0.0\n 1e-9 1.8 0.0\n" measure_long.txt]
 } -returnCodes error -match glob -result {*line 3 has 3 fields*}
 
-test read_wrdata-10 {time that repeats} -body {
-    measure::read_wrdata [makeFile " time v(sout)\n 0.0 0.0\n 1e-9 0.5\n 1e-9 1.8\n" measure_repeat.txt]
-} -returnCodes error -match glob -result {*line 4*does not increase*}
+test read_wrdata-10 {time that repeats keeps the later row} -body {
+    set data [measure::read_wrdata [makeFile " time v(sout)\n 0.0 0.0\n 1e-9 0.5\n 1e-9 1.8\n 2e-9 1.7\n" measure_repeat.txt]]
+    list [dict get $data time] [dict get $data v(sout)]
+} -result {{0.0 1e-9 2e-9} {0.0 1.8 1.7}}
+
+test read_wrdata-10b {time that falls after a repeat} -body {
+    measure::read_wrdata [makeFile " time v(sout)\n 0.0 0.0\n 1e-9 0.5\n 1e-9 1.8\n 0.5e-9 1.7\n" measure_repeat_fall.txt]
+} -returnCodes error -match glob -result {*line 5*does not increase*}
 
 test read_wrdata-11 {time that falls} -body {
     measure::read_wrdata [makeFile " time v(sout)\n 2e-9 0.0\n 1e-9 1.8\n" measure_backward.txt]

@@ -1,0 +1,1085 @@
+# Tests of the bench post scripts
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tb measure.tcl]
+configure {*}$argv
+
+# Write every run under build, one folder a case
+set scratch [file join $root build tests post_scripts_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set pi [expr {acos(-1.0)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Inputs
+
+proc new_folder {name} {
+    puts "post_scripts: writing case $name"
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write columns the way wrdata does with wr_singlescale and wr_vecnames
+proc write_wrdata {path names columns} {
+    set channel [open $path w]
+    puts $channel " [join $names { }] "
+    set rows [llength [lindex $columns 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        set line ""
+        foreach column $columns {
+            append line [format " %.8e" [lindex $column $row]]
+        }
+        puts $channel "$line "
+    }
+    close $channel
+}
+
+# Replace one field of data row (the first after the header is row 1)
+proc garble {path row column text} {
+    set lines [split [string trimright [read_text $path] \n] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+    lset fields $column $text
+    lset lines $row " [join $fields { }] "
+    write_text $path "[join $lines \n]\n"
+}
+
+proc drop_column {path name} {
+    set lines [split [string trimright [read_text $path] \n] \n]
+    set column [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $name]
+    if {$column < 0} {
+        error "drop_column: no column $name in $path"
+    }
+    set kept {}
+    foreach line $lines {
+        lappend kept " [join [lreplace [regexp -all -inline {\S+} $line] $column $column] { }] "
+    }
+    write_text $path "[join $kept \n]\n"
+}
+
+# Keep the header and the first rows of a file, as a run cut short leaves it
+proc cut_rows {path rows} {
+    set lines [split [string trimright [read_text $path] \n] \n]
+    write_text $path "[join [lrange $lines 0 $rows] \n]\n"
+}
+
+# Signals
+
+proc grid {step t_end} {
+    set times {}
+    set count [expr {int(round($t_end / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    return $times
+}
+
+proc constant {times value} {
+    lrepeat [llength $times] $value
+}
+
+# Logic level after each {time level} edge, with linear ramps of width ramp
+# centred on the edges. A ramp spans at least two samples, so a crossing of
+# half the supply is found exactly at its edge time.
+proc logic_wave {times edges ramp high {initial 0}} {
+    set values {}
+    set index 0
+    set count [llength $edges]
+    set level $initial
+    set half [expr {$ramp / 2.0}]
+    foreach t $times {
+        while {$index < $count && [lindex $edges $index 0] + $half <= $t} {
+            set level [lindex $edges $index 1]
+            incr index
+        }
+        set value $level
+        if {$index < $count} {
+            lassign [lindex $edges $index] edge next
+            if {$t > $edge - $half} {
+                set value [expr {$level + ($next - $level) * ($t - $edge + $half) / $ramp}]
+            }
+        }
+        lappend values [expr {$high * $value}]
+    }
+    return $values
+}
+
+# Rising edges at the given times, each high for width
+proc pulse_edges {starts width} {
+    set edges {}
+    foreach start $starts {
+        lappend edges [list $start 1] [list [expr {$start + $width}] 0]
+    }
+    return $edges
+}
+
+# Piecewise-linear source through {t v t v ...}
+proc pwl {times corners} {
+    set values {}
+    set index 0
+    set last [expr {[llength $corners] - 4}]
+    foreach t $times {
+        while {$index < $last && [lindex $corners $index+2] < $t} {
+            incr index 2
+        }
+        lassign [lrange $corners $index $index+3] t0 v0 t1 v1
+        if {$t >= $t1} {
+            lappend values $v1
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+
+# Sine whose frequency follows a column, phase integrated sample by sample
+proc swept_sine {times frequencies amplitude} {
+    set values {}
+    set phase 0.0
+    set previous_t [lindex $times 0]
+    set previous_f [lindex $frequencies 0]
+    foreach t $times f $frequencies {
+        set phase [expr {$phase + ($f + $previous_f) / 2.0 * ($t - $previous_t)}]
+        set phase [expr {$phase - floor($phase)}]
+        lappend values [expr {$amplitude * sin(2.0 * $::pi * $phase)}]
+        set previous_t $t
+        set previous_f $f
+    }
+    return $values
+}
+
+proc sine_wave {times frequency amplitude {phase 0.0}} {
+    set values {}
+    foreach t $times {
+        lappend values [expr {$amplitude * sin(2.0 * $::pi * $frequency * $t + $phase)}]
+    }
+    return $values
+}
+
+# Carrier start-up at t_ref, as in the wake and rewake cases below: the
+# amplitude ramps to 0.8 V and the frequency steps from 2.30 GHz to 2.44 GHz
+# after exactly 80 cycles
+set wake_ramp [expr {41.0 / (0.9 * 2.30e9)}]
+
+proc startup_value {t t_ref} {
+    if {$t <= $t_ref} {
+        return 0.0
+    }
+    set t_step [expr {$t_ref + 80 / 2.30e9}]
+    if {$t < $t_step} {
+        set phase [expr {2.30e9 * ($t - $t_ref)}]
+    } else {
+        set phase [expr {80 + 2.44e9 * ($t - $t_step)}]
+    }
+    set a [expr {0.8 * min(1.0, ($t - $t_ref) / $::wake_ramp)}]
+    expr {$a * sin(2.0 * $::pi * $phase)}
+}
+
+# Running the scripts
+
+# Run a post script on a folder with the given SIGNOFF_ settings. Give its exit
+# status, its output and its error output.
+proc run_post {script folder settings args} {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    if {$folder ne ""} {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set output_file [file join $::scratch stdout.txt]
+    set error_file [file join $::scratch stderr.txt]
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join $::root tb $script] {*}$args \
+            >$output_file 2>$error_file
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    dict create status $status output [read_text $output_file] errors [read_text $error_file]
+}
+
+proc figures {output} {
+    set result [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Compare the printed figures with {name value tolerance ...}; give the mismatches
+proc mismatches {run expected} {
+    if {[dict get $run status] != 0} {
+        return [list "exit status [dict get $run status]: [lindex [split [dict get $run errors] \n] 0]"]
+    }
+    set printed [figures [dict get $run output]]
+    set problems {}
+    foreach {name value tolerance} $expected {
+        if {![dict exists $printed $name]} {
+            lappend problems "$name not printed"
+            continue
+        }
+        set got [dict get $printed $name]
+        if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
+            lappend problems "$name = $got, expected $value +/- $tolerance"
+        }
+    }
+    return $problems
+}
+
+# Say how a run that must fail ended: "failed" when it exited non-zero,
+# printed no figure and gave an error that matches pattern
+proc failure {run pattern} {
+    set printed [figures [dict get $run output]]
+    if {[dict get $run status] == 0} {
+        return "exited 0 with [dict keys $printed]"
+    }
+    if {[dict size $printed] > 0} {
+        return "printed [dict keys $printed] before failing"
+    }
+    if {![string match $pattern [dict get $run errors]]} {
+        return "error not matching $pattern: [lindex [split [dict get $run errors] \n] 0]"
+    }
+    return failed
+}
+
+# post_wake
+
+# wake.txt on a 12.5 ps grid to 250 ns. The carrier starts at the en edge,
+# 10.05 ns; see startup_value. The tank common mode is 0.7 V, source_p 1.5 V,
+# the tail carries 2 mA at 20 mS, and pgate falls from 1.4 V to 0.9 V with a
+# 10 ns time constant.
+proc write_wake {folder {oneshot_edges {}}} {
+    if {$oneshot_edges eq ""} {
+        set oneshot_edges [pulse_edges 10.3e-9 5e-9]
+    }
+    set t_ref 10.05e-9
+    set times [grid 12.5e-12 250e-9]
+    set tank_p {}
+    set tank_n {}
+    set pgate {}
+    foreach t $times {
+        set half [expr {[startup_value $t $t_ref] / 2.0}]
+        lappend tank_p [expr {0.7 + $half}]
+        lappend tank_n [expr {0.7 - $half}]
+        lappend pgate [expr {$t < $t_ref ? 1.4 : 0.9 + 0.5 * exp(-($t - $t_ref) / 10e-9)}]
+    }
+    set en [logic_wave $times [list [list $t_ref 1]] 0.1e-9 1.8]
+    set fast [logic_wave $times $oneshot_edges 0.1e-9 1.8]
+    write_wrdata [file join $folder wake.txt] \
+        {time v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm} \
+        [list $times $tank_p $tank_n $en $fast $pgate [constant $times 1.5] \
+            [constant $times -2e-3] [constant $times 20e-3]]
+}
+
+set wake_folder [new_folder wake]
+write_wake $wake_folder
+
+# Frequency: the last four-period window that holds a 2.30 GHz period spans
+# rises 79 to 83. Its mid-point is (159 / 2.30 GHz + 3 / 2.44 GHz) / 2 =
+# (69.1304 + 1.2295) / 2 = 35.1800 ns after en, and it reads 2.403 GHz, 1.5 %
+# low. Amplitude: the ramp of 41 / (0.9 * 2.30 GHz) = 19.8068 ns reaches 90 %
+# at rise 41, so cycle 40, at 40.5 / 2.30 GHz = 17.6087 ns, is the last below
+# 90 % (it reads 88.9 %, cycle 41 reads 91.1 %).
+# pgate: the band is 1 % of 2 mA over 20 mS, 1 mV. Its 4 ns windows start at 0;
+# the [68, 72] ns window averages 0.5 V * 2.5 ns / 4 ns * (1 - exp(-0.4)) *
+# exp(-(68 - 10.05) / 10) = 1.25 mV above 0.9 V and the next 0.84 mV, so pgate
+# settles at the 70 ns mid-point, 59.95 ns after en.
+# Headroom: the last 50 ns hold exactly 122 carrier cycles, so tank_n averages
+# to its 0.7 V common mode. Vgs of the PMOS pair is 1.5 - 0.7 = 0.8 V and the
+# tail keeps 1.8 - 1.5 = 0.3 V.
+test post_wake-1 {start-up with known settling} -body {
+    mismatches [run_post post_wake.tcl $wake_folder {SIGNOFF_VDD 1.8}] {
+        settle_ns 35.1800 0.01
+        frequency_settle_ns 35.1800 0.01
+        amplitude_settle_ns 17.6087 0.01
+        carrier_mhz 2440.0 0.244
+        amplitude_v 0.8 0.004
+        oneshot_ns 5.0 0.001
+        pgate_settle_ns 59.95 0.3
+        vgs_n_v 0.7 0.001
+        vgs_p_v 0.8 0.001
+        tail_vds_v 0.3 0.001
+        tail_ma 2.0 1e-6
+    }
+} -result {}
+
+test post_wake-2 {one-shot that fires twice} -body {
+    set folder [new_folder wake_twice]
+    write_wake $folder [pulse_edges {10.3e-9 40e-9} 5e-9]
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*fired 2 times*}
+} -result failed
+
+test post_wake-3 {missing file} -body {
+    failure [run_post post_wake.tcl [new_folder wake_empty] {SIGNOFF_VDD 1.8}] {*no file*wake.txt*}
+} -result failed
+
+test post_wake-4 {non-numeric cell} -body {
+    set folder [new_folder wake_nan]
+    file copy [file join $wake_folder wake.txt] $folder
+    garble [file join $folder wake.txt] 9000 5 nan
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*line 9001*not a number*}
+} -result failed
+
+test post_wake-5 {missing column} -body {
+    set folder [new_folder wake_no_gm]
+    file copy [file join $wake_folder wake.txt] $folder
+    drop_column [file join $folder wake.txt] tail_gm
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*tail_gm*}
+} -result failed
+
+test post_wake-6 {file cut short} -body {
+    set folder [new_folder wake_short]
+    file copy [file join $wake_folder wake.txt] $folder
+    cut_rows [file join $folder wake.txt] 8000
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*before the reference time*}
+} -result failed
+
+test post_wake-7 {supply not given} -body {
+    failure [run_post post_wake.tcl $wake_folder {}] {*SIGNOFF_VDD is not set*}
+} -result failed
+
+test post_wake-8 {folder not given} -body {
+    failure [run_post post_wake.tcl "" {SIGNOFF_VDD 1.8}] {*SIGNOFF_DIR is not set*}
+} -result failed
+
+# post_rewake
+
+# rewake on a 12.5 ps grid to 460 ns. en rises at 10.05, 130.05, 205.05 and
+# 300.05 ns as in the deck. The carrier starts at the first edge, runs at
+# 2.44 GHz, and starts again from zero at the last edge, so it settles
+# 35.1800 ns after 300.05 ns as in post_wake-1. The one-shots are 6, 5, 3 and
+# 4 ns long.
+proc write_rewake {folder rises falls oneshots {oneshot_end {}}} {
+    set times [grid 12.5e-12 460e-9]
+    set t_last [lindex $rises end]
+    set vdiff {}
+    foreach t $times {
+        lappend vdiff [startup_value $t [expr {$t < $t_last ? [lindex $rises 0] : $t_last}]]
+    }
+    set edges {}
+    foreach rise $rises {
+        lappend edges [list $rise 1]
+    }
+    foreach fall $falls {
+        lappend edges [list $fall 0]
+    }
+    set en [logic_wave $times [lsort -real -index 0 $edges] 0.1e-9 1.8]
+    set fast_edges {}
+    foreach rise $rises width $oneshots {
+        lappend fast_edges [list [expr {$rise + 0.25e-9}] 1]
+        if {$width ne ""} {
+            lappend fast_edges [list [expr {$rise + 0.25e-9 + $width}] 0]
+        }
+    }
+    set fast [logic_wave $times $fast_edges 0.1e-9 1.8]
+    write_wrdata [file join $folder rewake] {time vdiff v(en) fast} [list $times $vdiff $en $fast]
+}
+
+set rewake_rises {10.05e-9 130.05e-9 205.05e-9 300.05e-9}
+set rewake_falls {70.05e-9 200.05e-9 280.05e-9}
+set rewake_folder [new_folder rewake]
+write_rewake $rewake_folder $rewake_rises $rewake_falls {6e-9 5e-9 3e-9 4e-9}
+
+test post_rewake-1 {settling from the last of four en edges} -body {
+    mismatches [run_post post_rewake.tcl $rewake_folder {SIGNOFF_VDD 1.8}] {
+        settle_ns 35.1800 0.01
+        carrier_mhz 2440.0 0.244
+        oneshots 4 0
+        last_oneshot_ns 4.0 0.001
+    }
+} -result {}
+
+test post_rewake-2 {three en edges} -body {
+    set folder [new_folder rewake_three]
+    write_rewake $folder [lrange $rewake_rises 0 2] [lrange $rewake_falls 0 1] {6e-9 5e-9 3e-9}
+    failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*3 rising en edges, expected 4*}
+} -result failed
+
+test post_rewake-3 {last one-shot never ends} -body {
+    set folder [new_folder rewake_stuck]
+    write_rewake $folder $rewake_rises $rewake_falls {6e-9 5e-9 3e-9 {}}
+    failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*never ended*}
+} -result failed
+
+test post_rewake-4 {missing file} -body {
+    failure [run_post post_rewake.tcl [new_folder rewake_empty] {SIGNOFF_VDD 1.8}] {*no file*rewake*}
+} -result failed
+
+test post_rewake-5 {non-numeric cell} -body {
+    set folder [new_folder rewake_nan]
+    file copy [file join $rewake_folder rewake] $folder
+    garble [file join $folder rewake] 20000 1 1.2.3
+    failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*'1.2.3' is not a number*}
+} -result failed
+
+test post_rewake-6 {missing column} -body {
+    set folder [new_folder rewake_no_fast]
+    file copy [file join $rewake_folder rewake] $folder
+    drop_column [file join $folder rewake] fast
+    failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*fast*}
+} -result failed
+
+test post_rewake-7 {file cut short after the last edge} -body {
+    set folder [new_folder rewake_short]
+    file copy [file join $rewake_folder rewake] $folder
+    cut_rows [file join $folder rewake] 30000
+    failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*before the reference time*}
+} -result failed
+
+# post_tune
+
+# Fifteen Vtune plateaus from 0.2 V to 1.6 V: the first to 45 ns, then 1 ns
+# ramps and 24 ns plateaus to 395 ns, on a 25 ps grid. The carrier frequency
+# follows the same corners.
+proc write_tune {folder table log} {
+    set times [grid 25e-12 395e-9]
+    for {set code 0} {$code < 4} {incr code} {
+        set vtune_corners {}
+        set frequency_corners {}
+        for {set k 0} {$k < 15} {incr k} {
+            set level [expr {0.2 + 0.1 * $k}]
+            set f [expr {[lindex $table $code $k] * 1e6}]
+            set start [expr {$k == 0 ? 0.0 : (46 + 25 * ($k - 1)) * 1e-9}]
+            set end [expr {(45 + 25 * $k) * 1e-9}]
+            lappend vtune_corners $start $level $end $level
+            lappend frequency_corners $start $f $end $f
+        }
+        set vdiff [swept_sine $times [pwl $times $frequency_corners] 0.8]
+        write_wrdata [file join $folder tune$code] {time vdiff vtune_step} \
+            [list $times $vdiff [pwl $times $vtune_corners]]
+    }
+    write_text [file join $folder run.log] $log
+}
+
+proc tune_log {values} {
+    set text "Circuit: * Duftank tuning bench\n"
+    foreach code {0 1 2 3} {
+        append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+        append text "switch_v_code$code = [lindex $values [expr {2 * $code}]]\n"
+        append text "varactor_v_code$code = [lindex $values [expr {2 * $code + 1}]]\n"
+    }
+    return $text
+}
+
+# Table A puts every extreme on the first code or the first step:
+#   code 0: 2550, then 2510 falling 10 MHz a step to 2380
+#   code 1: 2450 falling 10 MHz a step to 2310
+#   code 2: 2420 falling 10 MHz a step to 2280
+#   code 3: 2400 falling 10 MHz a step to 2270, then 2273 (the rising step)
+# Ranges are 170, 140, 140 and 130 MHz. The margins, min(top - 2483.5,
+# 2400 - bottom), are 20, -33.5, -63.5 and -83.5 MHz, so the best is 20.
+# Kvco peaks at the first step of code 0, 40 MHz / 0.1 V = 400 MHz/V. The span
+# is 2550 - 2270 = 280 MHz. The largest code step is code 0 to code 1 at
+# 0.2 V, 2550 - 2450 = 100 MHz. The overlaps top(code + 1) - bottom(code) are
+# 2450 - 2380 = 70, 2420 - 2310 = 110 and 2400 - 2280 = 120 MHz.
+set table_a {
+    {2550 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420 2410 2400 2390 2380}
+    {2450 2440 2430 2420 2410 2400 2390 2380 2370 2360 2350 2340 2330 2320 2310}
+    {2420 2410 2400 2390 2380 2370 2360 2350 2340 2330 2320 2310 2300 2290 2280}
+    {2400 2390 2380 2370 2360 2350 2340 2330 2320 2310 2300 2290 2280 2270 2273}
+}
+
+# Table B puts them on the last code or the last step:
+#   code 0: 2597, then 2600 (the rising step) falling 10 MHz a step to 2470
+#   code 1: 2560 falling 10 MHz a step to 2420
+#   code 2: 2530 falling 6 MHz a step to 2446
+#   code 3: 2520 falling 10 MHz a step to 2390, then 2350
+# Ranges are 130, 140, 84 and 170 MHz; margins -70, -20, -46 and 36.5 MHz.
+# Kvco peaks at the last step of code 3, 400 MHz/V. The span is 2600 - 2350 =
+# 250 MHz. The largest code step is code 2 to code 3 at 1.6 V, 2446 - 2350 =
+# 96 MHz. The overlaps are 2560 - 2470 = 90, 2530 - 2420 = 110 and
+# 2520 - 2446 = 74 MHz.
+set table_b {
+    {2597 2600 2590 2580 2570 2560 2550 2540 2530 2520 2510 2500 2490 2480 2470}
+    {2560 2550 2540 2530 2520 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420}
+    {2530 2524 2518 2512 2506 2500 2494 2488 2482 2476 2470 2464 2458 2452 2446}
+    {2520 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420 2410 2400 2390 2350}
+}
+
+set tune_a [new_folder tune_a]
+write_tune $tune_a $table_a [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70}]
+set tune_b [new_folder tune_b]
+write_tune $tune_b $table_b [tune_log {1.99 1.62 1.98 1.60 1.97 1.64 1.96 2.11}]
+
+test post_tune-1 {table A, extremes first} -body {
+    set run [run_post post_tune.tcl $tune_a {}]
+    list [mismatches $run {
+        range_mhz_code0 170 0.1
+        range_mhz_code1 140 0.1
+        range_mhz_code2 140 0.1
+        range_mhz_code3 130 0.1
+        band_margin_mhz_code0 20 0.1
+        band_margin_mhz_code1 -33.5 0.1
+        band_margin_mhz_code2 -63.5 0.1
+        band_margin_mhz_code3 -83.5 0.1
+        band_margin_mhz 20 0.1
+        rising_steps 1 0
+        kvco_peak_mhz_per_v 400 1
+        span_mhz 280 0.1
+        code_step_max_mhz 100 0.1
+        overlap_min_mhz 70 0.1
+        terminal_v 2.05 1e-9
+    }] [string match "*largest terminal voltage at switch_v_code0\n*" [dict get $run output]]
+} -result {{} 1}
+
+test post_tune-2 {table B, extremes last} -body {
+    set run [run_post post_tune.tcl $tune_b {}]
+    list [mismatches $run {
+        range_mhz_code0 130 0.1
+        range_mhz_code1 140 0.1
+        range_mhz_code2 84 0.1
+        range_mhz_code3 170 0.1
+        band_margin_mhz_code0 -70 0.1
+        band_margin_mhz_code1 -20 0.1
+        band_margin_mhz_code2 -46 0.1
+        band_margin_mhz_code3 36.5 0.1
+        band_margin_mhz 36.5 0.1
+        rising_steps 1 0
+        kvco_peak_mhz_per_v 400 1
+        span_mhz 250 0.1
+        code_step_max_mhz 96 0.1
+        overlap_min_mhz 74 0.1
+        terminal_v 2.11 1e-9
+    }] [string match "*largest terminal voltage at varactor_v_code3\n*" [dict get $run output]]
+} -result {{} 1}
+
+test post_tune-3 {curve written for plotting} -body {
+    set lines [split [string trim [read_text [file join $tune_a tune.csv]]] \n]
+    set first [split [lindex $lines 1] ,]
+    set last [split [lindex $lines end] ,]
+    list [llength $lines] [lindex $lines 0] [lrange $first 0 1] [near [lindex $first 2] 2550 0.1] \
+        [lrange $last 0 1] [near [lindex $last 2] 2273 0.1]
+} -result {61 code,vtune_v,frequency_mhz {0 0.20} 1 {3 1.60} 1}
+
+test post_tune-4 {missing file} -body {
+    set folder [new_folder tune_no_code2]
+    foreach name {tune0 tune1 tune3 run.log} {
+        file copy [file join $tune_a $name] $folder
+    }
+    failure [run_post post_tune.tcl $folder {}] {*no file*tune2*}
+} -result failed
+
+test post_tune-5 {non-numeric cell} -body {
+    set folder [new_folder tune_nan]
+    foreach name {tune0 tune1 tune2 tune3 run.log} {
+        file copy [file join $tune_a $name] $folder
+    }
+    garble [file join $folder tune1] 4000 2 -nan
+    failure [run_post post_tune.tcl $folder {}] {*tune1 line 4001*not a number*}
+} -result failed
+
+test post_tune-6 {missing column} -body {
+    set folder [new_folder tune_no_step]
+    foreach name {tune0 tune1 tune2 tune3 run.log} {
+        file copy [file join $tune_a $name] $folder
+    }
+    drop_column [file join $folder tune3] vtune_step
+    failure [run_post post_tune.tcl $folder {}] {*vtune_step*}
+} -result failed
+
+test post_tune-7 {file cut short} -body {
+    set folder [new_folder tune_short]
+    foreach name {tune0 tune1 tune2 tune3 run.log} {
+        file copy [file join $tune_a $name] $folder
+    }
+    cut_rows [file join $folder tune2] 8000
+    failure [run_post post_tune.tcl $folder {}] {*code 2 has 7 Vtune plateaus*}
+} -result failed
+
+test post_tune-8 {run.log missing} -body {
+    set folder [new_folder tune_no_log]
+    foreach name {tune0 tune1 tune2 tune3} {
+        file copy [file join $tune_a $name] $folder
+    }
+    failure [run_post post_tune.tcl $folder {}] {*run.log*}
+} -result failed
+
+test post_tune-9 {terminal voltage that is not a number} -body {
+    set folder [new_folder tune_log_nan]
+    foreach name {tune0 tune1 tune2 tune3} {
+        file copy [file join $tune_a $name] $folder
+    }
+    write_text [file join $folder run.log] [tune_log {2.05 1.62 1.98 nan 1.97 1.64 1.96 1.70}]
+    failure [run_post post_tune.tcl $folder {}] {*varactor_v_code1 is not a number*}
+} -result failed
+
+test post_tune-10 {terminal voltage missing from run.log} -body {
+    set folder [new_folder tune_log_short]
+    foreach name {tune0 tune1 tune2 tune3} {
+        file copy [file join $tune_a $name] $folder
+    }
+    set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70}]
+    write_text [file join $folder run.log] [regsub -line {^switch_v_code2 = .*\n} $log ""]
+    failure [run_post post_tune.tcl $folder {}] {*7 terminal voltages, expected 8*}
+} -result failed
+
+# post_whole
+
+# whole on a 50 ps grid to 1560 ns. ref_gated rises every 31.25 ns from 20 ns,
+# so the window runs from edge 18 at 551.25 ns to edge 34 at 1051.25 ns, 500 ns
+# or carrier cycles 1345.05 to 2565.05 at 2.44 GHz. lo_p rises at every whole
+# carrier cycle and clk_div half a cycle after every 16th. The frame starts
+# 1 ns after ref_gated edge 37, one bit a reference period.
+proc whole_columns {count flag {planted {}} {carrier 0.8}} {
+    set f 2.44e9
+    set times [grid 50e-12 1560e-9]
+    set cycles [expr {int(1560e-9 * $f)}]
+
+    # Carrier and lo_p
+    set lo_edges {}
+    for {set k 1} {$k <= $cycles} {incr k} {
+        lappend lo_edges [list [expr {$k / $f}] 1] [list [expr {($k + 0.5) / $f}] 0]
+    }
+    set vdiff [sine_wave $times $f $carrier]
+    set lo_p [logic_wave $times $lo_edges [expr {0.45 / $f}] 1.8]
+
+    # clk_div, with one period of 24 cycles from rise number planted on
+    set div_edges {}
+    for {set k 0} {16 * $k + 9 < $cycles} {incr k} {
+        set rise [expr {16 * $k + 0.5 + ($planted ne "" && $k >= $planted ? 8 : 0)}]
+        lappend div_edges [list [expr {$rise / $f}] 1] [list [expr {($rise + 8) / $f}] 0]
+    }
+    set clk_div [logic_wave $times $div_edges [expr {0.45 / $f}] 1.8]
+
+    # Reference and frame
+    set ref_edges {}
+    for {set k 0} {$k < 50} {incr k} {
+        set rise [expr {20e-9 + $k * 31.25e-9}]
+        lappend ref_edges [list $rise 1] [list [expr {$rise + 15.625e-9}] 0]
+    }
+    set ref_gated [logic_wave $times $ref_edges 0.2e-9 1.8]
+    set bits [list 1]
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($count >> $bit) & 1}]
+    }
+    lappend bits $flag 0
+    set sout_edges {}
+    set level 0
+    set t [expr {20e-9 + 36 * 31.25e-9 + 1e-9}]
+    foreach bit $bits {
+        if {$bit != $level} {
+            lappend sout_edges [list $t $bit]
+            set level $bit
+        }
+        set t [expr {$t + 31.25e-9}]
+    }
+    set sout [logic_wave $times $sout_edges 0.2e-9 1.8]
+    list $times $vdiff $lo_p $clk_div $ref_gated $sout
+}
+
+proc write_whole {path columns} {
+    write_wrdata $path {time vdiff v(lo_p) v(clk_div) v(ref_gated) v(sout)} $columns
+}
+
+set whole_folder [new_folder whole]
+write_whole [file join $whole_folder whole] [whole_columns 76 1]
+
+# clk_div rises 85 to 160 of the window sit at cycles 1360.5 to 2560.5: 75
+# periods in 1200 cycles, 2440 / 16 = 152.5 MHz. 152.5 MHz * 500 ns = 76.25
+# counts against the 76 (01001100) in the frame.
+test post_whole-1 {count, flag and divide ratio 16} -body {
+    mismatches [run_post post_whole.tcl $whole_folder {SIGNOFF_VDD 1.8} whole] {
+        count 76 0
+        flag 1 0
+        divided_mhz 152.5 0.01
+        expected_count 76.25 0.005
+        count_error 0.25 0.005
+        carrier_mhz 2440.0 0.244
+        divide_ratio_min 16 0
+        divide_ratio_max 16 0
+    }
+} -result {}
+
+# With a 24-cycle period from rise 100 (or 150) on, the window holds rises 85
+# to 159 at cycles 1360.5 to 2552.5: 74 periods in 1192 cycles, so clk_div
+# averages 2440 * 74 / 1192 = 151.477 MHz and the expected count is
+# 1220 * 74 / 1192 = 75.738. The frame holds 75 (01001011) and flag 0.
+test post_whole-2 {planted 24 early in the window} -body {
+    set folder [new_folder whole_24_early]
+    write_whole [file join $folder whole] [whole_columns 75 0 100]
+    mismatches [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {
+        count 75 0
+        flag 0 0
+        divided_mhz 151.477 0.01
+        expected_count 75.738 0.005
+        count_error 0.738 0.005
+        divide_ratio_min 16 0
+        divide_ratio_max 24 0
+    }
+} -result {}
+
+test post_whole-3 {planted 24 late in the window} -body {
+    set folder [new_folder whole_24_late]
+    write_whole [file join $folder whole] [whole_columns 75 0 150]
+    mismatches [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {
+        count 75 0
+        divide_ratio_min 16 0
+        divide_ratio_max 24 0
+        count_error 0.738 0.005
+    }
+} -result {}
+
+test post_whole-4 {no oscillation: no carrier edge in the window} -body {
+    set folder [new_folder noosc]
+    write_whole [file join $folder noosc] [whole_columns 0 0 {} 0.0]
+    set run [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} noosc]
+    list [mismatches $run {count 0 0 flag 0 0 carrier_edges 0 0}] \
+        [lsort [dict keys [figures [dict get $run output]]]]
+} -result {{} {carrier_edges count flag}}
+
+# A burst of three cycles of cos at 700 ns rises at 0.75, 1.75 and 2.75 cycles
+test post_whole-5 {no oscillation: three carrier edges in the window} -body {
+    set folder [new_folder noosc_burst]
+    set columns [whole_columns 0 0 {} 0.0]
+    set vdiff {}
+    foreach t [lindex $columns 0] {
+        set phase [expr {2.44e9 * ($t - 700e-9)}]
+        lappend vdiff [expr {$phase >= 0 && $phase < 3.0 ? 0.01 * cos(2.0 * $pi * $phase) : 0.0}]
+    }
+    lset columns 1 $vdiff
+    write_whole [file join $folder noosc] $columns
+    mismatches [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} noosc] {carrier_edges 3 0}
+} -result {}
+
+test post_whole-6 {run name missing} -body {
+    failure [run_post post_whole.tcl $whole_folder {SIGNOFF_VDD 1.8}] {*give whole or noosc*}
+} -result failed
+
+test post_whole-7 {unknown run name} -body {
+    failure [run_post post_whole.tcl $whole_folder {SIGNOFF_VDD 1.8} wholes] {*not 'wholes'*}
+} -result failed
+
+test post_whole-8 {missing file} -body {
+    failure [run_post post_whole.tcl $whole_folder {SIGNOFF_VDD 1.8} noosc] {*no file*noosc*}
+} -result failed
+
+test post_whole-9 {non-numeric cell} -body {
+    set folder [new_folder whole_nan]
+    file copy [file join $whole_folder whole] $folder
+    garble [file join $folder whole] 15000 3 1.8O
+    failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*'1.8O' is not a number*}
+} -result failed
+
+test post_whole-10 {missing lo_p column} -body {
+    set folder [new_folder whole_no_lo]
+    file copy [file join $whole_folder whole] $folder
+    drop_column [file join $folder whole] v(lo_p)
+    failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*lo_p*}
+} -result failed
+
+test post_whole-11 {file cut short} -body {
+    set folder [new_folder whole_short]
+    file copy [file join $whole_folder whole] $folder
+    cut_rows [file join $folder whole] 20000
+    failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*32 reference edges, the frame needs 40*}
+} -result failed
+
+# post_hd2
+
+# hd2 on a 5 ps grid to 120 ns: output = 0.05 + 0.5 sin(wt) + 0.5 * 10^(-30/20)
+# sin(2wt + 0.4) + 0.5 * 10^(-45/20) cos(3wt) at 2.44 GHz, so HD2 is -30 dBc
+# and HD3 -45 dBc. vdiff is a plain 0.8 V sine at the same frequency.
+proc write_hd2 {folder} {
+    set times [grid 5e-12 120e-9]
+    set output {}
+    set second [expr {0.5 * 10 ** (-30 / 20.0)}]
+    set third [expr {0.5 * 10 ** (-45 / 20.0)}]
+    foreach t $times {
+        set phase [expr {2.0 * $::pi * 2.44e9 * $t}]
+        lappend output [expr {0.05 + 0.5 * sin($phase) + $second * sin(2.0 * $phase + 0.4)
+                              + $third * cos(3.0 * $phase)}]
+    }
+    write_wrdata [file join $folder hd2] {time output vdiff} \
+        [list $times $output [sine_wave $times 2.44e9 0.8 0.3]]
+}
+
+set hd2_folder [new_folder hd2]
+write_hd2 $hd2_folder
+
+test post_hd2-1 {known second and third harmonic} -body {
+    mismatches [run_post post_hd2.tcl $hd2_folder {}] {
+        carrier_mhz 2440.0 0.244
+        hd2_dbc -30.0 0.05
+        hd3_dbc -45.0 0.1
+    }
+} -result {}
+
+test post_hd2-2 {missing file} -body {
+    failure [run_post post_hd2.tcl [new_folder hd2_empty] {}] {*no file*hd2*}
+} -result failed
+
+test post_hd2-3 {non-numeric cell} -body {
+    set folder [new_folder hd2_nan]
+    file copy [file join $hd2_folder hd2] $folder
+    garble [file join $folder hd2] 12000 1 inf
+    failure [run_post post_hd2.tcl $folder {}] {*'inf' is not a number*}
+} -result failed
+
+test post_hd2-4 {missing output column} -body {
+    set folder [new_folder hd2_no_output]
+    file copy [file join $hd2_folder hd2] $folder
+    drop_column [file join $folder hd2] output
+    failure [run_post post_hd2.tcl $folder {}] {*output*}
+} -result failed
+
+test post_hd2-5 {file cut short} -body {
+    set folder [new_folder hd2_short]
+    file copy [file join $hd2_folder hd2] $folder
+    cut_rows [file join $folder hd2] 6000
+    failure [run_post post_hd2.tcl $folder {}] {*runs past the data*}
+} -result failed
+
+# Phase-noise arithmetic
+
+# Worked by hand for F = 8 dB, T = 300 K, 1 V peak across 500 ohm,
+# f0 = 2.44 GHz, QL = 7.5 and fm = 1 MHz:
+#   F = 10^0.8 = 6.3096
+#   k T = 1.380649e-23 * 300 = 4.1419e-21 J
+#   Psig = (1 V)^2 / (2 * 500 ohm) = 1.000 mW
+#   2 F k T / Psig = 2 * 6.3096 * 4.1419e-21 / 1e-3 = 5.2268e-17 /Hz
+#   f0 / (2 QL fm) = 2.44e9 / (2 * 7.5 * 1e6) = 162.667, squared plus 1 = 26461.4
+#   L = 5.2268e-17 * 26461.4 = 1.3831e-12 /Hz = -118.59 dBc/Hz
+# Narrowband FM gives L = K^2 Sv / (2 fm^2):
+#   varactor gate, 100 MHz/V and 1e-16 V^2/Hz: 1e16 * 1e-16 / 2e12 = 5e-13,
+#     -123.01 dBc/Hz, and -120.00 dBc/Hz for the two gates together
+#   well, 30 MHz/V and 4e-16 V^2/Hz: 9e14 * 4e-16 / 2e12 = 1.8e-13, -127.45 dBc/Hz
+#   tail, 4e-18 V^2/Hz across 200 ohm is 1e-22 A^2/Hz, and 11 MHz/mA is
+#     1.1e10 Hz/A: 1.21e20 * 1e-22 / 2e12 = 6.05e-15, -142.18 dBc/Hz
+# The sum is 1.3831e-12 + 1e-12 + 1.8e-13 + 6.05e-15 = 2.5691e-12 /Hz,
+# which is -115.90 dBc/Hz.
+test leeson_dbc-1 {worked value} -body {
+    near [measure::leeson_dbc 8 300 [expr {1.0 / (2 * 500.0)}] 2.44e9 7.5 1e6] -118.59 0.005
+} -result 1
+
+test fm_dbc-1 {varactor gate} -body {
+    near [measure::fm_dbc 100e6 1e-16 1e6] -123.01 0.005
+} -result 1
+
+test fm_dbc-2 {well} -body {
+    near [measure::fm_dbc 30e6 4e-16 1e6] -127.45 0.005
+} -result 1
+
+test fm_dbc-3 {tail current through the pushing} -body {
+    near [measure::fm_dbc 1.1e10 [expr {4e-18 / 200.0 ** 2}] 1e6] -142.18 0.005
+} -result 1
+
+test power_sum_db-1 {total of the worked terms} -body {
+    near [measure::power_sum_db -118.59 -120.00 -127.45 -142.18] -115.90 0.005
+} -result 1
+
+# post_pnoise
+
+# The same case as the deck would report it. The tank holds C = QL G / (2 pi f0)
+# = 7.5 * 2 mS / (2 pi * 2.44 GHz) = 0.97841 pF; it reads -3 mS, and the pairs
+# add (6 + 4) / 2 = 5 mS back, giving G = 2 mS. The noise factor is
+# 1e-15 / (1e-15 - 8.415107e-16) = 6.3096 (8.000 dB). The probes move the
+# resonance from 2440 MHz to 2437 MHz for +20 mV of Vtune (-150 MHz/V), to
+# 2445 MHz for +50 mV at the gate (100 MHz/V) and to 2438.5 MHz for +50 mV at
+# the well (-30 MHz/V). The pushed run adds 0.2 mA of tail current and moves the
+# carrier to 2437.8 MHz, so the pushing is -11 MHz/mA.
+# The script takes the susceptance slope as the secant over the sweep step
+# around f0, 2437.0 to 2440.5 MHz. There the inductive part of the slope reads
+# 2440^2 / (2437 * 2440.5) = 1.00103 of its value at f0, so the tank reads
+# QL = 7.5 * (1 + 1.00103) / 2 = 7.5038, and the Leeson term drops by
+# 20 log10(7.5038 / 7.5) = 0.0045 dB to -118.596 dBc/Hz.
+# The script adds the resistors' 4kT Re(Z), with 4kT = 1.6568e-20 V^2/(Hz ohm)
+# at 300 K, to the device noise of each node:
+#   gate, 2000 ohm: 1e-16 + 3.3136e-17 = 1.3314e-16 V^2/Hz, so
+#     1e16 * 1.3314e-16 / 2e12 = 6.6568e-13 (-121.767), -118.757 dBc/Hz for two
+#   well, 5000 ohm: 4e-16 + 8.2839e-17 = 4.8284e-16 V^2/Hz, so
+#     9e14 * 4.8284e-16 / 2e12 = 2.1728e-13, -126.630 dBc/Hz
+#   pgate, 10 ohm through the 25 mS tail: 1.6568e-19 * 0.025^2 = 1.0355e-22
+#     A^2/Hz on top of 1e-22, so 1.21e20 * 2.0355e-22 / 2e12 = 1.2315e-14,
+#     -139.096 dBc/Hz
+# The sum is 1.3818e-12 + 1.3314e-12 + 2.1728e-13 + 1.2315e-14 = 2.9426e-12 /Hz,
+# which is -115.313 dBc/Hz.
+set pnoise_capacitance [expr {7.5 * 2e-3 / (2.0 * $pi * 2.44e9)}]
+set pnoise_values {
+    op_gm_n_s 6.000000e-03
+    op_gm_p_s 4.000000e-03
+    op_gm_tail_s 2.500000e-02
+    noise_total_v2 1.000000e-15
+    noise_active_v2 8.415107e-16
+    gate_noise_v2 1.000000e-16
+    well_noise_v2 4.000000e-16
+    tail_path_noise_v2 4.000000e-18
+    source_impedance_ohm 2.000000e+02
+    gate_resistance_ohm 2.000000e+03
+    well_resistance_ohm 5.000000e+03
+    pgate_resistance_ohm 1.000000e+01
+    probe_gate_v0 0.45 probe_well_v0 1.2 probe_tune_v0 0.9
+    probe_gate_v1 0.45 probe_well_v1 1.2 probe_tune_v1 0.92
+    probe_gate_v2 0.5 probe_well_v2 1.2 probe_tune_v2 0.9
+    probe_gate_v3 0.45 probe_well_v3 1.25 probe_tune_v3 0.9
+}
+
+proc pnoise_log {values} {
+    set text "Circuit: * Duftank phase-noise bench\n"
+    append text "Doing analysis at TEMP = 26.850000 and TNOM = 27.000000\n"
+    dict for {name value} $values {
+        append text "$name = $value\n"
+    }
+    return $text
+}
+
+# Susceptance of the tank with resonance at f_r, on the 401-point sweep
+proc susceptance {f_r} {
+    set frequencies {}
+    set values {}
+    set c $::pnoise_capacitance
+    set l [expr {1.0 / ((2.0 * $::pi * $f_r) ** 2 * $c)}]
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1.8e9 + $i * 3.5e6}]
+        lappend frequencies $f
+        lappend values [expr {2.0 * $::pi * $f * $c - 1.0 / (2.0 * $::pi * $f * $l)}]
+    }
+    list $frequencies $values
+}
+
+# Transients sample 64 points a cycle of 2.44 GHz, so the nominal peaks are exact
+proc write_pnoise {folder values} {
+    set step [expr {1.0 / (64 * 2.44e9)}]
+    set times [grid $step 120e-9]
+    write_wrdata [file join $folder pnoise_nominal] {time vdiff tail_id} \
+        [list $times [sine_wave $times 2.44e9 1.0] [constant $times -2.0e-3]]
+    write_wrdata [file join $folder pnoise_pushed] {time vdiff tail_id} \
+        [list $times [sine_wave $times 2.4378e9 1.05] [constant $times -2.2e-3]]
+    lassign [susceptance 2.44e9] frequencies admittance
+    write_wrdata [file join $folder pnoise_admittance] {frequency real(admittance) imag(admittance)} \
+        [list $frequencies [constant $frequencies -3e-3] $admittance]
+    foreach step {0 1 2 3} f_r {2.44e9 2.437e9 2.445e9 2.4385e9} {
+        write_wrdata [file join $folder pnoise_probe$step] {frequency imag(admittance)} [susceptance $f_r]
+    }
+    write_text [file join $folder run.log] [pnoise_log $values]
+}
+
+set pnoise_folder [new_folder pnoise]
+write_pnoise $pnoise_folder $pnoise_values
+set pnoise_temperature {SIGNOFF_TEMP 26.85}
+
+proc pnoise_case {name} {
+    set folder [new_folder $name]
+    foreach file [glob -directory $::pnoise_folder *] {
+        file copy $file $folder
+    }
+    return $folder
+}
+
+test post_pnoise-1 {worked case with negative Kwell and pushing} -body {
+    mismatches [run_post post_pnoise.tcl $pnoise_folder $pnoise_temperature] {
+        f0_mhz 2440.0 0.01
+        amplitude_v 1.0 1e-6
+        tail_ma 2.0 1e-6
+        loaded_q 7.5038 0.0005
+        tank_loss_ohm 500.0 0.01
+        signal_power_mw 1.0 1e-5
+        noise_factor_db 8.0 1e-4
+        kvco_mhz_per_v 150.0 0.1
+        kgate_mhz_per_v 100.0 0.1
+        kwell_mhz_per_v 30.0 0.1
+        pushing_mhz_per_ma -11.0 0.005
+        leeson_dbc -118.596 0.005
+        fm_varactor_dbc -118.757 0.005
+        fm_well_dbc -126.630 0.005
+        fm_tail_dbc -139.096 0.005
+        pn_1mhz_dbc -115.313 0.005
+    }
+} -result {}
+
+# At 27 C, 300.15 K, the Leeson term rises by 10 log10(300.15 / 300) = 0.0022 dB
+test post_pnoise-2 {temperature in Celsius} -body {
+    mismatches [run_post post_pnoise.tcl $pnoise_folder {SIGNOFF_TEMP 27}] {leeson_dbc -118.5938 0.001}
+} -result {}
+
+test post_pnoise-3 {missing probe file} -body {
+    set folder [pnoise_case pnoise_no_probe]
+    file delete [file join $folder pnoise_probe2]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*no file*pnoise_probe2*}
+} -result failed
+
+test post_pnoise-4 {run.log missing} -body {
+    set folder [pnoise_case pnoise_no_log]
+    file delete [file join $folder run.log]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*run.log*}
+} -result failed
+
+test post_pnoise-5 {echoed value that is not a number} -body {
+    set folder [pnoise_case pnoise_log_nan]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values noise_active_v2 nan]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*noise_active_v2 is not a number*}
+} -result failed
+
+test post_pnoise-6 {echoed value missing} -body {
+    set folder [pnoise_case pnoise_log_short]
+    write_text [file join $folder run.log] [pnoise_log [dict remove $pnoise_values source_impedance_ohm]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*did not report source_impedance_ohm*}
+} -result failed
+
+test post_pnoise-7 {non-numeric cell} -body {
+    set folder [pnoise_case pnoise_nan]
+    garble [file join $folder pnoise_admittance] 200 1 n/a
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*'n/a' is not a number*}
+} -result failed
+
+test post_pnoise-8 {missing column} -body {
+    set folder [pnoise_case pnoise_no_tail]
+    drop_column [file join $folder pnoise_pushed] tail_id
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*tail_id*}
+} -result failed
+
+test post_pnoise-9 {file cut short} -body {
+    set folder [pnoise_case pnoise_short]
+    cut_rows [file join $folder pnoise_nominal] 100
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*rising crossings*}
+} -result failed
+
+test post_pnoise-10 {active noise above the total} -body {
+    set folder [pnoise_case pnoise_active]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values noise_active_v2 1.2e-15]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*not below the total*}
+} -result failed
+
+test post_pnoise-11 {node resistance that is not positive} -body {
+    set folder [pnoise_case pnoise_resistance]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values well_resistance_ohm -3.2]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*well_resistance_ohm -3.2 is not positive*}
+} -result failed
+
+test post_pnoise-12 {temperature not given} -body {
+    failure [run_post post_pnoise.tcl $pnoise_folder {}] {*SIGNOFF_TEMP is not set*}
+} -result failed
+
+set failures $::tcltest::numTests(Failed)
+cleanupTests
+if {$failures == 0} {
+    file delete -force $scratch
+} else {
+    puts "post_scripts.test: inputs of the failed cases kept in $scratch"
+}
+exit [expr {$failures > 0}]
