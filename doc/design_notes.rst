@@ -33,15 +33,26 @@ Varactor tuning curve reversed at low Vtune
    7 fF to 38 fF over the Vtune range, centred near 1.0 V. The tune bench
    counts any rising step.
 
-Tail gate drifts after the one-shot at ss_cold
-   At ss_cold the frequency and amplitude settle in 196 ns, but the tail
-   gate reaches 1 % of its final current only after about 480 ns. The fast
-   switch's channel charge is dumped on pgate when the one-shot ends, and it
-   then leaks away through Rf and Cf with a time constant of several
-   microseconds. The carrier barely notices, because the pushing is small,
-   but the 80 ns budget of the plan is missed. The row ``pgate_settle``
-   holds it and stands on the pending list. Half-size dummy switches on
-   pgate, driven in antiphase, are the planned fix.
+Tail gate pulled up by leakage at ff_hot
+   At ff_hot the tail gate drifted upward for microseconds after the
+   one-shot, and the tail current reached 1 % of its final value only after
+   408 ns (wake bench, ``signoff sim`` at ff_hot, schematic). The power-down
+   pull-up of pgate was a 4 um by 0.15 um pfet_01v8. Its off-state leakage,
+   some 100 nA at ff and 85 C, flows into pgate and can only leave through
+   the 1 Mohm filter resistor, which gives an offset of the order of 100 mV.
+   The pull-up is now 0.42 um by 1 um, and pgate settles in 56 ns at ff_hot.
+
+Tail gate drift at ss_cold is mostly integration error
+   At ss_cold the tail gate still moves away from the diode voltage after the
+   one-shot, by about 1 mV every 100 ns, so ``pgate_settle`` reads 444 ns
+   against the 80 ns budget. The diode node stays constant to 0.01 mV, so
+   the drift is a net current of some 40 nA out of pgate. No device on pgate
+   is expected to sink that at -40 C. Rerunning the first 300 ns with a 2.5 ps maximum
+   step cut the drift to 0.4 times its value at 5 ps, and the gear method
+   did not remove it, so most of it is integration error in the tail
+   device's charge under the 2 f0 ripple on its drain. The row stays on the
+   pending list until a run at a smaller step, or a tail gate with less
+   ripple on it, shows the settling within the budget.
 
 Noise vectors missing in the pnoise bench
    The pnoise bench's ``.noise`` runs found no ``onoise_spectrum``. The

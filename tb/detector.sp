@@ -42,9 +42,12 @@ setplot const
 * Pelgrom coefficients of the kit (mV um) and the sizes of the offset devices (um)
 * Keep the sizes in step with the detector netlist.
 let avt_nfet_lvt = 5.456
-let avt_pfet = 5.856
+let avt_pfet_lvt = 10.89
 let follower_area = 4 * 0.5
 let input_area = 8 * 1
+
+* threshold of the macro benches (V)
+let macro_threshold = 0.15
 
 let failures = 0
 let trial = 0
@@ -53,24 +56,37 @@ let high = 0.5
 let level = 0
 let flag_zero = -1
 let flag_full = -1
+let flag_large = -1
+let flag_large_macro = -1
 let step_at_half = -1
 let step_at_full = -1
 let swing_ratio = -1
 let enabled_current = 1
 let powerdown_current = 1
 
-* trial 0 at no carrier, trial 1 at 500 mV, then five halvings of the bracket
-while trial lt 7
+* trial 0 at no carrier, trial 1 at 500 mV, five halvings of the bracket, then 1.4 V
+* Trials 7 and 8 run above the largest swing of the tank at any corner, trial 8 at the
+* macro's threshold. There the comparator inputs are furthest apart, and a comparator
+* short of overdrive decides for side r.
+while trial lt 9
   if trial eq 0
     let const.level = 0
-  else
-    if trial eq 1
-      let const.level = 0.5
-    else
-      let const.level = (low + high) / 2
-    end
   end
-  echo "trial $&trial at $&level V differential peak"
+  if trial eq 1
+    let const.level = 0.5
+  end
+  if trial gt 1 and trial lt 7
+    let const.level = (low + high) / 2
+  end
+  if trial gt 6
+    let const.level = 1.4
+  end
+  if trial eq 8
+    alterparam threshold = $&macro_threshold
+    echo "trial $&trial at $&level V differential peak, threshold $&macro_threshold V"
+  else
+    echo "trial $&trial at $&level V differential peak"
+  end
   alterparam amplitude = $&level
   reset
   tran 5p 98.5n 0 5p
@@ -112,7 +128,13 @@ while trial lt 7
   if trial eq 2
     let const.step_at_half = step_mean
   end
-  if trial gt 1
+  if trial eq 7
+    let const.flag_large = tripped
+  end
+  if trial eq 8
+    let const.flag_large_macro = tripped
+  end
+  if trial gt 1 and trial lt 7
     if tripped
       let const.high = level
     else
@@ -125,6 +147,10 @@ setplot const
 
 if powerdown_current gt 0.5 or enabled_current gt 0.5 or swing_ratio lt 0
   echo "error: supply current or carrier swing not measured"
+  let failures = failures + 1
+end
+if flag_large lt 0 or flag_large_macro lt 0
+  echo "error: the 1.4 V trials did not run"
   let failures = failures + 1
 end
 if flag_zero ne 0 or flag_full ne 1
@@ -142,17 +168,19 @@ let trip = (low + high) / 2 * swing_ratio * 1000
 * offset referred to the differential peak through the slope of the rectified step
 * The followers' four devices give sigma(peak - replica) of one device. Latch mismatch is left out.
 let sigma_follower = avt_nfet_lvt / sqrt(follower_area)
-let sigma_pair = sqrt(2) * avt_pfet / sqrt(input_area)
+let sigma_pair = sqrt(2) * avt_pfet_lvt / sqrt(input_area)
 let sigma_input = sqrt(sigma_follower^2 + 2 * sigma_pair^2)
 let slope = (step_at_full - step_at_half) / 0.25
 let sigma_trip = sigma_input / slope
 let margin_low = trip - 3 * sigma_trip - 30
 let margin_high = 500 - trip - 3 * sigma_trip - 30
 
+let large_both = flag_large * flag_large_macro
 let pd_na = powerdown_current * 1e9
 let run_ua = enabled_current * 1e6
 echo "flag_at_0mv = $&flag_zero"
 echo "flag_at_500mv = $&flag_full"
+echo "flag_at_1400mv = $&large_both"
 echo "trip_mv = $&trip"
 echo "offset_sigma_mv = $&sigma_trip"
 echo "trip_margin_low_mv = $&margin_low"

@@ -36,5 +36,6 @@ foreach t_up $up {
     set shortest [expr {min($shortest, $t_down - $t_up)}]
 }
 vco::report oneshots [llength $up] %d
+vco::report shortest_oneshot_ns [expr {$shortest * 1e9}]
 vco::report last_oneshot_ns [expr {([lindex $down end] - [lindex $up end]) * 1e9}]
 vco::print_figures

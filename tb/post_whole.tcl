@@ -56,9 +56,19 @@ foreach t [measure::crossings $times [dict get $data v(clk_div)] $threshold rise
 if {[llength $div_edges] < 2} {
     error "post_whole: [llength $div_edges] clk_div edges in the window"
 }
+set carrier_rises [measure::crossings $times [dict get $data v(lo_p)] $threshold rise]
 set ratios {}
 foreach t0 [lrange $div_edges 0 end-1] t1 [lrange $div_edges 1 end] {
-    lappend ratios [measure::count_edges $times [dict get $data v(lo_p)] $threshold $t0 $t1]
+    set count_in_period 0
+    foreach t $carrier_rises {
+        if {$t >= $t1} {
+            break
+        }
+        if {$t >= $t0} {
+            incr count_in_period
+        }
+    }
+    lappend ratios $count_in_period
 }
 vco::report divide_ratio_min [tcl::mathfunc::min {*}$ratios] %d
 vco::report divide_ratio_max [tcl::mathfunc::max {*}$ratios] %d

@@ -102,6 +102,10 @@ proc vco::settling {times vdiff t_ref final_span} {
 # Hold a figure, formatted the way the benches report them
 proc vco::report {name value {format %.6g}} {
     variable figures
+    if {![string is double -strict $value] || [string match -nocase *inf* $value]
+            || [string match -nocase *nan* $value]} {
+        error "vco::report: $name is not a finite number: $value"
+    }
     lappend figures "$name = [format $format $value]"
 }
 

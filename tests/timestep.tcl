@@ -239,15 +239,17 @@ proc timestep::watch {tick} {
         }
         set folder [dict get $running $name folder]
         set minutes [expr {([clock seconds] - [dict get $running $name start]) / 60.0}]
+        set written [dict get $running $name written]
         foreach code {0 1 2 3} {
-            if {$code ni [dict get $running $name written] && [file exists [file join $folder tune$code]]} {
-                dict lappend running $name written $code
+            if {$code ni $written && [file exists [file join $folder tune$code]]} {
+                lappend written $code
                 say [format "%s: code %d written after %.1f min" $name $code $minutes]
             }
         }
-        if {$tick % 10 == 0 && $tick > 0} {
+        dict set running $name written $written
+        if {$tick % 10 == 0} {
             say [format "%s: running for %.0f min, codes written: %s" $name $minutes \
-                [expr {[llength [dict get $running $name written]] ? [dict get $running $name written] : "none"}]]
+                [expr {[llength $written] > 0 ? [join $written {, }] : "none"}]]
         }
     }
     after 60000 [list timestep::watch [expr {$tick + 1}]]
@@ -357,7 +359,7 @@ proc timestep::main {argv} {
         foreach {name step} $steps {
             set folder [file join $base $name]
             dict set cpu $name [cpu_seconds $folder]
-            post $name $folder
+            post $name $folder $post
         }
 
         # Compare the fine run with the deck step

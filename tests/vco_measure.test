@@ -274,7 +274,19 @@ test report-3 {printed figures are not printed again} -body {
 
 test report-4 {value that is not a number} -body {
     vco::report settle_ns nan
-} -returnCodes error -match glob -result {*Not a Number*}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test report-5 {infinite value} -body {
+    vco::report shortest_oneshot_ns Inf
+} -cleanup {
+    set vco::figures {}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test report-6 {negative infinite value} -body {
+    vco::report band_margin_mhz -Inf
+} -cleanup {
+    set vco::figures {}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # environment
 
