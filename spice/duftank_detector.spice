@@ -69,7 +69,8 @@ xclk_drv_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
 * Side l wins when peak - replica exceeds thr - zero.
 * Low-Vt inputs keep the peak device conducting while peak sits up to 0.45 V above the
 * other gates. A standard device is all but off there at ss and -40 C, and side r then
-* wins at a 0.15 V threshold however large the carrier. W = 8 um by L = 1 um gives 3.9 mV offset a device.
+* wins at a 0.15 V threshold however large the carrier.
+* W = 8 um by L = 1 um gives 3.9 mV offset a device.
 xtail tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=8 nf=2
 + ad=1.16 as=2.32 pd=9.16 ps=18.3
 xin_replica side_l replica tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
