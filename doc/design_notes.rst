@@ -37,10 +37,14 @@ Tail gate pulled up by leakage at ff_hot
    At ff_hot the tail gate drifted upward for microseconds after the
    one-shot, and the tail current reached 1 % of its final value only after
    408 ns (wake bench, ``signoff sim`` at ff_hot, schematic). The power-down
-   pull-up of pgate was a 4 um by 0.15 um pfet_01v8. Its off-state leakage,
-   some 100 nA at ff and 85 C, flows into pgate and can only leave through
-   the 1 Mohm filter resistor, which gives an offset of the order of 100 mV.
-   The pull-up is now 0.42 um by 1 um, and pgate settles in 56 ns at ff_hot.
+   pull-up of pgate was a 4 um by 0.15 um pfet_01v8. An operating point of
+   that device alone at ff and 85 C gives 27 nA of off-state leakage, which
+   can only leave pgate through the 1 Mohm filter resistor, so pgate sat
+   some 27 mV high. A first fix, 0.42 um by 1 um, settled pgate in 56 ns but
+   was too weak at power-down: the tail still drew 92 uA between 40 and
+   100 ns after en fell (pd bench at ff_hot, first full ``signoff run``).
+   The pull-up is now 2 um by 0.35 um, which leaks 2 pA and still drives
+   160 uA.
 
 Tail gate drift at ss_cold is mostly integration error
    At ss_cold the tail gate still moves away from the diode voltage after the
@@ -54,11 +58,60 @@ Tail gate drift at ss_cold is mostly integration error
    pending list until a run at a smaller step, or a tail gate with less
    ripple on it, shows the settling within the budget.
 
+Detector missed a large carrier at ss_cold
+   In the whole circuit at ss_cold the tank swung 1.17 V differential peak
+   and the flag never set. The comparator's side r holds the peak follower
+   output, about 0.49 V, and the zero reference. With pfet_01v8 inputs the
+   tail node reached only 1.60 V at 1.71 V and -40 C, where the input's
+   threshold is 1.16 V with body effect, so the device on the peak was
+   nearly off (0.2 uA) and the zero device alone outweighed side l. The
+   square-law sum then no longer followed peak - replica against
+   thr - zero. The inputs are now pfet_01v8_lvt of the same size, and the
+   detector bench also checks the flag at 1.4 V differential peak, at its
+   own threshold and at the 0.15 V that the macro benches use (row
+   ``detector_large``). The offset sigma rises from about 18 mV to 28 mV.
+
+Varactor terminal voltage above 1.95 V
+   The tune bench reads 2.02 V at tt, 2.04 V at ss_cold and 1.98 V at ff_hot
+   across the varactors. The pair is vtune at 1.6 V against the varactor
+   gate, which sits at 0 V through Rb and swings about 0.42 V below it with
+   the coupled tank. The swing at the gate is the coupling ratio
+   Cc / (Cc + Cvar), about 0.73, times the tank swing. Lowering the ratio to
+   reach 1.95 V costs about 45 % of the tuning range, because the range
+   scales with the square of the same ratio, and lowering the tank swing
+   by a quarter breaks the 2.2 mA tail and 0.8 V amplitude floors. Within
+   the reviewed plan, where the gates return to vss with no generated bias,
+   the row is out of reach. Raising the gate return by about 0.15 V from a
+   quiet divider tap would meet it, but that changes the plan's B6 fix and
+   needs its own review first. The row stays on the pending list.
+
 Noise vectors missing in the pnoise bench
    The pnoise bench's ``.noise`` runs found no ``onoise_spectrum``. The
    ``save`` list of its two transients stays in force for every later
    analysis, so the noise plots held only the saved nodes. A ``delete all``
    after the transients clears the list.
+
+Repeated time points in wrdata files
+   The whole-circuit post script stopped on a time that did not increase.
+   ngspice writes a time point twice where an XSPICE event steps a node, as
+   the d_cosim counter does. The reader now keeps the later of two rows at
+   one time and still fails on a time that falls.
+
+Whole-circuit post script took minutes
+   Counting carrier edges afresh for each of the 75 clk_div periods took
+   about 150 s on a 34 MB file. The carrier edges are now found once, and
+   the script takes about 8 s.
+
+Tuning bench at half the timestep
+   ``make timestep`` (run once, on the design before the pgate pull-up
+   change) compared the tune bench at 5 ps and 2.5 ps maximum step. The
+   2.5 ps run reads every frequency higher, by 0.045 % to 0.061 %, the
+   largest at code 0 and Vtune 0.8 V, against the 0.01 % that the review
+   asks for. This is the frequency error of trapezoidal integration of an LC
+   tank at 82 points a period, and it moves the band margin by about 1 MHz
+   (38.0 MHz at 5 ps, 37.1 MHz at 2.5 ps). The check fails and is listed as
+   ``tune_timestep`` on the pending list. Halving the bench's step would
+   about double its CPU time.
 
 CPU time
 --------

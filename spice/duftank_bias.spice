@@ -20,10 +20,11 @@ xfast_p ibias fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * power-down pull-up of the tail gate
-* Long and narrow on purpose. Its off-state leakage flows into pgate through Rf, and a
-* short 4 um device leaks some 100 nA at ff and 85 C, a 100 mV offset across 1 Mohm.
-xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L = 0.35 um on purpose. Its off-state leakage can only leave pgate through Rf, and a
+* 0.15 um device leaks 27 nA at ff and 85 C, a 27 mV offset across 1 Mohm. At 0.35 um it
+* leaks 2 pA and still lifts the 4 pF on pgate in some 25 ns at power-down.
+xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * varactor well bias at 0.75 vdd, drawn only while enabled
 * A low-value divider is used because its noise moves the varactors through the well.
