@@ -48,7 +48,7 @@ Tail gate pulled up by leakage at ff_hot
 
 Tail gate drift at ss_cold is mostly integration error
    At ss_cold the tail gate still moves away from the diode voltage after the
-   one-shot, by about 1 mV every 100 ns, so ``pgate_settle`` reads 444 ns
+   one-shot, by about 1 mV every 100 ns, so ``pgate_settle`` reads 428 to 448 ns
    against the 80 ns budget. The diode node stays constant to 0.01 mV, so
    the drift is a net current of some 40 nA out of pgate. No device on pgate
    is expected to sink that at -40 C. Rerunning the first 300 ns with a 2.5 ps maximum
@@ -57,6 +57,26 @@ Tail gate drift at ss_cold is mostly integration error
    device's charge under the 2 f0 ripple on its drain. The row stays on the
    pending list until a run at a smaller step, or a tail gate with less
    ripple on it, shows the settling within the budget.
+
+Buffer output rested mid-rail with a quiet tank
+   With the bias current off, the noosc bench read a count of 58 at ff_hot.
+   The tank was quiet, but each first inverter sat at its own trip point and
+   the output inverter's trip point was too close to it, so lo_p rested near
+   1.2 V. A TSPC stage whose clock rests mid-rail runs as a ring oscillator,
+   so clk_div toggled. A NAND stage with en now sits between the first
+   inverter and the output inverter. Its weak pull-down puts its trip point
+   30 mV (ss_cold) to 90 mV (ff_hot) above the first stage's bias, so a quiet
+   tank leaves lo within 0.02 % of vss at every corner, and en low holds lo
+   low in power-down. The duty cycle moved closer to 50 % (50.1 % at tt,
+   51.3 % at ff_hot).
+
+Divider makes edges with its clock stopped
+   With lo held low, the TSPC stages' dynamic nodes float, drift through
+   mid-rail by leakage and clock the next stage. At ff_hot the noosc run
+   showed 34 clk_div transitions in bursts, and at ff, 1.71 V and 85 C the
+   last burst reached 574 ns, inside the counting window. The count still
+   read 0 in both runs, but nothing guarantees it. Keepers on the floating nodes of
+   ``tspc_div2`` are not built yet, and the case is on the pending list.
 
 Detector missed a large carrier at ss_cold
    In the whole circuit at ss_cold the tank swung 1.17 V differential peak
@@ -72,7 +92,7 @@ Detector missed a large carrier at ss_cold
    ``detector_large``). The offset sigma rises from about 18 mV to 28 mV.
 
 Varactor terminal voltage above 1.95 V
-   The tune bench reads 2.02 V at tt, 2.04 V at ss_cold and 1.98 V at ff_hot
+   The tune bench reads 2.02 V at tt, 2.04 V at ss_cold and 1.99 V at ff_hot
    across the varactors. The pair is vtune at 1.6 V against the varactor
    gate, which sits at 0 V through Rb and swings about 0.42 V below it with
    the coupled tank. The swing at the gate is the coupling ratio
@@ -116,15 +136,59 @@ Tuning bench at half the timestep
 CPU time
 --------
 
-The CPU time of every bench at typical is measured by ``make cpu`` (one
-``signoff sim`` each, no mismatch samples).
+``make cpu`` times one ``signoff sim`` of every bench at typical with no
+mismatch samples. It has not been run in full yet. The figures below are the
+user CPU times of single ``signoff sim`` runs taken with ``/usr/bin/time``
+on 2026-12-24, while other runs shared the machine, before the buffer and
+detector changes. Each is the typical corner unless the table says
+otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Simulated time
      - CPU time, s
    * - tune
-     -
+     - 4 x 675 ns
+     - 695
    * - wake
-     -
+     - 650 ns
+     - 183 a run, 3839 with the 20 mismatch samples
+   * - rewake
+     - 900 ns
+     - 262
+   * - pnoise
+     - 2 x 400 ns, .ac, .noise
+     - 212 (ss_cold)
+   * - whole
+     - 1.56 us
+     - 462
+   * - noosc
+     - 1.56 us at 20 ps
+     - 117
+   * - pd
+     - 1.11 us
+     - 253
+   * - power
+     - 400 ns
+     - 139
+   * - hd2
+     - buffer output at 2.5 ps
+     - 231
+   * - buffer
+     - block
+     - 18
+   * - divider
+     - block, 2.7 and 3.3 GHz
+     - 33
+   * - detector
+     - block, 8 trials
+     - 28
+   * - control
+     - block
+     - 2
+
+The first whole ``signoff run`` (every bench at three corners and the 20
+wake samples) took 10316 s of CPU and 1617 s on 8 cores, while a helper's
+runs shared the machine.

@@ -47,7 +47,10 @@ Ordinary operation
      - The control block drives the off-state bias to about 1.16 V at typical (vdd - 0.64 V).
      - tune bench prints ``terminal_v``, the largest voltage across any
        terminal pair of the switches and varactors, held to 1.95 V by the
-       row ``terminal_voltage`` at every corner, in CI.
+       row ``terminal_voltage`` at every corner, in CI. The switches stay
+       below 1.94 V. The varactors reach 2.04 V at ss_cold, because vtune at
+       1.6 V meets the gate's coupled swing below 0 V, so the row is missed
+       and stands on the pending list.
 
 Limits, errors and mode changes
 -------------------------------
@@ -83,7 +86,9 @@ Limits, errors and mode changes
        at ff_hot the buffer toggles weakly.
      - serious
      - Each side is AC coupled into an inverter self-biased at its own trip
-       point, gated off in power-down.
+       point, gated off in power-down. A NAND stage with en follows it, with
+       its trip point set above the first stage's bias, so a quiet tank
+       leaves lo low instead of mid-rail.
      - buffer bench (duty, swing, bias settling, phase margin of the
        self-bias loop) at every corner, in CI. The plan also asks for a fast,
        hot 1.71 V case, which is part of the crossing runs and has not been
@@ -103,8 +108,10 @@ Limits, errors and mode changes
      - Every transient bench starts in power-down and raises en through
        1 kohm with a 100 ps edge. No bench uses ``.ic`` or ``uic``.
      - ``make timestep`` runs the tune bench at 5 ps and 2.5 ps maximum
-       step and compares every point against 0.01 %. Its result is kept in
-       the design notes.
+       step and compares every point against 0.01 %. Run once: it failed,
+       with 0.061 % at code 0 and Vtune 0.8 V (trapezoidal frequency error of
+       the 5 ps step). The miss is on the pending list and in the design
+       notes.
 
 Budgets
 -------
@@ -150,7 +157,9 @@ Budgets
        shorts Rf while it lasts.
      - wake bench prints ``pgate_settle_ns``, ``oneshot_ns`` and
        ``settle_ns`` at every corner, in CI. Row ``pgate_settle`` holds the
-       80 ns budget.
+       80 ns budget. It is met at tt and ff_hot and missed at ss_cold
+       (448 ns), where most of the drift is integration error, so it stands
+       on the pending list.
    * - B5
      - Equal bank units cannot give 420 MHz of span with 180 MHz a code.
      - minor

@@ -45,7 +45,34 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (the
+core is not drawn yet), from the run ``signoff run signoff/duftank.toml``
+of 2026-12-25 at commit "Buffer: NAND second stage with en" (run folder
+``build/signoff/full2``, 1509 s on 8 cores). The worst corner is given, and
+the phase-noise figure is an estimate: Leeson's term from the loaded Q and the
+noise factor of ``.noise`` on the linearised core, plus the FM terms of the
+varactor gates, the varactor well and the tail bias.
+
+| Figure | Limit | Value | Corner | View | Status |
+|---|---|---|---|---|---|
+| tuning: best code's margin beyond the band edges | at least 0 MHz | 38.1 MHz | tt (49.5 ss_cold, 55.8 ff_hot) | schematic | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 104 ns | tt (64.8 ss_cold, 46.5 ff_hot) | schematic | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 104.5 ns | tt | schematic | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -112.0 dBc/Hz | tt (-116.5 ss_cold, -112.1 ff_hot) | schematic | met |
+| test count error | at most 1 count | 0.50 | ss_cold | schematic | met |
+| carrier at typical | 2400 to 2483.5 MHz | 2434.5 MHz | tt | schematic | met |
+| oscillation flag on the slow pin | 1 | 1 | every corner | schematic | met |
+| power-down current | at most 2 uA | 0.73 uA | ff_hot | schematic | met |
+| enabled power, test mode on | at most 14 mW | 7.52 mW | tt | schematic | met |
+| model agreement | at most 0.5 % | not built | | model | pending |
+| HD2 at the buffer output (stretch) | at most -35 dBc | -63.2 dBc | ss_cold | schematic | met |
+| phase noise at typical (stretch) | at most -116 dBc/Hz | -112.0 dBc/Hz | tt | schematic | missed |
+
+Rows of the project's own, from the design review, are met at every corner
+except two, which stand on the pending list: the largest terminal voltage of
+the varactors (2.04 V at ss_cold against 1.95 V) and the tail gate's settling
+to 1 % of its current (428 ns at ss_cold against 80 ns). The design notes
+give their causes.
 
 ## Using it
 
