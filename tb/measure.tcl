@@ -5,7 +5,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_wrdata crossings periods final_value settle_time \
-        cycle_amplitude duty count_edges harmonic_dbc decode_frame \
+        cycle_amplitude duty count_edges interval_counts harmonic_dbc decode_frame \
         leeson_dbc fm_dbc power_sum_db worst_max worst_min
 
     variable boltzmann 1.380649e-23
@@ -236,6 +236,46 @@ proc measure::count_edges {times values level t0 t1} {
         }
     }
     return $count
+}
+
+# Count sorted event times in each interval [b(i), b(i+1)) of sorted boundaries
+proc measure::interval_counts {events boundaries} {
+    if {[llength $boundaries] < 2} {
+        fail "need at least 2 boundaries, got [llength $boundaries]"
+    }
+    set previous -Inf
+    foreach b $boundaries {
+        need_number boundary $b
+        if {$b <= $previous} {
+            fail "boundaries do not increase at $b"
+        }
+        set previous $b
+    }
+    set previous -Inf
+    foreach t $events {
+        need_number event $t
+        if {$t < $previous} {
+            fail "events are not sorted at $t"
+        }
+        set previous $t
+    }
+
+    # Walk both lists once
+    set counts {}
+    set index 0
+    set total [llength $events]
+    while {$index < $total && [lindex $events $index] < [lindex $boundaries 0]} {
+        incr index
+    }
+    foreach b [lrange $boundaries 1 end] {
+        set count 0
+        while {$index < $total && [lindex $events $index] < $b} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    return $counts
 }
 
 proc measure::duty {times values level} {

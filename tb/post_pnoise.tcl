@@ -100,7 +100,7 @@ set kwell [expr {([lindex $f0_probe 3] - [lindex $f0_probe 0]) /
 
 # Add the thermal noise of the kit's resistors, which are noiseless in .noise
 # Nyquist's 4kT Re(Z) of each node counts every loss there as a resistor, so it errs high.
-set four_kt [expr {4.0 * 1.380649e-23 * $temperature}]
+set four_kt [expr {4.0 * $measure::boltzmann * $temperature}]
 foreach name {gate_resistance_ohm well_resistance_ohm pgate_resistance_ohm} {
     if {[dict get $values $name] <= 0} {
         error "post_pnoise: $name [dict get $values $name] is not positive"

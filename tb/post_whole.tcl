@@ -57,19 +57,7 @@ if {[llength $div_edges] < 2} {
     error "post_whole: [llength $div_edges] clk_div edges in the window"
 }
 set carrier_rises [measure::crossings $times [dict get $data v(lo_p)] $threshold rise]
-set ratios {}
-foreach t0 [lrange $div_edges 0 end-1] t1 [lrange $div_edges 1 end] {
-    set count_in_period 0
-    foreach t $carrier_rises {
-        if {$t >= $t1} {
-            break
-        }
-        if {$t >= $t0} {
-            incr count_in_period
-        }
-    }
-    lappend ratios $count_in_period
-}
+set ratios [measure::interval_counts $carrier_rises $div_edges]
 vco::report divide_ratio_min [tcl::mathfunc::min {*}$ratios] %d
 vco::report divide_ratio_max [tcl::mathfunc::max {*}$ratios] %d
 vco::print_figures

@@ -308,6 +308,36 @@ test count_edges-5 {empty interval} -body {
     measure::count_edges {0 1 2} {0 1 0} 0.5 1 1
 } -returnCodes error -match glob -result {*empty interval*}
 
+# interval_counts
+
+test interval_counts-1 {events split by boundaries, an event on a boundary counts in the later interval} -body {
+    measure::interval_counts {1 2 3 5 8 12} {0 2 6 10}
+} -result {1 3 1}
+
+test interval_counts-2 {sixteen and twenty-four carrier edges in two periods} -body {
+    set events {}
+    for {set i 0} {$i < 40} {incr i} {
+        lappend events [expr {$i + 0.5}]
+    }
+    measure::interval_counts $events {0 16 40}
+} -result {16 24}
+
+test interval_counts-3 {boundaries that do not increase} -body {
+    measure::interval_counts {1 2} {0 5 5}
+} -returnCodes error -match glob -result {*do not increase*}
+
+test interval_counts-4 {events out of order} -body {
+    measure::interval_counts {3 1} {0 5}
+} -returnCodes error -match glob -result {*not sorted*}
+
+test interval_counts-5 {garbled boundary} -body {
+    measure::interval_counts {1} {0 five}
+} -returnCodes error -match glob -result {*boundary*}
+
+test interval_counts-6 {one boundary} -body {
+    measure::interval_counts {1} {0}
+} -returnCodes error -match glob -result {*at least 2 boundaries*}
+
 # harmonic_dbc
 
 # Fundamental 1, second harmonic 0.1 (-20 dB), third 0.01 (-40 dB), on an uneven grid
