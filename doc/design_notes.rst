@@ -11,7 +11,8 @@ Failures and fixes
 Resistors six times too small
    The first resistor sizes assumed a res_high_po sheet of about 2 kohm per
    square. A one-resistor operating point at tt gave about 350 ohm per square
-   plus a head resistance of about 346 ohm um divided by (w + 0.156 um), so
+   plus a head resistance of about 346 ohm um divided by (w + 0.156 um)
+   (plain ngspice, tt, one resistor at a time), so
    Rb, Rf, the one-shot resistor and the bank bias resistors were all far
    below their targets. Every res_high_po was resized from that fit, and each
    size comment gives the value it aims at.
@@ -25,13 +26,15 @@ First core oscillated near 4.2 GHz
 
 Varactor tuning curve reversed at low Vtune
    With source, drain and n-well all on vtune and the gate near 0 V, raising
-   Vtune from 0.2 V first widened the depletion layer. A device sweep gave
+   Vtune from 0.2 V first widened the depletion layer. A .ac sweep of one
+   varactor over Vtune (plain ngspice at tt, schematic) gave
    12.7 fF at 0.2 V, 11.0 fF near 0.5 V and 38 fF at 1.6 V, so the carrier
    rose before it fell. The n-well now has its own bias, ``vwell``, at
    0.75 vdd (1.35 V at typical) from a res_high_po divider that is switched
    off in power-down. The capacitance then rises monotonically from about
-   7 fF to 38 fF over the Vtune range, centred near 1.0 V. The tune bench
-   counts any rising step.
+   7 fF to 38 fF over the Vtune range, centred near 1.0 V, in the same
+   sweep. The tune bench counts any rising step and found none at any corner
+   in the second full ``signoff run`` (build/signoff/full2, schematic).
 
 Tail gate pulled up by leakage at ff_hot
    At ff_hot the tail gate drifted upward for microseconds after the
@@ -48,8 +51,10 @@ Tail gate pulled up by leakage at ff_hot
 
 Tail gate drift at ss_cold is mostly integration error
    At ss_cold the tail gate still moves away from the diode voltage after the
-   one-shot, by about 1 mV every 100 ns, so ``pgate_settle`` reads 428 to 448 ns
-   against the 80 ns budget. The diode node stays constant to 0.01 mV, so
+   one-shot, by about 1 mV every 100 ns, so ``pgate_settle`` reads 448 ns
+   in the first full ``signoff run`` and 428 ns in the second, against the
+   80 ns budget (schematic). In a copy of the ss_cold wake deck, rerun with
+   plain ngspice for 300 ns, the diode node stays constant to 0.01 mV, so
    the drift is a net current of some 40 nA out of pgate. No device on pgate
    is expected to sink that at -40 C. Rerunning the first 300 ns with a 2.5 ps maximum
    step cut the drift to 0.4 times its value at 5 ps, and the gear method
@@ -59,7 +64,8 @@ Tail gate drift at ss_cold is mostly integration error
    ripple on it, shows the settling within the budget.
 
 Buffer output rested mid-rail with a quiet tank
-   With the bias current off, the noosc bench read a count of 58 at ff_hot.
+   With the bias current off, the noosc bench read a count of 58 at ff_hot
+   (``signoff sim`` at ff_hot, schematic; 60 in the first full ``signoff run``).
    The tank was quiet, but each first inverter sat at its own trip point and
    the output inverter's trip point was too close to it, so lo_p rested near
    1.2 V. A TSPC stage whose clock rests mid-rail runs as a ring oscillator,
@@ -68,19 +74,24 @@ Buffer output rested mid-rail with a quiet tank
    30 mV (ss_cold) to 90 mV (ff_hot) above the first stage's bias, so a quiet
    tank leaves lo within 0.02 % of vss at every corner, and en low holds lo
    low in power-down. The duty cycle moved closer to 50 % (50.1 % at tt,
-   51.3 % at ff_hot).
+   51.3 % at ff_hot), and noosc reads 0 at every corner (second full
+   ``signoff run``, schematic). The rest levels come from the buffer deck
+   with no drive, rerun with plain ngspice at each corner.
 
 Divider makes edges with its clock stopped
    With lo held low, the TSPC stages' dynamic nodes float, drift through
    mid-rail by leakage and clock the next stage. At ff_hot the noosc run
-   showed 34 clk_div transitions in bursts, and at ff, 1.71 V and 85 C the
+   (``signoff sim``, schematic) showed 34 clk_div transitions in bursts, and
+   in a plain ngspice copy of it at ff, 1.71 V and 85 C the
    last burst reached 574 ns, inside the counting window. The count still
    read 0 in both runs, but nothing guarantees it. Keepers on the floating nodes of
    ``tspc_div2`` are not built yet, and the case is on the pending list.
 
 Detector missed a large carrier at ss_cold
    In the whole circuit at ss_cold the tank swung 1.17 V differential peak
-   and the flag never set. The comparator's side r holds the peak follower
+   and the flag never set (``signoff sim`` and the first full ``signoff
+   run``, schematic). The node voltages below come from a plain ngspice copy
+   of that deck and of the detector bench. The comparator's side r holds the peak follower
    output, about 0.49 V, and the zero reference. With pfet_01v8 inputs the
    tail node reached only 1.60 V at 1.71 V and -40 C, where the input's
    threshold is 1.16 V with body effect, so the device on the peak was
@@ -89,11 +100,13 @@ Detector missed a large carrier at ss_cold
    thr - zero. The inputs are now pfet_01v8_lvt of the same size, and the
    detector bench also checks the flag at 1.4 V differential peak, at its
    own threshold and at the 0.15 V that the macro benches use (row
-   ``detector_large``). The offset sigma rises from about 18 mV to 28 mV.
+   ``detector_large``). The offset sigma, computed from the kit's Pelgrom
+   coefficients, rises from about 18 mV to 28 mV. The flag now reads 1 at
+   every corner (second full ``signoff run``, schematic).
 
 Varactor terminal voltage above 1.95 V
    The tune bench reads 2.02 V at tt, 2.04 V at ss_cold and 1.99 V at ff_hot
-   across the varactors. The pair is vtune at 1.6 V against the varactor
+   across the varactors (second full ``signoff run``, schematic). The pair is vtune at 1.6 V against the varactor
    gate, which sits at 0 V through Rb and swings about 0.42 V below it with
    the coupled tank. The swing at the gate is the coupling ratio
    Cc / (Cc + Cvar), about 0.73, times the tank swing. Lowering the ratio to

@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before design work started, by working concrete cases
 through it at the worst corner. A second reading of the plan added three cases
 (R1 to R3). This table keeps each finding with its severity, the fix now in
-the design, and the bench or run that covers it. A "signoff sim" run is one
-bench at one corner on the schematic; "CI" is ``signoff run
-signoff/duftank.toml`` as called by ``make test``. Every figure quoted here is
-from the schematic.
+the design, and the bench or run that covers it. "In CI" means that the bench
+runs at tt, ss_cold and ff_hot in ``signoff run signoff/duftank.toml``, as
+called by ``make test``. Each such bench has run in the second full
+``signoff run`` (build/signoff/full2, after the buffer change) and in
+``.ci/run`` on a clean clone of main at the end of the same step. Every
+figure quoted here is from the schematic, from the second full run unless
+the row names another run.
 
 Ordinary operation
 ------------------
@@ -91,8 +94,9 @@ Limits, errors and mode changes
        leaves lo low instead of mid-rail.
      - buffer bench (duty, swing, bias settling, phase margin of the
        self-bias loop) at every corner, in CI. The plan also asks for a fast,
-       hot 1.71 V case, which is part of the crossing runs and has not been
-       run yet.
+       hot 1.71 V case. It was run once with plain ngspice on a copy of the
+       buffer bench (duty 51.4 %, swing 107 %, phase margin 96 deg) and is
+       not in CI. It belongs to the crossing runs on the pending list.
    * - L4
      - The bank's off-state bias returned to the inverted code, so every bank
        drain sat at vdd in power-down and leaked.
@@ -108,7 +112,8 @@ Limits, errors and mode changes
      - Every transient bench starts in power-down and raises en through
        1 kohm with a 100 ps edge. No bench uses ``.ic`` or ``uic``.
      - ``make timestep`` runs the tune bench at 5 ps and 2.5 ps maximum
-       step and compares every point against 0.01 %. Run once: it failed,
+       step and compares every point against 0.01 %. Run once, on the
+       design before the pgate pull-up change, outside CI: it failed,
        with 0.061 % at code 0 and Vtune 0.8 V (trapezoidal frequency error of
        the 5 ps step). The miss is on the pending list and in the design
        notes.
@@ -139,8 +144,10 @@ Budgets
      - Each code of the tune bench is one transient that steps Vtune, the en
        sequence is its own bench, and the whole-circuit run ends 50 ns after
        the flag bit.
-     - ``make cpu`` records the CPU time of every bench at typical. The
-       figures are in the design notes.
+     - ``make cpu`` records the CPU time of every bench at typical. It has
+       not been run in full. The design notes give the CPU time of single
+       timed ``signoff sim`` runs and of the full runs (1509 s on 8 cores
+       for the second).
    * - B3
      - 1.9 mA into a 317 ohm tank cannot give the 0.8 V amplitude floor, and
        the phase-noise budget did not close.
@@ -216,6 +223,7 @@ Second reading
      - serious
      - The control block gates ref with en and test (``ref_gated``), so the
        counter sees no clock in power-down.
-     - The control bench checks ``ref_gated_ok``. The routed counter's
+     - The control bench prints ``ref_gated_ok`` (1 at every corner in the
+       second full run), in CI. The routed counter's
        power-down current needs the logic flow, which is not built yet, and
        stands on the pending list.
