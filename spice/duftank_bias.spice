@@ -1,6 +1,6 @@
 * Duftank bias
 
-.subckt duftank_bias ibias en fast pgate vwell vdd vss
+.subckt duftank_bias ibias en fast pgate vwell vgate vdd vss
 
 * diode reference, one unit of the tail
 xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=18 nf=1
@@ -26,11 +26,13 @@ xfast_p ibias fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
 xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* varactor well bias at 0.75 vdd, drawn only while enabled
-* A low-value divider is used because its noise moves the varactors through the well.
-xwell_top vdd vwell vss sky130_fd_pr__res_high_po w=2 l=13.1
-xwell_bottom vwell well_sink vss sky130_fd_pr__res_high_po w=2 l=41.7
-xwell_switch well_sink en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.2
+* varactor well on vdd through a filter, no DC current
+xwell_res vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=100
 xwell_cap vwell vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* varactor gate bias near 0.2 vdd, drawn only while enabled
+xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=72
+xgate_bottom vgate gate_sink vss sky130_fd_pr__res_high_po w=0.35 l=18
+xgate_switch gate_sink en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends duftank_bias

@@ -1,13 +1,16 @@
 * Duftank core
 
-.subckt duftank_core tank_p tank_n vtune vwell bank0 bank1 bank_off0 bank_off1 pgate vdd vss
+.subckt duftank_core tank_p tank_n vtune vwell vgate bank0 bank1 bank_off0 bank_off1 pgate vdd vss
 
 * tail, 25 fingers of the bias diode's 18 um unit
 xtail source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=450 nf=25
 + ad=67.5 as=70.2 pd=474 ps=493
 
-* noise filter capacitor on the tail gate
-xcf pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* noise filter capacitor on the tail gate, four 30 um units (7.3 pF)
+xcf1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf3 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf4 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS pair in its own n-well on its source, for headroom at ss and -40 C
 xpp tank_p tank_n source_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=16
@@ -21,13 +24,15 @@ xnp tank_p tank_n vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=8
 xnn tank_n tank_p vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=8
 + ad=5.8 as=6.5 pd=46.3 ps=52
 
-* varactor coupling, three times the varactor's largest capacitance
-xccp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xccn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+* varactor coupling, three times the varactor's largest capacitance, two 26.2 um units a side
+xccp1 tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xccp2 tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xccn1 tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xccn2 tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 
-* varactor gate return, 1.5 kohm keeps the FM noise of Rb low
-xrbp gate_p vss vss sky130_fd_pr__res_high_po w=1 l=3.2
-xrbn gate_n vss vss sky130_fd_pr__res_high_po w=1 l=3.2
+* varactor gate return to vgate, 1.4 kohm keeps the FM noise of Rb low
+xrbp gate_p vgate vss sky130_fd_pr__res_high_po w=1.41 l=4.9
+xrbn gate_n vgate vss sky130_fd_pr__res_high_po w=1.41 l=4.9
 
 * inversion-mode varactors, n-well on a fixed bias so C rises monotonically with vtune
 xvp vtune gate_p vtune vwell sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=48
