@@ -1,6 +1,6 @@
 * Duftank control
 
-.subckt duftank_control en test band0 band1 ref fast tank_p bank0 bank1 bank_off0 bank_off1
+.subckt duftank_control en test band0 band1 ref fast boost tank_p bank0 bank1 bank_off0 bank_off1
 + run ref_gated vdd vss
 
 * buffer the enable
@@ -39,6 +39,24 @@ xdone_p done trip_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 xsnap timer trip_b en_high vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
 
+* early tap, a second timer at 0.42 of the first
+* Its own RC, with the same trip stage, ends the boost and fires the kick some 45 ns
+* after en, so the build-up ends while the fast-charge switch still holds pgate.
+xearly_res en_high early_timer vss sky130_fd_pr__res_high_po w=0.35 l=75.5
+xearly_cap early_timer vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xearly_clear early_timer en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xearly_trip_n early_b early_timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+xearly_trip_p early_b early_timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xearly_n early early_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xearly_p early early_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xearly_snap early_timer early_b en_high vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+
 * gate the pulse with the enable
 xfast_nor_n1 fast_int en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
@@ -59,10 +77,24 @@ xfast_drv_n fast fast_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 xfast_drv_p fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* kick tank_p when the pulse ends
-xkick_inv_n kick_b done vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
+* boost the tail gate's charge until the early tap
+xboost_nand_n1 boost_b fast_int boost_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xboost_nand_n2 boost_mid early_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xboost_nand_p1 boost_b fast_int vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xboost_nand_p2 boost_b early_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xboost_drv_n boost boost_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xboost_drv_p boost boost_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* kick tank_p at the early tap
+xkick_inv_n kick_b early vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
-xkick_inv_p kick_b done vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
+xkick_inv_p kick_b early vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 xkick_drv_n kick kick_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16

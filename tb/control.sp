@@ -25,7 +25,7 @@ rband1 band1_src band1 1k
 vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 15.125n 31.25n)
 rref ref_src ref 1k
 
-xdut en test band0 band1 ref fast tank_p bank0 bank1 bank_off0 bank_off1 run ref_gated vdd 0
+xdut en test band0 band1 ref fast boost tank_p bank0 bank1 bank_off0 bank_off1 run ref_gated vdd 0
 + duftank_control
 
 * stand-in tank node, 2.8 pF returned to 0.65 V
@@ -35,6 +35,7 @@ vtank_cm tank_cm 0 0.65
 
 * next-stage loads: fast-charge switch, bank switch gates, bank bias networks
 xload_fast fast 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xload_boost boost 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xload_bank0 bank0 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xload_bank1 bank1 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xbias0_res_p bank_off0 bit0_p 0 sky130_fd_pr__res_high_po w=0.35 l=39
@@ -48,7 +49,7 @@ xbias1_cap_n bit1_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 .control
 set num_threads=1
-save v(en) v(fast) v(tank_p) v(bank0) v(bank_off0) v(bank_off1) v(run) v(ref_gated) i(vdd)
+save v(en) v(fast) v(boost) v(tank_p) v(bank0) v(bank_off0) v(bank_off1) v(run) v(ref_gated) i(vdd)
 tran 50p 860n 0 200p
 set tran_plot = $curplot
 
@@ -77,13 +78,25 @@ if rise_start lt 0 or fall_start lt 0 or rise_60 lt 0 or fall_60 lt 0 or rise_20
   let failures = failures + 1
 end
 let oneshot = (fall_start - rise_start) * 1e9
+
+* early tap after the first rising edge of en, at the end of the boost
+let en_rise = -1
+let boost_fall = -1
+meas tran en_rise when v(en)=$&half rise=1
+meas tran boost_fall when v(boost)=$&half fall=1
+if en_rise lt 0 or boost_fall lt 0
+  echo "error: en or boost has no edge"
+  let failures = failures + 1
+end
+let kick_delay = (boost_fall - en_rise) * 1e9
+let kick_lead = (fall_start - boost_fall) * 1e9
 let after_60 = (fall_60 - rise_60) * 1e9
 let after_20 = (fall_20 - rise_20) * 1e9
 let after_5 = (fall_5 - rise_5) * 1e9
 
-* step on tank_p at the end of the first pulse
-let before_kick = fall_start - 1n
-let after_kick = fall_start + 3n
+* step on tank_p at the early tap
+let before_kick = boost_fall - 1n
+let after_kick = boost_fall + 3n
 let tank_before = -9
 let tank_after = -9
 meas tran tank_before find v(tank_p) at=$&before_kick
@@ -152,6 +165,8 @@ if failures gt 0
   quit 1
 end
 echo "oneshot_ns = $&oneshot"
+echo "kick_delay_ns = $&kick_delay"
+echo "kick_lead_ns = $&kick_lead"
 echo "oneshot_after_60_ns = $&after_60"
 echo "oneshot_after_20_ns = $&after_20"
 echo "oneshot_after_5_ns = $&after_5"

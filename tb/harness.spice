@@ -13,8 +13,12 @@
 .include $ROOT/tb/mixer_load.spice
 .include $ROOT/tb/logic_load.spice
 
-* supply and static pins, each through its source resistance
-vdd vdd 0 {vdd}
+* supply from the radio's LDO, 1 ohm of output resistance and 100 pF of local decoupling
+vdd vdd_ldo 0 {vdd}
+rldo vdd_ldo vdd 1
+cdecouple vdd 0 100p
+
+* static pins, each through its source resistance
 ren en_source en 1k
 rtest test_source test 1k
 rband0 band0_source band0 1k

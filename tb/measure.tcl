@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_wrdata crossings periods final_value settle_time \
+    namespace export read_wrdata crossings periods final_value mean_between settle_time \
         cycle_amplitude duty count_edges interval_counts harmonic_dbc decode_frame \
         leeson_dbc fm_dbc power_sum_db worst_max worst_min
 
@@ -327,6 +327,37 @@ proc measure::final_value {times values t_from} {
         set v0 $v1
     }
     return [expr {$area / ($t1 - [lindex $points 0])}]
+}
+
+# Time average from t0 to t1, with the ends interpolated so that whole periods average out
+proc measure::mean_between {times values t0 t1} {
+    need_series $times $values
+    need_number t0 $t0
+    need_number t1 $t1
+    if {$t1 <= $t0} {
+        fail "empty interval from $t0 to $t1"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "interval from $t0 to $t1 runs past the data"
+    }
+    set index 0
+    set previous_t $t0
+    set previous_v [interpolate $times $values $t0 index]
+    set area 0.0
+    foreach t $times v $values {
+        if {$t <= $t0} {
+            continue
+        }
+        if {$t >= $t1} {
+            break
+        }
+        set area [expr {$area + ($previous_v + $v) * ($t - $previous_t) / 2.0}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set end_v [interpolate $times $values $t1 index]
+    set area [expr {$area + ($previous_v + $end_v) * ($t1 - $previous_t) / 2.0}]
+    return [expr {$area / ($t1 - $t0)}]
 }
 
 proc measure::settle_time {times values final tol_rel t_ref} {

@@ -19,7 +19,7 @@ ibias ibias 0 pwl(0 0 10n 0 11n 100u 310n 100u 311n 0)
 
 .control
 save i(vdd)
-tran 5p 1110n 0 5p
+tran 20p 1110n 0 20p
 
 * average each slot over its last two reference periods
 meas tran idd0 avg i(vdd) from=347.5n to=410n

@@ -18,9 +18,7 @@ ibias ibias 0 dc 100u pulse(0 100u 10n 1n 1n 2u 4u)
 * small-signal probes, idle in the transients
 iac tank_n tank_p dc 0 ac 0
 isource 0 xdut.xcore.source_p dc 0 ac 0
-igate 0 xdut.xcore.gate_p dc 0 ac 0
 iwell 0 xdut.vwell dc 0 ac 0
-ipgate 0 xdut.pgate dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -78,23 +76,33 @@ echo "noise_active_v2 = $&active"
 destroy all
 alter @iac[acmag] = 0
 
-* baseband noise at the varactor gate, the well and the tail source
+* baseband noise at the varactor gate, the gate bias, the well and the tail
+* The kit's res_high_po is noisy in .noise, so each node's total already holds its resistors.
 op
 noise v(xdut.xcore.gate_p) iac lin 1 1meg 1meg 1
 setplot noise1
-let gate_noise = onoise_spectrum^2
-echo "gate_noise_v2 = $&gate_noise"
+let rb_noise = onoise_r.xdut.xcore.xrbp.rbody^2 + onoise_r.xdut.xcore.xrbp.rhead^2
+echo "rb_noise_v2 = $&rb_noise"
+destroy all
+noise v(xdut.vgate) iac lin 1 1meg 1meg 1
+setplot noise1
+let vgate_noise = onoise_spectrum^2
+echo "vgate_noise_v2 = $&vgate_noise"
 destroy all
 noise v(xdut.vwell) iac lin 1 1meg 1meg 1
 setplot noise1
 let well_noise = onoise_spectrum^2
 echo "well_noise_v2 = $&well_noise"
 destroy all
+noise v(xdut.pgate) iac lin 1 1meg 1meg 1
+setplot noise1
+let pgate_noise = onoise_spectrum^2
+echo "pgate_noise_v2 = $&pgate_noise"
+destroy all
 noise v(xdut.xcore.source_p) iac lin 1 1meg 1meg 1
 setplot noise1
-let tail_path = onoise.m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8^2
-let tail_path = tail_path + onoise.m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8^2
-echo "tail_path_noise_v2 = $&tail_path"
+let tail_own = onoise.m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8^2
+echo "tail_own_noise_v2 = $&tail_own"
 destroy all
 
 * impedance that turns the tail current noise into source_p voltage
@@ -105,48 +113,21 @@ echo "source_impedance_ohm = $&source_z"
 destroy all
 alter @isource[acmag] = 0
 
-* resistance of each baseband node at 1 MHz
-* The kit's res_high_po is noiseless in ngspice, so the post script adds 4kT Re(Z) of
-* these nodes to the device noise that .noise finds there.
-alter @igate[acmag] = 1
-ac lin 1 1meg 1meg
-let gate_r = real(v(xdut.xcore.gate_p))
-echo "gate_resistance_ohm = $&gate_r"
-destroy all
-alter @igate[acmag] = 0
-alter @iwell[acmag] = 1
-ac lin 1 1meg 1meg
-let well_r = real(v(xdut.vwell))
-echo "well_resistance_ohm = $&well_r"
-destroy all
-alter @iwell[acmag] = 0
-alter @ipgate[acmag] = 1
-ac lin 1 1meg 1meg
-let pgate_r = real(v(xdut.pgate))
-echo "pgate_resistance_ohm = $&pgate_r"
-destroy all
-alter @ipgate[acmag] = 0
-
-* resonance shifts for Kvco, gate and well sensitivity
+* resonance shifts for Kvco and the well sensitivity
+* The well sits behind a large resistance, so a fraction of a microampere moves it some 20 mV.
 alter @iac[acmag] = 1
 let step = 0
-while step < 4
+while step < 3
   if step = 1
     alter vvtune dc = 0.92
   end
   if step = 2
     alter vvtune dc = 0.9
-    alter igate dc = 10u
-  end
-  if step = 3
-    alter igate dc = 0
-    alter iwell dc = 20u
+    alter iwell dc = 0.2u
   end
   op
-  let gate_v = v(xdut.xcore.gate_p)
   let well_v = v(xdut.vwell)
   let tune_v = v(vtune)
-  echo "probe_gate_v$&step = $&gate_v"
   echo "probe_well_v$&step = $&well_v"
   echo "probe_tune_v$&step = $&tune_v"
   destroy all

@@ -42,10 +42,9 @@ proc resonance {path} {
 
 puts "post_pnoise: reading $folder"
 set values [logged $folder]
-foreach name {op_gm_n_s op_gm_p_s noise_total_v2 noise_active_v2 gate_noise_v2 well_noise_v2
-        tail_path_noise_v2 source_impedance_ohm probe_gate_v0 probe_gate_v2 probe_well_v0
-        probe_well_v3 probe_tune_v0 probe_tune_v1 op_gm_tail_s gate_resistance_ohm
-        well_resistance_ohm pgate_resistance_ohm} {
+foreach name {op_gm_n_s op_gm_p_s op_gm_tail_s noise_total_v2 noise_active_v2 rb_noise_v2
+        vgate_noise_v2 well_noise_v2 pgate_noise_v2 tail_own_noise_v2 source_impedance_ohm
+        probe_well_v0 probe_well_v2 probe_tune_v0 probe_tune_v1} {
     if {![dict exists $values $name]} {
         error "post_pnoise: the deck did not report $name"
     }
@@ -88,36 +87,29 @@ set factor_db [expr {10.0 * log10($factor)}]
 
 # Sensitivities from the resonance shifts
 set f0_probe {}
-foreach step {0 1 2 3} {
+foreach step {0 1 2} {
     lappend f0_probe [lindex [resonance [file join $folder pnoise_probe$step]] 0]
 }
 set kvco [expr {([lindex $f0_probe 1] - [lindex $f0_probe 0]) /
     ([dict get $values probe_tune_v1] - [dict get $values probe_tune_v0])}]
-set kgate [expr {([lindex $f0_probe 2] - [lindex $f0_probe 0]) /
-    ([dict get $values probe_gate_v2] - [dict get $values probe_gate_v0])}]
-set kwell [expr {([lindex $f0_probe 3] - [lindex $f0_probe 0]) /
-    ([dict get $values probe_well_v3] - [dict get $values probe_well_v0])}]
-
-# Add the thermal noise of the kit's resistors, which are noiseless in .noise
-# Nyquist's 4kT Re(Z) of each node counts every loss there as a resistor, so it errs high.
-set four_kt [expr {4.0 * $measure::boltzmann * $temperature}]
-foreach name {gate_resistance_ohm well_resistance_ohm pgate_resistance_ohm} {
-    if {[dict get $values $name] <= 0} {
-        error "post_pnoise: $name [dict get $values $name] is not positive"
-    }
+set well_step [expr {[dict get $values probe_well_v2] - [dict get $values probe_well_v0]}]
+if {abs($well_step) < 1e-3 || abs($well_step) > 0.1} {
+    error "post_pnoise: the well probe moved vwell by $well_step V, outside 1 to 100 mV"
 }
-set gate_noise [expr {[dict get $values gate_noise_v2] + $four_kt * [dict get $values gate_resistance_ohm]}]
-set well_noise [expr {[dict get $values well_noise_v2] + $four_kt * [dict get $values well_resistance_ohm]}]
-set pgate_noise [expr {$four_kt * [dict get $values pgate_resistance_ohm]}]
+set kwell [expr {([lindex $f0_probe 2] - [lindex $f0_probe 0]) / $well_step}]
 
 # Estimate the phase noise at 1 MHz
+# The varactor's capacitance follows vtune - vgate, so vgate acts with the full Kvco and each
+# gate's own Rb with half of it. The two Rb are independent, so their terms add in power.
 set leeson [measure::leeson_dbc $factor_db $temperature $power $frequency(nominal) $quality $offset]
-set varactor [expr {[measure::fm_dbc [expr {abs($kgate)}] $gate_noise $offset] + 10.0 * log10(2.0)}]
-set well [measure::fm_dbc [expr {abs($kwell)}] $well_noise $offset]
-set tail_noise [expr {[dict get $values tail_path_noise_v2] / [dict get $values source_impedance_ohm] ** 2
-    + $pgate_noise * [dict get $values op_gm_tail_s] ** 2}]
+set varactor [expr {[measure::fm_dbc [expr {abs($kvco) / 2.0}] [dict get $values rb_noise_v2] $offset]
+    + 10.0 * log10(2.0)}]
+set gate_bias [measure::fm_dbc [expr {abs($kvco)}] [dict get $values vgate_noise_v2] $offset]
+set well [measure::fm_dbc [expr {abs($kwell)}] [dict get $values well_noise_v2] $offset]
+set tail_noise [expr {[dict get $values tail_own_noise_v2] / [dict get $values source_impedance_ohm] ** 2
+    + [dict get $values pgate_noise_v2] * [dict get $values op_gm_tail_s] ** 2}]
 set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
-set total_pn [measure::power_sum_db $leeson $varactor $well $tail_fm]
+set total_pn [measure::power_sum_db $leeson $varactor $gate_bias $well $tail_fm]
 
 vco::report f0_mhz [expr {$frequency(nominal) / 1e6}]
 vco::report amplitude_v $amplitude(nominal)
@@ -127,11 +119,11 @@ vco::report tank_loss_ohm [expr {1.0 / $loss}]
 vco::report signal_power_mw [expr {$power * 1e3}]
 vco::report noise_factor_db $factor_db
 vco::report kvco_mhz_per_v [expr {abs($kvco) / 1e6}]
-vco::report kgate_mhz_per_v [expr {abs($kgate) / 1e6}]
 vco::report kwell_mhz_per_v [expr {abs($kwell) / 1e6}]
 vco::report pushing_mhz_per_ma [expr {$pushing / 1e9}]
 vco::report leeson_dbc $leeson
 vco::report fm_varactor_dbc $varactor
+vco::report fm_vgate_dbc $gate_bias
 vco::report fm_well_dbc $well
 vco::report fm_tail_dbc $tail_fm
 vco::report pn_1mhz_dbc $total_pn

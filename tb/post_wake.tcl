@@ -27,14 +27,47 @@ if {[llength $up] != 1 || [llength $down] != 1} {
 }
 vco::report oneshot_ns [expr {([lindex $down 0] - [lindex $up 0]) * 1e9}]
 
-# Settle the tail gate to 1 % of the final tail current
+# Judge every slow node against its DC target over whole carrier periods at the end
+# Each may move the carrier by a quarter of the 0.1 % budget (0.61 MHz at 2.44 GHz): 1 mV
+# on pgate at about 0.6 MHz/mV, 1.7 mV on the varactor bias at the 350 MHz/V Kvco budget.
+set rises [measure::crossings $times $vdiff 0.0 rise]
+set check_rises {}
+foreach t $rises {
+    if {$t >= [lindex $times end] - 20e-9} {
+        lappend check_rises $t
+    }
+}
+if {[llength $check_rises] < 2} {
+    error "post_wake: [llength $check_rises] carrier periods in the last 20 ns"
+}
+set check_from [lindex $check_rises 0]
+set check_to [lindex $check_rises end]
+foreach {node target limit} {
+    pgate diode 1e-3
+    vwell vwell_target 1.7e-3
+    vgate vgate_target 1.7e-3
+    gate_p vgate 1.7e-3
+    gate_n vgate 1.7e-3
+} {
+    set error_v [vco::steady_error $times [dict get $data $node] [dict get $data $target] \
+        $check_from $check_to]
+    if {abs($error_v) > $limit} {
+        error [format "post_wake: %s is %.2f mV from its DC target at the end of the run,\
+            more than %.1f mV, so the run has not reached steady state" \
+            $node [expr {$error_v * 1e3}] [expr {$limit * 1e3}]]
+    }
+    vco::report ${node}_error_mv [expr {$error_v * 1e3}]
+}
+
+# Settle the tail gate to 1 % of the tail current, against the diode node
+# No DC current flows in Rf, so the diode node's voltage is the value that pgate must reach.
 set t_final [expr {[lindex $times end] - 50e-9}]
 set tail_id [expr {abs([measure::final_value $times [dict get $data tail_id] $t_final])}]
 set tail_gm [measure::final_value $times [dict get $data tail_gm] $t_final]
+set diode [measure::final_value $times [dict get $data diode] $t_final]
 lassign [vco::columns [vco::window_average $times [dict get $data pgate] 4e-9]] pgate_times pgate
-set pgate_final [measure::final_value $pgate_times $pgate $t_final]
-set tolerance [expr {0.01 * $tail_id / $tail_gm / abs($pgate_final)}]
-set pgate_settle [measure::settle_time $pgate_times $pgate $pgate_final $tolerance $en_edge]
+set tolerance [expr {0.01 * $tail_id / $tail_gm / abs($diode)}]
+set pgate_settle [measure::settle_time $pgate_times $pgate $diode $tolerance $en_edge]
 vco::report pgate_settle_ns [expr {$pgate_settle * 1e9}]
 
 # Report the headroom after settling

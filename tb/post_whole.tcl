@@ -46,6 +46,13 @@ vco::report expected_count $expected
 vco::report count_error [expr {abs($count - $expected)}]
 vco::report carrier_mhz [expr {[vco::mean_frequency $times [dict get $data vdiff] $window_start $window_end] / 1e6}]
 
+# Count carrier cycles as rising zero crossings of the tank, so that a buffer or
+# divider that drops an edge shows up against the count
+set carrier_rises [measure::crossings $times [dict get $data vdiff] 0.0 rise]
+set window_cycles [lindex [measure::interval_counts $carrier_rises [list $window_start $window_end]] 0]
+vco::report window_cycles $window_cycles %d
+vco::report carrier_count_error [expr {abs($count - $window_cycles / 16.0)}]
+
 # Count carrier cycles in every clk_div period of the window
 set div_edges {}
 foreach t [measure::crossings $times [dict get $data v(clk_div)] $threshold rise] {
@@ -56,7 +63,6 @@ foreach t [measure::crossings $times [dict get $data v(clk_div)] $threshold rise
 if {[llength $div_edges] < 2} {
     error "post_whole: [llength $div_edges] clk_div edges in the window"
 }
-set carrier_rises [measure::crossings $times [dict get $data v(lo_p)] $threshold rise]
 set ratios [measure::interval_counts $carrier_rises $div_edges]
 vco::report divide_ratio_min [tcl::mathfunc::min {*}$ratios] %d
 vco::report divide_ratio_max [tcl::mathfunc::max {*}$ratios] %d

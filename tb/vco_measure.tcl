@@ -171,3 +171,10 @@ proc vco::window_average {times values width} {
     }
     return $result
 }
+
+# Mean difference of a node from its target between t0 and t1
+proc vco::steady_error {times values target_values t0 t1} {
+    set node [measure::mean_between $times $values $t0 $t1]
+    set target [measure::mean_between $times $target_values $t0 $t1]
+    return [expr {$node - $target}]
+}

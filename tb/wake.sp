@@ -15,7 +15,8 @@ vvtune vtune_source 0 {vtune}
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
-save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(xdut.xcore.source_p)
+save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v(ibias) v(xdut.xcore.source_p)
++ v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 + @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
 tran 5p 650n 0 5p
 set wr_singlescale
@@ -25,6 +26,13 @@ let tail_gm = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
 let source_p = v(xdut.xcore.source_p)
 let fast = v(xdut.fast)
 let pgate = v(xdut.pgate)
-wrdata wake.txt v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm
+let diode = v(ibias)
+let boost = v(xdut.boost)
+let vgate = v(xdut.vgate)
+let vwell = v(xdut.vwell)
+let gate_p = v(xdut.xcore.gate_p)
+let gate_n = v(xdut.xcore.gate_n)
+wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id tail_gm
++ vgate vwell gate_p gate_n
 .endc
 .end

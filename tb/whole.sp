@@ -20,11 +20,11 @@ xcounter ref_gated clk_div run flag sout duftank_counter_logic
 csout sout 0 1p
 
 .control
-save v(tank_p) v(tank_n) v(lo_p) v(clk_div) v(ref_gated) v(sout)
+save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
 tran 5p 1.56u 0 5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)
-wrdata whole vdiff v(lo_p) v(clk_div) v(ref_gated) v(sout)
+wrdata whole vdiff v(clk_div) v(ref_gated) v(sout)
 .endc
 .end

@@ -188,6 +188,24 @@ test periods-2 {one rising crossing is not a period} -body {
 
 # final_value
 
+test mean_between-1 {ramp between points off the grid} -body {
+    # v = 2 t on a 1 s grid; the mean from 0.5 to 2.5 is 2 * 1.5 = 3
+    near [measure::mean_between {0 1 2 3} {0 2 4 6} 0.5 2.5] 3.0 1e-12
+} -result 1
+
+test mean_between-2 {step weighted by time} -body {
+    # 1 V for 0.25 s then 3 V for 1 s (with a linear edge from 1 to 1.0001 s)
+    near [measure::mean_between {0 1 1.0001 3} {1 1 3 3} 0.75 2.0] 2.6 1e-3
+} -result 1
+
+test mean_between-3 {interval past the data} -body {
+    measure::mean_between {0 1 2} {1 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {*runs past the data*}
+
+test mean_between-4 {garbled value} -body {
+    measure::mean_between {0 1 2} {1 x 1} 0.5 1.5
+} -returnCodes error -match glob -result {*non-number*}
+
 test final_value-1 {time-weighted mean of a ramp on an uneven grid} -body {
     measure::final_value {0 1 2 10} {0 1 2 10} 0
 } -result 5.0

@@ -272,9 +272,11 @@ proc failure {run pattern} {
 
 # wake.txt on a 12.5 ps grid to 250 ns. The carrier starts at the en edge,
 # 10.05 ns; see startup_value. The tank common mode is 0.7 V, source_p 1.5 V,
-# the tail carries 2 mA at 20 mS, and pgate falls from 1.4 V to 0.9 V with a
-# 10 ns time constant.
-proc write_wake {folder {oneshot_edges {}}} {
+# the tail carries 2 mA at 20 mS, and pgate falls from 1.4 V to pgate_final
+# with a 10 ns time constant against a diode node at 0.9 V. vwell sits at its
+# 1.8 V target, and vgate and both varactor gates at 0.3 V plus vgate_drift
+# decaying with a 100 ns time constant, against a vgate target of 0.3 V.
+proc write_wake {folder {oneshot_edges {}} {pgate_final 0.9} {vgate_drift 0.0}} {
     if {$oneshot_edges eq ""} {
         set oneshot_edges [pulse_edges 10.3e-9 5e-9]
     }
@@ -283,18 +285,28 @@ proc write_wake {folder {oneshot_edges {}}} {
     set tank_p {}
     set tank_n {}
     set pgate {}
+    set vgate {}
+    set gate_p {}
+    set gate_n {}
     foreach t $times {
         set half [expr {[startup_value $t $t_ref] / 2.0}]
         lappend tank_p [expr {0.7 + $half}]
         lappend tank_n [expr {0.7 - $half}]
-        lappend pgate [expr {$t < $t_ref ? 1.4 : 0.9 + 0.5 * exp(-($t - $t_ref) / 10e-9)}]
+        lappend pgate [expr {$t < $t_ref ? 1.4 : $pgate_final + 0.5 * exp(-($t - $t_ref) / 10e-9)}]
+        set bias [expr {0.3 + $vgate_drift * exp(-$t / 100e-9)}]
+        lappend vgate $bias
+        lappend gate_p [expr {$bias + 0.5 * $half}]
+        lappend gate_n [expr {$bias - 0.5 * $half}]
     }
     set en [logic_wave $times [list [list $t_ref 1]] 0.1e-9 1.8]
     set fast [logic_wave $times $oneshot_edges 0.1e-9 1.8]
     write_wrdata [file join $folder wake.txt] \
-        {time v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm} \
-        [list $times $tank_p $tank_n $en $fast $pgate [constant $times 1.5] \
-            [constant $times -2e-3] [constant $times 20e-3]]
+        {time v(tank_p) v(tank_n) v(en) fast pgate diode source_p tail_id tail_gm
+            vgate vgate_target vwell vwell_target gate_p gate_n} \
+        [list $times $tank_p $tank_n $en $fast $pgate [constant $times 0.9] \
+            [constant $times 1.5] [constant $times -2e-3] [constant $times 20e-3] \
+            $vgate [constant $times 0.3] [constant $times 1.8] [constant $times 1.8] \
+            $gate_p $gate_n]
 }
 
 set wake_folder [new_folder wake]
@@ -326,8 +338,27 @@ test post_wake-1 {start-up with known settling} -body {
         vgs_p_v 0.8 0.001
         tail_vds_v 0.3 0.001
         tail_ma 2.0 1e-6
+        pgate_error_mv 0.0 0.001
+        vwell_error_mv 0.0 1e-6
+        vgate_error_mv 0.0 1e-6
+        gate_p_error_mv 0.0 0.01
+        gate_n_error_mv 0.0 0.01
     }
 } -result {}
+
+# pgate 5 mV above the diode node, or vgate 5 mV above its target at the end
+# (0.05 V * exp(-2.4), 4.5 mV over the last 20 ns), has not reached steady state
+test post_wake-9 {tail gate settled away from the diode node} -body {
+    set folder [new_folder wake_pgate_offset]
+    write_wake $folder {} 0.905
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*pgate is 5.00 mV from its DC target*}
+} -result failed
+
+test post_wake-10 {varactor gate bias still moving} -body {
+    set folder [new_folder wake_vgate_drift]
+    write_wake $folder {} 0.9 0.05
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*vgate is 4.5? mV from its DC target*}
+} -result failed
 
 test post_wake-2 {one-shot that fires twice} -body {
     set folder [new_folder wake_twice]
@@ -643,26 +674,20 @@ test post_tune-10 {terminal voltage missing from run.log} -body {
 
 # whole on a 50 ps grid to 1560 ns. ref_gated rises every 31.25 ns from 20 ns,
 # so the window runs from edge 18 at 551.25 ns to edge 34 at 1051.25 ns, 500 ns
-# or carrier cycles 1345.05 to 2565.05 at 2.44 GHz. lo_p rises at every whole
-# carrier cycle and clk_div half a cycle after every 16th. The frame starts
-# 1 ns after ref_gated edge 37, one bit a reference period.
-proc whole_columns {count flag {planted {}} {carrier 0.8}} {
+# or carrier cycles 1345.05 to 2565.05 at 2.44 GHz, which hold the 1220 rising
+# zero crossings 1346 to 2565. clk_div rises half a cycle after every period-th
+# carrier cycle. The frame starts 1 ns after ref_gated edge 37, one bit a
+# reference period.
+proc whole_columns {count flag {planted {}} {carrier 0.8} {period 16}} {
     set f 2.44e9
     set times [grid 50e-12 1560e-9]
     set cycles [expr {int(1560e-9 * $f)}]
-
-    # Carrier and lo_p
-    set lo_edges {}
-    for {set k 1} {$k <= $cycles} {incr k} {
-        lappend lo_edges [list [expr {$k / $f}] 1] [list [expr {($k + 0.5) / $f}] 0]
-    }
     set vdiff [sine_wave $times $f $carrier]
-    set lo_p [logic_wave $times $lo_edges [expr {0.45 / $f}] 1.8]
 
     # clk_div, with one period of 24 cycles from rise number planted on
     set div_edges {}
-    for {set k 0} {16 * $k + 9 < $cycles} {incr k} {
-        set rise [expr {16 * $k + 0.5 + ($planted ne "" && $k >= $planted ? 8 : 0)}]
+    for {set k 0} {$period * $k + 9 < $cycles} {incr k} {
+        set rise [expr {$period * $k + 0.5 + ($planted ne "" && $k >= $planted ? 8 : 0)}]
         lappend div_edges [list [expr {$rise / $f}] 1] [list [expr {($rise + 8) / $f}] 0]
     }
     set clk_div [logic_wave $times $div_edges [expr {0.45 / $f}] 1.8]
@@ -690,11 +715,11 @@ proc whole_columns {count flag {planted {}} {carrier 0.8}} {
         set t [expr {$t + 31.25e-9}]
     }
     set sout [logic_wave $times $sout_edges 0.2e-9 1.8]
-    list $times $vdiff $lo_p $clk_div $ref_gated $sout
+    list $times $vdiff $clk_div $ref_gated $sout
 }
 
 proc write_whole {path columns} {
-    write_wrdata $path {time vdiff v(lo_p) v(clk_div) v(ref_gated) v(sout)} $columns
+    write_wrdata $path {time vdiff v(clk_div) v(ref_gated) v(sout)} $columns
 }
 
 set whole_folder [new_folder whole]
@@ -711,6 +736,8 @@ test post_whole-1 {count, flag and divide ratio 16} -body {
         expected_count 76.25 0.005
         count_error 0.25 0.005
         carrier_mhz 2440.0 0.244
+        window_cycles 1220 0
+        carrier_count_error 0.25 0.005
         divide_ratio_min 16 0
         divide_ratio_max 16 0
     }
@@ -729,6 +756,7 @@ test post_whole-2 {planted 24 early in the window} -body {
         divided_mhz 151.477 0.01
         expected_count 75.738 0.005
         count_error 0.738 0.005
+        carrier_count_error 1.25 0.005
         divide_ratio_min 16 0
         divide_ratio_max 24 0
     }
@@ -742,6 +770,26 @@ test post_whole-3 {planted 24 late in the window} -body {
         divide_ratio_min 16 0
         divide_ratio_max 24 0
         count_error 0.738 0.005
+    }
+} -result {}
+
+# A buffer that drops every 17th carrier cycle, behind a divider that divides
+# correctly, gives clk_div one rise every 17 cycles: rises 80 to 150 sit at
+# cycles 1360.5 to 2550.5, 70 periods in 1190 cycles, so clk_div reads
+# 2440 / 17 = 143.529 MHz and the frame holds 71 (01000111). Against clk_div
+# the count is only 0.765 off, but against the 1220 carrier cycles / 16 =
+# 76.25 it is 5.25 off, and every period holds 17 carrier cycles.
+test post_whole-12 {buffer dropping every 17th carrier cycle} -body {
+    set folder [new_folder whole_drop_17]
+    write_whole [file join $folder whole] [whole_columns 71 1 {} 0.8 17]
+    mismatches [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {
+        count 71 0
+        divided_mhz 143.529 0.01
+        count_error 0.765 0.005
+        window_cycles 1220 0
+        carrier_count_error 5.25 0.005
+        divide_ratio_min 17 0
+        divide_ratio_max 17 0
     }
 } -result {}
 
@@ -786,11 +834,11 @@ test post_whole-9 {non-numeric cell} -body {
     failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*'1.8O' is not a number*}
 } -result failed
 
-test post_whole-10 {missing lo_p column} -body {
-    set folder [new_folder whole_no_lo]
+test post_whole-10 {missing clk_div column} -body {
+    set folder [new_folder whole_no_clk_div]
     file copy [file join $whole_folder whole] $folder
-    drop_column [file join $folder whole] v(lo_p)
-    failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*lo_p*}
+    drop_column [file join $folder whole] v(clk_div)
+    failure [run_post post_whole.tcl $folder {SIGNOFF_VDD 1.8} whole] {*clk_div*}
 } -result failed
 
 test post_whole-11 {file cut short} -body {
@@ -899,26 +947,23 @@ test power_sum_db-1 {total of the worked terms} -body {
 # = 7.5 * 2 mS / (2 pi * 2.44 GHz) = 0.97841 pF; it reads -3 mS, and the pairs
 # add (6 + 4) / 2 = 5 mS back, giving G = 2 mS. The noise factor is
 # 1e-15 / (1e-15 - 8.415107e-16) = 6.3096 (8.000 dB). The probes move the
-# resonance from 2440 MHz to 2437 MHz for +20 mV of Vtune (-150 MHz/V), to
-# 2445 MHz for +50 mV at the gate (100 MHz/V) and to 2438.5 MHz for +50 mV at
-# the well (-30 MHz/V). The pushed run adds 0.2 mA of tail current and moves the
-# carrier to 2437.8 MHz, so the pushing is -11 MHz/mA.
+# resonance from 2440 MHz to 2437 MHz for +20 mV of Vtune (-150 MHz/V) and to
+# 2439.4 MHz for +20 mV at the well (-30 MHz/V). The pushed run adds 0.2 mA of
+# tail current and moves the carrier to 2437.8 MHz, so the pushing is
+# -11 MHz/mA.
 # The script takes the susceptance slope as the secant over the sweep step
 # around f0, 2437.0 to 2440.5 MHz. There the inductive part of the slope reads
 # 2440^2 / (2437 * 2440.5) = 1.00103 of its value at f0, so the tank reads
-# QL = 7.5 * (1 + 1.00103) / 2 = 7.5038, and the Leeson term drops by
-# 20 log10(7.5038 / 7.5) = 0.0045 dB to -118.596 dBc/Hz.
-# The script adds the resistors' 4kT Re(Z), with 4kT = 1.6568e-20 V^2/(Hz ohm)
-# at 300 K, to the device noise of each node:
-#   gate, 2000 ohm: 1e-16 + 3.3136e-17 = 1.3314e-16 V^2/Hz, so
-#     1e16 * 1.3314e-16 / 2e12 = 6.6568e-13 (-121.767), -118.757 dBc/Hz for two
-#   well, 5000 ohm: 4e-16 + 8.2839e-17 = 4.8284e-16 V^2/Hz, so
-#     9e14 * 4.8284e-16 / 2e12 = 2.1728e-13, -126.630 dBc/Hz
-#   pgate, 10 ohm through the 25 mS tail: 1.6568e-19 * 0.025^2 = 1.0355e-22
-#     A^2/Hz on top of 1e-22, so 1.21e20 * 2.0355e-22 / 2e12 = 1.2315e-14,
-#     -139.096 dBc/Hz
-# The sum is 1.3818e-12 + 1.3314e-12 + 2.1728e-13 + 1.2315e-14 = 2.9426e-12 /Hz,
-# which is -115.313 dBc/Hz.
+# QL = 7.5038, and the Leeson term drops by 0.0045 dB to -118.596 dBc/Hz.
+# The FM terms, each Kvco^2 Sv / (2 fm^2):
+#   Rb on each gate at half the Kvco, 75 MHz/V, 1e-16 V^2/Hz:
+#     5.625e15 * 1e-16 / 2e12 = 2.8125e-13 (-125.509), -122.499 dBc/Hz for two
+#   vgate at the full Kvco, 4e-18 V^2/Hz: 4.5e-14, -133.468 dBc/Hz
+#   well, 4e-16 V^2/Hz at 30 MHz/V: 1.8e-13, -127.447 dBc/Hz
+#   tail, 4e-18 / 200^2 + 1e-18 * 0.025^2 = 7.25e-22 A^2/Hz at 1.1e10 Hz/A:
+#     4.3856e-14, -133.579 dBc/Hz
+# The sum is -116.550 dBc/Hz. Had the two Rb been taken as one coherent source,
+# or at the full Kvco, the varactor term would read 3 dB or 6 dB higher.
 set pnoise_capacitance [expr {7.5 * 2e-3 / (2.0 * $pi * 2.44e9)}]
 set pnoise_values {
     op_gm_n_s 6.000000e-03
@@ -926,17 +971,15 @@ set pnoise_values {
     op_gm_tail_s 2.500000e-02
     noise_total_v2 1.000000e-15
     noise_active_v2 8.415107e-16
-    gate_noise_v2 1.000000e-16
+    rb_noise_v2 1.000000e-16
+    vgate_noise_v2 4.000000e-18
     well_noise_v2 4.000000e-16
-    tail_path_noise_v2 4.000000e-18
+    pgate_noise_v2 1.000000e-18
+    tail_own_noise_v2 4.000000e-18
     source_impedance_ohm 2.000000e+02
-    gate_resistance_ohm 2.000000e+03
-    well_resistance_ohm 5.000000e+03
-    pgate_resistance_ohm 1.000000e+01
-    probe_gate_v0 0.45 probe_well_v0 1.2 probe_tune_v0 0.9
-    probe_gate_v1 0.45 probe_well_v1 1.2 probe_tune_v1 0.92
-    probe_gate_v2 0.5 probe_well_v2 1.2 probe_tune_v2 0.9
-    probe_gate_v3 0.45 probe_well_v3 1.25 probe_tune_v3 0.9
+    probe_well_v0 1.2 probe_tune_v0 0.9
+    probe_well_v1 1.2 probe_tune_v1 0.92
+    probe_well_v2 1.22 probe_tune_v2 0.9
 }
 
 proc pnoise_log {values} {
@@ -973,7 +1016,7 @@ proc write_pnoise {folder values} {
     lassign [susceptance 2.44e9] frequencies admittance
     write_wrdata [file join $folder pnoise_admittance] {frequency real(admittance) imag(admittance)} \
         [list $frequencies [constant $frequencies -3e-3] $admittance]
-    foreach step {0 1 2 3} f_r {2.44e9 2.437e9 2.445e9 2.4385e9} {
+    foreach step {0 1 2} f_r {2.44e9 2.437e9 2.4394e9} {
         write_wrdata [file join $folder pnoise_probe$step] {frequency imag(admittance)} [susceptance $f_r]
     }
     write_text [file join $folder run.log] [pnoise_log $values]
@@ -1001,14 +1044,14 @@ test post_pnoise-1 {worked case with negative Kwell and pushing} -body {
         signal_power_mw 1.0 1e-5
         noise_factor_db 8.0 1e-4
         kvco_mhz_per_v 150.0 0.1
-        kgate_mhz_per_v 100.0 0.1
         kwell_mhz_per_v 30.0 0.1
         pushing_mhz_per_ma -11.0 0.005
         leeson_dbc -118.596 0.005
-        fm_varactor_dbc -118.757 0.005
-        fm_well_dbc -126.630 0.005
-        fm_tail_dbc -139.096 0.005
-        pn_1mhz_dbc -115.313 0.005
+        fm_varactor_dbc -122.499 0.005
+        fm_vgate_dbc -133.468 0.005
+        fm_well_dbc -127.447 0.005
+        fm_tail_dbc -133.579 0.005
+        pn_1mhz_dbc -116.550 0.005
     }
 } -result {}
 
@@ -1065,10 +1108,10 @@ test post_pnoise-10 {active noise above the total} -body {
     failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*not below the total*}
 } -result failed
 
-test post_pnoise-11 {node resistance that is not positive} -body {
-    set folder [pnoise_case pnoise_resistance]
-    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values well_resistance_ohm -3.2]]
-    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*well_resistance_ohm -3.2 is not positive*}
+test post_pnoise-11 {well probe that did not move the well} -body {
+    set folder [pnoise_case pnoise_well_stuck]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values probe_well_v2 1.2]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*moved vwell by 0* V, outside 1 to 100 mV*}
 } -result failed
 
 test post_pnoise-12 {temperature not given} -body {

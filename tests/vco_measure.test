@@ -386,7 +386,53 @@ test window_average-4 {series of one point} -body {
     vco::window_average {0} {1} 1e-9
 } -returnCodes error -match glob -result {*at least two points*}
 
+# steady_error
+
+# A node of 0.902 V with 0.3 V of 2.44 GHz ripple against a flat 0.9 V target,
+# over exactly ten carrier periods from 100 ns
+proc steady_case {node_offset target_offset} {
+    set times {}
+    set node {}
+    set target {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 25e-12}]
+        lappend times $t
+        lappend node [expr {$node_offset + 0.3 * sin(2.0 * $::pi * 2.44e9 * $t)}]
+        lappend target $target_offset
+    }
+    list $times $node $target
+}
+
+test steady_error-1 {node above its target, ripple of whole periods} -body {
+    lassign [steady_case 0.902 0.9] times node target
+    set error [vco::steady_error $times $node $target 100e-9 [expr {100e-9 + 10 / 2.44e9}]]
+    near $error 0.002 2e-5
+} -result 1
+
+test steady_error-2 {node below its target gives a negative error} -body {
+    lassign [steady_case 0.9 0.902] times node target
+    set error [vco::steady_error $times $node $target 100e-9 [expr {100e-9 + 10 / 2.44e9}]]
+    near $error -0.002 2e-5
+} -result 1
+
+test steady_error-3 {empty interval} -body {
+    lassign [steady_case 0.9 0.9] times node target
+    vco::steady_error $times $node $target 150e-9 100e-9
+} -returnCodes error -match glob -result {*empty interval*}
+
+test steady_error-4 {interval past the data} -body {
+    lassign [steady_case 0.9 0.9] times node target
+    vco::steady_error $times $node $target 300e-9 400e-9
+} -returnCodes error -match glob -result {*runs past the data*}
+
+test steady_error-5 {garbled sample} -body {
+    lassign [steady_case 0.9 0.9] times node target
+    lset node 4100 0.9x
+    vco::steady_error $times $node $target 100e-9 110e-9
+} -returnCodes error -match glob -result {*non-number*0.9x*}
+
 set failures $::tcltest::numTests(Failed)
+
 cleanupTests
 file delete -force $own_scratch
 exit [expr {$failures > 0}]
