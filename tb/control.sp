@@ -57,42 +57,53 @@ let failures = 0
 let half = supply / 2
 
 * one-shot length after each rising edge of en
-let rise_start = -1
-let fall_start = -1
-meas tran rise_start when v(fast)=$&half rise=1
-meas tran fall_start when v(fast)=$&half fall=1
-let rise_60 = -1
-let fall_60 = -1
-meas tran rise_60 when v(fast)=$&half rise=2
-meas tran fall_60 when v(fast)=$&half fall=2
-let rise_20 = -1
-let fall_20 = -1
-meas tran rise_20 when v(fast)=$&half rise=3
-meas tran fall_20 when v(fast)=$&half fall=3
-let rise_5 = -1
-let fall_5 = -1
-meas tran rise_5 when v(fast)=$&half rise=4
-meas tran fall_5 when v(fast)=$&half fall=4
-if rise_start lt 0 or fall_start lt 0 or rise_60 lt 0 or fall_60 lt 0 or rise_20 lt 0 or fall_20 lt 0 or rise_5 lt 0 or fall_5 lt 0
-  echo "error: fast did not give four pulses"
+* An edge that fires no pulse within 10 ns reads 0 ns, and a pulse that never ends
+* reads up to the end of the run, so a one-shot that fails to re-arm still gives a figure.
+let lengths = vector(4)
+let edge = 1
+while edge le 4
+  let en_edge = -1
+  meas tran en_edge when v(en)=$&half rise=$&edge
+  if en_edge lt 0
+    echo "error: en rising edge $&edge not found"
+    let failures = failures + 1
+    break
+  end
+  let search_from = en_edge - 1n
+  let pulse_rise = -1
+  meas tran pulse_rise when v(fast)=$&half rise=1 td=$&search_from
+  if pulse_rise gt 0 and pulse_rise lt en_edge + 10n
+    let pulse_fall = -1
+    meas tran pulse_fall when v(fast)=$&half fall=1 td=$&pulse_rise
+    if pulse_fall lt 0
+      let pulse_fall = 860n
+    end
+    let lengths[edge - 1] = (pulse_fall - pulse_rise) * 1e9
+  end
+  if edge eq 1
+    let en_rise = en_edge
+    let fall_start = pulse_fall
+  end
+  let edge = edge + 1
+end
+let oneshot = lengths[0]
+let after_60 = lengths[1]
+let after_20 = lengths[2]
+let after_5 = lengths[3]
+if oneshot le 0
+  echo "error: the first rising edge of en fired no one-shot"
   let failures = failures + 1
 end
-let oneshot = (fall_start - rise_start) * 1e9
 
 * early tap after the first rising edge of en, at the end of the boost
-let en_rise = -1
 let boost_fall = -1
-meas tran en_rise when v(en)=$&half rise=1
 meas tran boost_fall when v(boost)=$&half fall=1
-if en_rise lt 0 or boost_fall lt 0
-  echo "error: en or boost has no edge"
+if boost_fall lt 0
+  echo "error: boost has no falling edge"
   let failures = failures + 1
 end
 let kick_delay = (boost_fall - en_rise) * 1e9
 let kick_lead = (fall_start - boost_fall) * 1e9
-let after_60 = (fall_60 - rise_60) * 1e9
-let after_20 = (fall_20 - rise_20) * 1e9
-let after_5 = (fall_5 - rise_5) * 1e9
 
 * step on tank_p at the early tap
 let before_kick = boost_fall - 1n
