@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl whole unit logic-test cosim-test signoff test cpu timestep pending clean
+.PHONY: all rtl layout layout-png whole unit logic-test cosim-test signoff test cpu timestep pending clean
 
 all: whole
 
@@ -16,6 +16,23 @@ rtl: $(COSIM)
 $(COSIM): rtl/duftank_counter_cosim.sv rtl/duftank_counter.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s duftank_counter_cosim -o $@ $^
+
+# Draw the core with the kit's Magic generators
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/duftank_core.gds
+
+$(BUILD)/layout/duftank_core.gds: layout/duftank_core.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/duftank_core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+		|| { cat $(BUILD)/layout/magic.log; exit 1; }
+	test -s $@
+
+# Plot the core for the datasheet
+layout-png: $(BUILD)/layout/duftank_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/duftank_core_layout.png
 
 # Run the whole circuit at typical
 whole: rtl
