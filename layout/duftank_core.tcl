@@ -43,9 +43,9 @@ set x_rbank1 25.0
 set output build/layout/duftank_core.gds
 
 # Fixed offsets of the kit's MIM generator: the cap sits 0.73 um left of the cell
-# centre, and its bottom plate reaches 0.93 um past the cap on the contact side.
+# centre, and its bottom plate reaches 1.66 um past the cap on the contact side.
 set mim_shift 0.73
-set mim_edge 0.93
+set mim_edge 1.66
 
 drc off
 snap internal
@@ -363,7 +363,7 @@ set y_next [expr {$y_cc + $cc_count * ($cc_side + 0.4) + ($cc_count - 1) * 1.2}]
 
 # Cfix: one unit a side, plates crossed so the bottom plates balance
 set y_cfix [expr {$y_next + 4.5}]
-set cfix_inner [expr {$x_cap - $cfix_side / 2.0 - 1.66}]
+set cfix_inner [expr {$x_cap - $cfix_side / 2.0 - $mim_edge}]
 foreach {side name} {-1 xcfixp 1 xcfixn} {
     set x_mim [expr {$side * $x_cap}]
     set y [lindex [mim $name $cfix_side 1 $x_mim $y_cfix [expr {$side > 0}]] 0]

@@ -16,6 +16,9 @@ ren en_source en 1k
 
 * tail bias: 100 uA into a pfet diode, filtered onto pgate, tail at 1:25
 gbias diode 0 en 0 {100u / vdd}
+* 100 uA alone takes about 60 ns to pull Cf down, so add 8 pC at en as the
+* bias block's fast-charge leg does; the diode takes pgate back within 2k Cf
+ifast diode 0 pwl(0 0 10.2n 0 10.3n 1m 18.2n 1m 18.3n 0)
 xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=18 nf=1
 + ad=5.22 as=5.22 pd=36.58 ps=36.58
 rpgate diode pgate 2k
