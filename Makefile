@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/duftank.toml
+CORE_CONFIG := signoff/duftank_core.toml
 BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
@@ -49,8 +50,9 @@ cosim-test: rtl
 	tclsh tests/cosim/run.tcl $(BUILD)/cosim-build $(BUILD)/cosim-run
 
 # Sign off every configuration, then print what is still open
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -59,7 +61,7 @@ pending:
 test: unit logic-test cosim-test pending signoff
 
 # Record the CPU time of every bench at typical
-cpu: rtl
+cpu: rtl layout
 	@mkdir -p $(BUILD)
 	@rm -f $(BUILD)/cpu.txt
 	@for bench in $(BENCHES); do \
@@ -67,6 +69,9 @@ cpu: rtl
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/cpu_$$bench.log 2>&1 \
 			|| echo "$$bench: failed, see $(BUILD)/cpu_$$bench.log" >> $(BUILD)/cpu.txt; \
 	done
+	@/usr/bin/time -f "core: %U s user, %e s wall" -a -o $(BUILD)/cpu.txt \
+		$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt > $(BUILD)/cpu_core.log 2>&1 \
+		|| echo "core: failed, see $(BUILD)/cpu_core.log" >> $(BUILD)/cpu.txt
 	@cat $(BUILD)/cpu.txt
 
 # Compare the tuning bench at half the maximum timestep

@@ -6,23 +6,6 @@ set folder [vco::environment SIGNOFF_DIR]
 set temperature [expr {[vco::environment SIGNOFF_TEMP] + 273.15}]
 set offset 1e6
 
-# Read the figures that the deck echoed
-proc logged {folder} {
-    set channel [open [file join $folder run.log] r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
-            if {![measure::is_number $value]} {
-                error "post_pnoise: $name is not a number: $value"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
 # Find the resonance of an admittance file and the slope of its susceptance
 proc resonance {path} {
     set data [measure::read_wrdata $path]
@@ -41,14 +24,9 @@ proc resonance {path} {
 }
 
 puts "post_pnoise: reading $folder"
-set values [logged $folder]
-foreach name {op_gm_n_s op_gm_p_s op_gm_tail_s noise_total_v2 noise_active_v2 rb_noise_v2
-        vgate_noise_v2 well_noise_v2 pgate_noise_v2 tail_own_noise_v2 source_impedance_ohm
-        probe_well_v0 probe_well_v2 probe_tune_v0 probe_tune_v1} {
-    if {![dict exists $values $name]} {
-        error "post_pnoise: the deck did not report $name"
-    }
-}
+set values [vco::logged $folder {op_gm_n_s op_gm_p_s op_gm_tail_s noise_total_v2 noise_active_v2
+    rb_noise_v2 vgate_noise_v2 well_noise_v2 pgate_noise_v2 tail_own_noise_v2 source_impedance_ohm
+    probe_well_v0 probe_well_v2 probe_tune_v0 probe_tune_v1}]
 
 # Take amplitude, f0 and tail current from the settled carrier
 foreach run {nominal pushed} {

@@ -14,6 +14,7 @@ if {[llength $rises] != 4} {
     error "post_rewake: [llength $rises] rising en edges, expected 4"
 }
 set result [vco::settling $times [dict get $data vdiff] [lindex $rises end] 100e-9]
+vco::check_steady $folder $times [dict get $data vdiff] $data
 vco::report settle_ns [expr {[dict get $result settle] * 1e9}]
 vco::report carrier_mhz [expr {[dict get $result frequency] / 1e6}]
 

@@ -5,7 +5,7 @@
 .options num_threads=1 klu
 
 * en high 60 ns, low 60 ns, high, then low glitches of 5 ns and 20 ns
-ven en_source 0 pwl(0 0 10n 0 10.1n {vdd} 70n {vdd} 70.1n 0 130n 0 130.1n {vdd}
+ven en_source 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd} 70n {vdd} 70.1n 0 130n 0 130.1n {vdd}
 + 200n {vdd} 200.1n 0 205n 0 205.1n {vdd} 280n {vdd} 280.1n 0 300n 0 300.1n {vdd})
 vtest test_source 0 0
 vband0 band0_source 0 {band0*vdd}
@@ -13,16 +13,32 @@ vband1 band1_source 0 {band1*vdd}
 vvtune vtune_source 0 {vtune}
 
 * bias current from the bench, following en
-ibias ibias 0 pwl(0 0 10n 0 11n 100u 70n 100u 71n 0 130n 0 131n 100u
+ibias ibias 0 dc 100u pwl(0 0 10n 0 11n 100u 70n 100u 71n 0 130n 0 131n 100u
 + 200n 100u 201n 0 205n 0 206n 100u 280n 100u 281n 0 300n 0 301n 100u)
 
 .control
-save v(tank_p) v(tank_n) v(en) v(xdut.fast)
-tran 5p 900n 0 5p
+save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut.vgate) v(xdut.vwell)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+tran 5p 650n 0 5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)
 let fast = v(xdut.fast)
-wrdata rewake vdiff v(en) fast
+let pgate = v(xdut.pgate)
+let vgate = v(xdut.vgate)
+let vwell = v(xdut.vwell)
+let gate_p = v(xdut.xcore.gate_p)
+let gate_n = v(xdut.xcore.gate_n)
+wrdata rewake vdiff v(en) fast pgate vgate vwell gate_p gate_n
+destroy all
+
+* find the DC targets of the slow nodes at the enabled operating point
+op
+let dc_diode = v(ibias)
+let dc_vgate = v(xdut.vgate)
+let dc_vwell = v(xdut.vwell)
+echo "dc_diode_v = $&dc_diode"
+echo "dc_vgate_v = $&dc_vgate"
+echo "dc_vwell_v = $&dc_vwell"
 .endc
 .end

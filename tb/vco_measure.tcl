@@ -172,9 +172,79 @@ proc vco::window_average {times values width} {
     return $result
 }
 
-# Mean difference of a node from its target between t0 and t1
-proc vco::steady_error {times values target_values t0 t1} {
-    set node [measure::mean_between $times $values $t0 $t1]
-    set target [measure::mean_between $times $target_values $t0 $t1]
-    return [expr {$node - $target}]
+# Mean difference of a node from a DC target between t0 and t1
+proc vco::steady_error {times values target t0 t1} {
+    if {![string is double -strict $target]} {
+        error "vco::steady_error: target is not a number: '$target'"
+    }
+    return [expr {[measure::mean_between $times $values $t0 $t1] - $target}]
+}
+
+# Read the figures that a deck echoed into run.log, each of the names given
+proc vco::logged {folder names} {
+    set path [file join $folder run.log]
+    if {![file isfile $path]} {
+        error "vco::logged: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "vco::logged: the deck did not report $name"
+        }
+        set value [dict get $values $name]
+        if {![measure::is_number $value]} {
+            error "vco::logged: $name is not a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Judge every slow node against its DC target over whole carrier periods in the last
+# 20 ns, report each error, and fail a run that has not reached steady state. Give the
+# targets. The deck runs an operating point with en high after the transient. No DC current
+# flows in Rf, Rb or the well, so pgate must reach the diode node and each varactor gate
+# vgate. Each node may move the carrier by a quarter of the 0.1 % budget (0.61 MHz at
+# 2.44 GHz): 1 mV on pgate at about 0.6 MHz/mV, 1.7 mV on the varactor bias at the
+# 350 MHz/V Kvco budget.
+proc vco::check_steady {folder times vdiff data} {
+    set targets [logged $folder {dc_diode_v dc_vgate_v dc_vwell_v}]
+    set check_rises {}
+    foreach t [measure::crossings $times $vdiff 0.0 rise] {
+        if {$t >= [lindex $times end] - 20e-9} {
+            lappend check_rises $t
+        }
+    }
+    if {[llength $check_rises] < 2} {
+        error "vco::check_steady: [llength $check_rises] carrier periods in the last 20 ns"
+    }
+    foreach {node target limit} {
+        pgate dc_diode_v 1e-3
+        vwell dc_vwell_v 1.7e-3
+        vgate dc_vgate_v 1.7e-3
+        gate_p dc_vgate_v 1.7e-3
+        gate_n dc_vgate_v 1.7e-3
+    } {
+        if {![dict exists $data $node]} {
+            error "vco::check_steady: no column $node"
+        }
+        set error_v [steady_error $times [dict get $data $node] [dict get $targets $target] \
+            [lindex $check_rises 0] [lindex $check_rises end]]
+        if {abs($error_v) > $limit} {
+            error [format "vco::check_steady: %s is %.2f mV from its DC target at the end of\
+                the run, more than %.1f mV, so the run has not reached steady state" \
+                $node [expr {$error_v * 1e3}] [expr {$limit * 1e3}]]
+        }
+        report ${node}_error_mv [expr {$error_v * 1e3}]
+    }
+    return $targets
 }

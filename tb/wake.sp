@@ -5,20 +5,20 @@
 .options num_threads=1 klu
 
 * enable, test mode and Vtune
-ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
+ven en_source 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 2u 4u)
 vtest test_source 0 0
 vband0 band0_source 0 {band0*vdd}
 vband1 band1_source 0 {band1*vdd}
 vvtune vtune_source 0 {vtune}
 
 * bias current drawn from the pin, started with en
-ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
+ibias ibias 0 dc 100u pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
-save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v(ibias) v(xdut.xcore.source_p)
+save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v(ibias) v(xdut.xcore.source_p)
 + v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 + @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
-tran 5p 650n 0 5p
+tran 5p 450n 0 5p
 set wr_singlescale
 set wr_vecnames
 let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
@@ -32,7 +32,18 @@ let vgate = v(xdut.vgate)
 let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
+let supply = v(vdd)
 wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id tail_gm
-+ vgate vwell gate_p gate_n
++ vgate vwell gate_p gate_n supply
+destroy all
+
+* find the DC targets of the slow nodes at the enabled operating point
+op
+let dc_diode = v(ibias)
+let dc_vgate = v(xdut.vgate)
+let dc_vwell = v(xdut.vwell)
+echo "dc_diode_v = $&dc_diode"
+echo "dc_vgate_v = $&dc_vgate"
+echo "dc_vwell_v = $&dc_vwell"
 .endc
 .end

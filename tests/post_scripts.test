@@ -273,9 +273,10 @@ proc failure {run pattern} {
 # wake.txt on a 12.5 ps grid to 250 ns. The carrier starts at the en edge,
 # 10.05 ns; see startup_value. The tank common mode is 0.7 V, source_p 1.5 V,
 # the tail carries 2 mA at 20 mS, and pgate falls from 1.4 V to pgate_final
-# with a 10 ns time constant against a diode node at 0.9 V. vwell sits at its
-# 1.8 V target, and vgate and both varactor gates at 0.3 V plus vgate_drift
-# decaying with a 100 ns time constant, against a vgate target of 0.3 V.
+# with a 10 ns time constant. vwell sits at 1.8 V, and vgate and both varactor
+# gates at 0.3 V plus vgate_drift decaying with a 100 ns time constant. The
+# operating point in run.log gives the DC targets: diode 0.9 V, vgate 0.3 V,
+# vwell 1.8 V.
 proc write_wake {folder {oneshot_edges {}} {pgate_final 0.9} {vgate_drift 0.0}} {
     if {$oneshot_edges eq ""} {
         set oneshot_edges [pulse_edges 10.3e-9 5e-9]
@@ -301,12 +302,13 @@ proc write_wake {folder {oneshot_edges {}} {pgate_final 0.9} {vgate_drift 0.0}} 
     set en [logic_wave $times [list [list $t_ref 1]] 0.1e-9 1.8]
     set fast [logic_wave $times $oneshot_edges 0.1e-9 1.8]
     write_wrdata [file join $folder wake.txt] \
-        {time v(tank_p) v(tank_n) v(en) fast pgate diode source_p tail_id tail_gm
-            vgate vgate_target vwell vwell_target gate_p gate_n} \
-        [list $times $tank_p $tank_n $en $fast $pgate [constant $times 0.9] \
+        {time v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm
+            vgate vwell gate_p gate_n supply} \
+        [list $times $tank_p $tank_n $en $fast $pgate \
             [constant $times 1.5] [constant $times -2e-3] [constant $times 20e-3] \
-            $vgate [constant $times 0.3] [constant $times 1.8] [constant $times 1.8] \
-            $gate_p $gate_n]
+            $vgate [constant $times 1.8] $gate_p $gate_n [constant $times 1.8]]
+    write_text [file join $folder run.log] \
+        "Circuit: * Duftank wake-up bench\ndc_diode_v = 0.9\ndc_vgate_v = 0.3\ndc_vwell_v = 1.8\n"
 }
 
 set wake_folder [new_folder wake]
@@ -354,6 +356,13 @@ test post_wake-9 {tail gate settled away from the diode node} -body {
     failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*pgate is 5.00 mV from its DC target*}
 } -result failed
 
+test post_wake-11 {operating point missing from run.log} -body {
+    set folder [new_folder wake_no_targets]
+    write_wake $folder
+    write_text [file join $folder run.log] "Circuit: * Duftank wake-up bench\ndc_diode_v = 0.9\n"
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*did not report dc_vgate_v*}
+} -result failed
+
 test post_wake-10 {varactor gate bias still moving} -body {
     set folder [new_folder wake_vgate_drift]
     write_wake $folder {} 0.9 0.05
@@ -380,6 +389,7 @@ test post_wake-4 {non-numeric cell} -body {
 test post_wake-5 {missing column} -body {
     set folder [new_folder wake_no_gm]
     file copy [file join $wake_folder wake.txt] $folder
+    file copy [file join $wake_folder run.log] $folder
     drop_column [file join $folder wake.txt] tail_gm
     failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*tail_gm*}
 } -result failed
@@ -405,7 +415,7 @@ test post_wake-8 {folder not given} -body {
 # 300.05 ns as in the deck. The carrier starts at the first edge, runs at
 # 2.44 GHz, and starts again from zero at the last edge, so it settles
 # 35.1800 ns after 300.05 ns as in post_wake-1. The one-shots are 6, 5, 3 and
-# 4 ns long.
+# 4 ns long. The slow nodes sit at their DC targets, as in post_wake.
 proc write_rewake {folder rises falls oneshots {oneshot_end {}}} {
     set times [grid 12.5e-12 460e-9]
     set t_last [lindex $rises end]
@@ -429,7 +439,17 @@ proc write_rewake {folder rises falls oneshots {oneshot_end {}}} {
         }
     }
     set fast [logic_wave $times $fast_edges 0.1e-9 1.8]
-    write_wrdata [file join $folder rewake] {time vdiff v(en) fast} [list $times $vdiff $en $fast]
+    set gate_p {}
+    set gate_n {}
+    foreach v $vdiff {
+        lappend gate_p [expr {0.3 + 0.25 * $v}]
+        lappend gate_n [expr {0.3 - 0.25 * $v}]
+    }
+    write_wrdata [file join $folder rewake] {time vdiff v(en) fast pgate vgate vwell gate_p gate_n} \
+        [list $times $vdiff $en $fast [constant $times 0.9] [constant $times 0.3] \
+            [constant $times 1.8] $gate_p $gate_n]
+    write_text [file join $folder run.log] \
+        "Circuit: * Duftank enable glitch bench\ndc_diode_v = 0.9\ndc_vgate_v = 0.3\ndc_vwell_v = 1.8\n"
 }
 
 set rewake_rises {10.05e-9 130.05e-9 205.05e-9 300.05e-9}

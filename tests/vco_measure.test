@@ -388,19 +388,17 @@ test window_average-4 {series of one point} -body {
 
 # steady_error
 
-# A node of 0.902 V with 0.3 V of 2.44 GHz ripple against a flat 0.9 V target,
-# over exactly ten carrier periods from 100 ns
+# A node at node_offset with 0.3 V of 2.44 GHz ripple, judged over exactly ten
+# carrier periods from 100 ns
 proc steady_case {node_offset target_offset} {
     set times {}
     set node {}
-    set target {}
     for {set i 0} {$i <= 8000} {incr i} {
         set t [expr {$i * 25e-12}]
         lappend times $t
         lappend node [expr {$node_offset + 0.3 * sin(2.0 * $::pi * 2.44e9 * $t)}]
-        lappend target $target_offset
     }
-    list $times $node $target
+    list $times $node $target_offset
 }
 
 test steady_error-1 {node above its target, ripple of whole periods} -body {
@@ -430,6 +428,11 @@ test steady_error-5 {garbled sample} -body {
     lset node 4100 0.9x
     vco::steady_error $times $node $target 100e-9 110e-9
 } -returnCodes error -match glob -result {*non-number*0.9x*}
+
+test steady_error-6 {target that is not a number} -body {
+    lassign [steady_case 0.9 0.9] times node target
+    vco::steady_error $times $node 0.9V 100e-9 110e-9
+} -returnCodes error -match glob -result {*target is not a number*}
 
 set failures $::tcltest::numTests(Failed)
 
