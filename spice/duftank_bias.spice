@@ -26,13 +26,22 @@ xfast_p ibias fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
 xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* varactor well on vdd through a filter, no DC current
-xwell_res vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=100
-xwell_cap vwell vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* varactor well and gate bias from one string, drawn only while enabled
+* vwell sits at 0.945 vdd, above the highest Vtune at 1.71 V, and vgate at 0.17 vdd, so gate to
+* well stays below 1.95 V with the coupled swing at 1.89 V. The string is only 1.2 kohm on
+* purpose: vgate moves both varactors with the full Kvco, near 380 MHz/V at the band edges,
+* and its 180 ohm source keeps the noise near 1.7 nV/rtHz at 1 MHz. A filtered high-value
+* divider would be quiet but would settle in microseconds.
+xwell_top1 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+xwell_top2 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+xwell_top3 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+xwell_top4 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+xwell_gate1 vwell vgate vss sky130_fd_pr__res_high_po w=5.73 l=32.5
+xwell_gate2 vwell vgate vss sky130_fd_pr__res_high_po w=5.73 l=32.5
+xgate_bottom1 vgate gate_sink vss sky130_fd_pr__res_high_po w=5.73 l=5.46
+xgate_bottom2 vgate gate_sink vss sky130_fd_pr__res_high_po w=5.73 l=5.46
 
-* varactor gate bias near 0.2 vdd, drawn only while enabled
-xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=72
-xgate_bottom vgate gate_sink vss sky130_fd_pr__res_high_po w=0.35 l=18
-xgate_switch gate_sink en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* string switch, L = 0.35 um so its off-state leakage at ff and 85 C stays below a nanoampere
+xgate_switch gate_sink en vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=80 nf=16
++ ad=11.6 as=13.1 pd=92.6 ps=104
 .ends duftank_bias

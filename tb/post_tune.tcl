@@ -8,20 +8,20 @@ set band_high 2483.5
 set csv [open [file join $folder tune.csv] w]
 puts $csv "code,vtune_v,frequency_mhz"
 
-# Measure each plateau near its end, after the varactor gates have settled
+# Measure the last 12 ns of each plateau, after the varactor gates have settled
 foreach code {0 1 2 3} {
     puts "post_tune: reading $folder/tune$code"
     set data [measure::read_wrdata [file join $folder tune$code]]
     set times [dict get $data time]
-    set steps [vco::plateaus $times [dict get $data vtune_step] 20e-9]
-    if {[llength $steps] != 15} {
-        error "post_tune: code $code has [llength $steps] Vtune plateaus, expected 15"
+    set steps [vco::plateaus $times [dict get $data vtune_step] 25e-9]
+    if {[llength $steps] != 8} {
+        error "post_tune: code $code has [llength $steps] Vtune plateaus, expected 8"
     }
     set curve {}
     foreach step $steps {
         lassign $step start end level
         set f [expr {[vco::mean_frequency $times [dict get $data vdiff] \
-            [expr {$end - 12e-9}] [expr {$end - 1e-9}]] / 1e6}]
+            [expr {$end - 12.5e-9}] [expr {$end - 0.5e-9}]] / 1e6}]
         lappend curve $level $f
         puts $csv [format "%d,%.2f,%.3f" $code $level $f]
     }
@@ -83,4 +83,19 @@ if {[llength $stress] != 16} {
 lassign [measure::worst_max $stress] worst_name worst_value
 puts "post_tune: largest terminal voltage at $worst_name"
 vco::report terminal_v $worst_value
+
+# Largest forward bias of a varactor junction, v(vtune) - v(vwell), over every run
+set forward {}
+foreach {line name value} [regexp -all -inline -line {^(forward_bias_code\d) = (\S+)$} $log] {
+    if {![measure::is_number $value]} {
+        error "post_tune: $name is not a number: $value"
+    }
+    lappend forward $name $value
+}
+if {[llength $forward] != 8} {
+    error "post_tune: the deck reported [expr {[llength $forward] / 2}] junction biases, expected 4"
+}
+lassign [measure::worst_max $forward] worst_name worst_value
+puts "post_tune: largest junction forward bias at $worst_name"
+vco::report forward_bias_v $worst_value
 vco::print_figures

@@ -9,12 +9,13 @@ ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
 vtest test_source 0 0
 vband0 band0_source 0 {band0*vdd}
 vband1 band1_source 0 {band1*vdd}
-* Vtune at 0.2 V through wake-up, then steps of 0.1 V every 25 ns to 1.6 V
+* Vtune at 0.2 V through wake-up, then steps of 0.2 V to 1.6 V, each one 31.25 ns period of ref
+* Each plateau is exactly one ref period because the detector's comparator, clocked by ref,
+* pulls the carrier by a few tenths of a megahertz. The last 12 ns of every plateau then sit at
+* the same ref phase, so that ripple cannot make a flat part of the curve read as rising.
 vvtune vtune_source 0 pwl(
-+ 0 0.2 300n 0.2 325n 0.2 326n 0.3 350n 0.3 351n 0.4 375n 0.4 376n 0.5 400n 0.5 401n 0.6
-+ 425n 0.6 426n 0.7 450n 0.7 451n 0.8 475n 0.8 476n 0.9 500n 0.9 501n 1.0 525n 1.0 526n 1.1
-+ 550n 1.1 551n 1.2 575n 1.2 576n 1.3 600n 1.3 601n 1.4 625n 1.4 626n 1.5 650n 1.5 651n 1.6
-+ 675n 1.6)
++ 0 0.2 200n 0.2 201n 0.4 231.25n 0.4 232.25n 0.6 262.5n 0.6 263.5n 0.8 293.75n 0.8
++ 294.75n 1.0 325n 1.0 326n 1.2 356.25n 1.2 357.25n 1.4 387.5n 1.4 388.5n 1.6 418.75n 1.6)
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
@@ -32,7 +33,7 @@ while code < 4
   save v(tank_p) v(tank_n) v(vtune_source) v(vtune) v(xdut.vwell)
   + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.bank0) v(xdut.bank1)
   + v(xdut.xcore.bit0_p) v(xdut.xcore.bit0_n) v(xdut.xcore.bit1_p) v(xdut.xcore.bit1_n)
-  tran 5p 675n 0 5p
+  tran 5p 418.75n 0 5p
 
   * record the carrier for the post script
   let vdiff = v(tank_p) - v(tank_n)
@@ -49,7 +50,11 @@ while code < 4
   let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_n) - v(xdut.bank1))))
   let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_p) - v(xdut.xcore.bit1_n))))
   let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit0_p))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit0_n))))
   let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_p))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.xcore.bit1_n))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.bank0))))
+  let switch_max = max(switch_max, vecmax(abs(v(xdut.bank1))))
   let varactor_max = vecmax(abs(v(xdut.xcore.gate_p) - v(vtune)))
   let varactor_max = max(varactor_max, vecmax(abs(v(xdut.xcore.gate_n) - v(vtune))))
   let varactor_max = max(varactor_max, vecmax(abs(v(xdut.xcore.gate_p) - v(xdut.vwell))))
@@ -57,6 +62,10 @@ while code < 4
   let varactor_max = max(varactor_max, vecmax(abs(v(vtune) - v(xdut.vwell))))
   echo "switch_v_code$&code = $&switch_max"
   echo "varactor_v_code$&code = $&varactor_max"
+
+  * find the largest forward bias of the varactor source and drain junctions
+  let forward_max = vecmax(v(vtune) - v(xdut.vwell))
+  echo "forward_bias_code$&code = $&forward_max"
   destroy all
   let code = code + 1
 end

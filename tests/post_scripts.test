@@ -454,19 +454,19 @@ test post_rewake-7 {file cut short after the last edge} -body {
 
 # post_tune
 
-# Fifteen Vtune plateaus from 0.2 V to 1.6 V: the first to 45 ns, then 1 ns
-# ramps and 24 ns plateaus to 395 ns, on a 25 ps grid. The carrier frequency
-# follows the same corners.
+# Eight Vtune plateaus from 0.2 V to 1.6 V in steps of 0.2 V: the first to
+# 45 ns, then 1 ns ramps and plateaus that end every 31.25 ns, to 263.75 ns, on
+# a 25 ps grid. The carrier frequency follows the same corners.
 proc write_tune {folder table log} {
-    set times [grid 25e-12 395e-9]
+    set times [grid 25e-12 263.75e-9]
     for {set code 0} {$code < 4} {incr code} {
         set vtune_corners {}
         set frequency_corners {}
-        for {set k 0} {$k < 15} {incr k} {
-            set level [expr {0.2 + 0.1 * $k}]
+        for {set k 0} {$k < 8} {incr k} {
+            set level [expr {0.2 + 0.2 * $k}]
             set f [expr {[lindex $table $code $k] * 1e6}]
-            set start [expr {$k == 0 ? 0.0 : (46 + 25 * ($k - 1)) * 1e-9}]
-            set end [expr {(45 + 25 * $k) * 1e-9}]
+            set start [expr {$k == 0 ? 0.0 : (46 + 31.25 * ($k - 1)) * 1e-9}]
+            set end [expr {(45 + 31.25 * $k) * 1e-9}]
             lappend vtune_corners $start $level $end $level
             lappend frequency_corners $start $f $end $f
         }
@@ -477,105 +477,115 @@ proc write_tune {folder table log} {
     write_text [file join $folder run.log] $log
 }
 
-proc tune_log {values} {
+proc tune_log {values forward} {
     set text "Circuit: * Duftank tuning bench\n"
     foreach code {0 1 2 3} {
         append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
         append text "switch_v_code$code = [lindex $values [expr {2 * $code}]]\n"
         append text "varactor_v_code$code = [lindex $values [expr {2 * $code + 1}]]\n"
+        append text "forward_bias_code$code = [lindex $forward $code]\n"
     }
     return $text
 }
 
+# Junction biases: table A has its largest, a forward 0.03 V, on code 0, and
+# table B its largest, 0.02 V, on code 3. Every other code is reverse biased.
+set forward_a {0.03 -0.05 -0.08 -0.1}
+set forward_b {-0.1 -0.08 -0.05 0.02}
+
 # Table A puts every extreme on the first code or the first step:
-#   code 0: 2550, then 2510 falling 10 MHz a step to 2380
-#   code 1: 2450 falling 10 MHz a step to 2310
-#   code 2: 2420 falling 10 MHz a step to 2280
-#   code 3: 2400 falling 10 MHz a step to 2270, then 2273 (the rising step)
-# Ranges are 170, 140, 140 and 130 MHz. The margins, min(top - 2483.5,
-# 2400 - bottom), are 20, -33.5, -63.5 and -83.5 MHz, so the best is 20.
-# Kvco peaks at the first step of code 0, 40 MHz / 0.1 V = 400 MHz/V. The span
-# is 2550 - 2270 = 280 MHz. The largest code step is code 0 to code 1 at
-# 0.2 V, 2550 - 2450 = 100 MHz. The overlaps top(code + 1) - bottom(code) are
-# 2450 - 2380 = 70, 2420 - 2310 = 110 and 2400 - 2280 = 120 MHz.
+#   code 0: 2600, then 2530 falling to 2370
+#   code 1: 2520 falling 20 MHz a step to 2380
+#   code 2: 2470 falling 20 MHz a step to 2330
+#   code 3: 2425, 2400 falling 20 MHz a step to 2300, then 2303 (the rising step)
+# Ranges are 230, 140, 140 and 125 MHz. The margins, min(top - 2483.5,
+# 2400 - bottom), are 30, 20, -13.5 and -58.5 MHz, so the best is 30.
+# Kvco peaks at the first step of code 0, 70 MHz / 0.2 V = 350 MHz/V. The span
+# is 2600 - 2300 = 300 MHz. The largest code step is code 0 to code 1 at
+# 0.2 V, 2600 - 2520 = 80 MHz. The overlaps top(code + 1) - bottom(code) are
+# 2520 - 2370 = 150, 2470 - 2380 = 90 and 2425 - 2330 = 95 MHz.
 set table_a {
-    {2550 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420 2410 2400 2390 2380}
-    {2450 2440 2430 2420 2410 2400 2390 2380 2370 2360 2350 2340 2330 2320 2310}
-    {2420 2410 2400 2390 2380 2370 2360 2350 2340 2330 2320 2310 2300 2290 2280}
-    {2400 2390 2380 2370 2360 2350 2340 2330 2320 2310 2300 2290 2280 2270 2273}
+    {2600 2530 2510 2490 2470 2440 2410 2370}
+    {2520 2500 2480 2460 2440 2420 2400 2380}
+    {2470 2450 2430 2410 2390 2370 2350 2330}
+    {2425 2400 2380 2360 2340 2320 2300 2303}
 }
 
 # Table B puts them on the last code or the last step:
-#   code 0: 2597, then 2600 (the rising step) falling 10 MHz a step to 2470
-#   code 1: 2560 falling 10 MHz a step to 2420
-#   code 2: 2530 falling 6 MHz a step to 2446
-#   code 3: 2520 falling 10 MHz a step to 2390, then 2350
-# Ranges are 130, 140, 84 and 170 MHz; margins -70, -20, -46 and 36.5 MHz.
-# Kvco peaks at the last step of code 3, 400 MHz/V. The span is 2600 - 2350 =
-# 250 MHz. The largest code step is code 2 to code 3 at 1.6 V, 2446 - 2350 =
-# 96 MHz. The overlaps are 2560 - 2470 = 90, 2530 - 2420 = 110 and
+#   code 0: 2597, then 2600 (the rising step) falling 20 MHz a step to 2480
+#   code 1: 2560 falling 20 MHz a step to 2420
+#   code 2: 2530 falling 12 MHz a step to 2446
+#   code 3: 2520 falling 20 MHz a step to 2400, then 2330
+# Ranges are 120, 140, 84 and 190 MHz; margins -80, -20, -46 and 36.5 MHz.
+# Kvco peaks at the last step of code 3, 350 MHz/V. The span is 2600 - 2330 =
+# 270 MHz. The largest code step is code 2 to code 3 at 1.6 V, 2446 - 2330 =
+# 116 MHz. The overlaps are 2560 - 2480 = 80, 2530 - 2420 = 110 and
 # 2520 - 2446 = 74 MHz.
 set table_b {
-    {2597 2600 2590 2580 2570 2560 2550 2540 2530 2520 2510 2500 2490 2480 2470}
-    {2560 2550 2540 2530 2520 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420}
-    {2530 2524 2518 2512 2506 2500 2494 2488 2482 2476 2470 2464 2458 2452 2446}
-    {2520 2510 2500 2490 2480 2470 2460 2450 2440 2430 2420 2410 2400 2390 2350}
+    {2597 2600 2580 2560 2540 2520 2500 2480}
+    {2560 2540 2520 2500 2480 2460 2440 2420}
+    {2530 2518 2506 2494 2482 2470 2458 2446}
+    {2520 2500 2480 2460 2440 2420 2400 2330}
 }
 
 set tune_a [new_folder tune_a]
-write_tune $tune_a $table_a [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70}]
+write_tune $tune_a $table_a [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} $forward_a]
 set tune_b [new_folder tune_b]
-write_tune $tune_b $table_b [tune_log {1.99 1.62 1.98 1.60 1.97 1.64 1.96 2.11}]
+write_tune $tune_b $table_b [tune_log {1.99 1.62 1.98 1.60 1.97 1.64 1.96 2.11} $forward_b]
 
 test post_tune-1 {table A, extremes first} -body {
     set run [run_post post_tune.tcl $tune_a {}]
     list [mismatches $run {
-        range_mhz_code0 170 0.1
+        range_mhz_code0 230 0.1
         range_mhz_code1 140 0.1
         range_mhz_code2 140 0.1
-        range_mhz_code3 130 0.1
-        band_margin_mhz_code0 20 0.1
-        band_margin_mhz_code1 -33.5 0.1
-        band_margin_mhz_code2 -63.5 0.1
-        band_margin_mhz_code3 -83.5 0.1
-        band_margin_mhz 20 0.1
+        range_mhz_code3 125 0.1
+        band_margin_mhz_code0 30 0.1
+        band_margin_mhz_code1 20 0.1
+        band_margin_mhz_code2 -13.5 0.1
+        band_margin_mhz_code3 -58.5 0.1
+        band_margin_mhz 30 0.1
         rising_steps 1 0
-        kvco_peak_mhz_per_v 400 1
-        span_mhz 280 0.1
-        code_step_max_mhz 100 0.1
-        overlap_min_mhz 70 0.1
+        kvco_peak_mhz_per_v 350 1
+        span_mhz 300 0.1
+        code_step_max_mhz 80 0.1
+        overlap_min_mhz 90 0.1
         terminal_v 2.05 1e-9
-    }] [string match "*largest terminal voltage at switch_v_code0\n*" [dict get $run output]]
-} -result {{} 1}
+        forward_bias_v 0.03 1e-9
+    }] [string match "*largest terminal voltage at switch_v_code0\n*" [dict get $run output]] \
+        [string match "*largest junction forward bias at forward_bias_code0\n*" [dict get $run output]]
+} -result {{} 1 1}
 
 test post_tune-2 {table B, extremes last} -body {
     set run [run_post post_tune.tcl $tune_b {}]
     list [mismatches $run {
-        range_mhz_code0 130 0.1
+        range_mhz_code0 120 0.1
         range_mhz_code1 140 0.1
         range_mhz_code2 84 0.1
-        range_mhz_code3 170 0.1
-        band_margin_mhz_code0 -70 0.1
+        range_mhz_code3 190 0.1
+        band_margin_mhz_code0 -80 0.1
         band_margin_mhz_code1 -20 0.1
         band_margin_mhz_code2 -46 0.1
         band_margin_mhz_code3 36.5 0.1
         band_margin_mhz 36.5 0.1
         rising_steps 1 0
-        kvco_peak_mhz_per_v 400 1
-        span_mhz 250 0.1
-        code_step_max_mhz 96 0.1
+        kvco_peak_mhz_per_v 350 1
+        span_mhz 270 0.1
+        code_step_max_mhz 116 0.1
         overlap_min_mhz 74 0.1
         terminal_v 2.11 1e-9
-    }] [string match "*largest terminal voltage at varactor_v_code3\n*" [dict get $run output]]
-} -result {{} 1}
+        forward_bias_v 0.02 1e-9
+    }] [string match "*largest terminal voltage at varactor_v_code3\n*" [dict get $run output]] \
+        [string match "*largest junction forward bias at forward_bias_code3\n*" [dict get $run output]]
+} -result {{} 1 1}
 
 test post_tune-3 {curve written for plotting} -body {
     set lines [split [string trim [read_text [file join $tune_a tune.csv]]] \n]
     set first [split [lindex $lines 1] ,]
     set last [split [lindex $lines end] ,]
-    list [llength $lines] [lindex $lines 0] [lrange $first 0 1] [near [lindex $first 2] 2550 0.1] \
-        [lrange $last 0 1] [near [lindex $last 2] 2273 0.1]
-} -result {61 code,vtune_v,frequency_mhz {0 0.20} 1 {3 1.60} 1}
+    list [llength $lines] [lindex $lines 0] [lrange $first 0 1] [near [lindex $first 2] 2600 0.1] \
+        [lrange $last 0 1] [near [lindex $last 2] 2303 0.1]
+} -result {33 code,vtune_v,frequency_mhz {0 0.20} 1 {3 1.60} 1}
 
 test post_tune-4 {missing file} -body {
     set folder [new_folder tune_no_code2]
@@ -609,7 +619,7 @@ test post_tune-7 {file cut short} -body {
         file copy [file join $tune_a $name] $folder
     }
     cut_rows [file join $folder tune2] 8000
-    failure [run_post post_tune.tcl $folder {}] {*code 2 has 7 Vtune plateaus*}
+    failure [run_post post_tune.tcl $folder {}] {*code 2 has 6 Vtune plateaus*}
 } -result failed
 
 test post_tune-8 {run.log missing} -body {
@@ -625,7 +635,7 @@ test post_tune-9 {terminal voltage that is not a number} -body {
     foreach name {tune0 tune1 tune2 tune3} {
         file copy [file join $tune_a $name] $folder
     }
-    write_text [file join $folder run.log] [tune_log {2.05 1.62 1.98 nan 1.97 1.64 1.96 1.70}]
+    write_text [file join $folder run.log] [tune_log {2.05 1.62 1.98 nan 1.97 1.64 1.96 1.70} $forward_a]
     failure [run_post post_tune.tcl $folder {}] {*varactor_v_code1 is not a number*}
 } -result failed
 
@@ -634,9 +644,29 @@ test post_tune-10 {terminal voltage missing from run.log} -body {
     foreach name {tune0 tune1 tune2 tune3} {
         file copy [file join $tune_a $name] $folder
     }
-    set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70}]
+    set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} $forward_a]
     write_text [file join $folder run.log] [regsub -line {^switch_v_code2 = .*\n} $log ""]
     failure [run_post post_tune.tcl $folder {}] {*7 terminal voltages, expected 8*}
+} -result failed
+
+test post_tune-11 {junction bias that is not a number} -body {
+    set folder [new_folder tune_forward_nan]
+    foreach name {tune0 tune1 tune2 tune3} {
+        file copy [file join $tune_a $name] $folder
+    }
+    write_text [file join $folder run.log] \
+        [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} {0.03 -0.05 nan -0.1}]
+    failure [run_post post_tune.tcl $folder {}] {*forward_bias_code2 is not a number*}
+} -result failed
+
+test post_tune-12 {junction bias missing from run.log} -body {
+    set folder [new_folder tune_forward_short]
+    foreach name {tune0 tune1 tune2 tune3} {
+        file copy [file join $tune_a $name] $folder
+    }
+    set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} $forward_a]
+    write_text [file join $folder run.log] [regsub -line {^forward_bias_code1 = .*\n} $log ""]
+    failure [run_post post_tune.tcl $folder {}] {*3 junction biases, expected 4*}
 } -result failed
 
 # post_whole
