@@ -65,34 +65,32 @@ xclk_drv_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 xclk_drv_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* StrongARM comparator with two PMOS input pairs
+* latched comparator with two PMOS input pairs
 * Side l wins when peak - replica exceeds thr - zero.
 * Low-Vt inputs keep the peak device conducting while peak sits up to 0.45 V above the
 * other gates. A standard device is all but off there at ss and -40 C, and side r then
 * wins at a 0.15 V threshold however large the carrier.
 * W = 8 um by L = 1 um gives 3.9 mV offset a device.
-xtail tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=8 nf=2
-+ ad=1.16 as=2.32 pd=9.16 ps=18.3
-xin_replica side_l replica tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+* The inputs drive the outputs directly and only an NMOS pair regenerates. A PMOS latch
+* between them started to conduct after a few hundred millivolts of integration, which
+* multiplied its threshold mismatch about four times at the input.
+* The tail keeps the inputs in strong inversion, where the two pairs weigh
+* peak - replica and thr - zero alike, and the wide latch holds the losing output
+* low against the whole tail current.
+xtail tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xin_replica out_l replica tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_thr side_l thr tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_thr out_l thr tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_peak side_r peak tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_peak out_r peak tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_zero side_r zero tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_zero out_r zero tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xlatch_pl out_l out_r side_l vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16
-xlatch_pr out_r out_l side_r vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16
-xlatch_nl out_l out_r vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=3.16 ps=3.16
-xlatch_nr out_r out_l vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=3.16 ps=3.16
-xreset_sl side_l clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
-+ ad=0.145 as=0.145 pd=2.16 ps=2.16
-xreset_sr side_r clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
-+ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xlatch_nl out_l out_r vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xlatch_nr out_r out_l vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
 xreset_ol out_l clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
 xreset_or out_r clk_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
