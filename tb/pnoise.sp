@@ -1,7 +1,7 @@
 * Duftank phase-noise bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/tb/harness.spice
-.param vdd=1.8 vtune=0.9 band0=0 band1=1 vthr=0.15
+.param vdd=1.8 vtune=0.9 band0=0 band1=0 vthr=0.15
 * KLU breaks .noise, so this bench keeps the sparse solver
 .options num_threads=1 sparse
 
@@ -24,118 +24,245 @@ iwell 0 xdut.vwell dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
+let band_low = 2400e6
+let band_high = 2483.5e6
 
-* run the carrier at two bias currents for amplitude, f0 and pushing
-save v(tank_p) v(tank_n) @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
-tran 5p 400n 0 5p
-let vdiff = v(tank_p) - v(tank_n)
-let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
-wrdata pnoise_nominal vdiff tail_id
-destroy all
-alter @ibias[pulse] = [ 0 110u 10n 1n 1n 2u 4u ]
-save v(tank_p) v(tank_n) @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
-tran 5p 400n 0 5p
-let vdiff = v(tank_p) - v(tank_n)
-let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
-wrdata pnoise_pushed vdiff tail_id
-destroy all
-alter @ibias[pulse] = [ 0 100u 10n 1n 1n 2u 4u ]
-
-* clear the transients' save list, which would also hide the noise vectors
-delete all
-
-* linearise at the enabled operating point
-op
-let gm_n = @m.xdut.xcore.xnp.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_p = @m.xdut.xcore.xpp.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gm_tail = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
-echo "op_gm_n_s = $&gm_n"
-echo "op_gm_p_s = $&gm_p"
-echo "op_gm_tail_s = $&gm_tail"
-
-* tank admittance around resonance
+* map the small-signal resonance of every code at Vtune 0.2 to 1.6 V in 0.2 V steps
+setplot const
+let scan = vector(32)
 alter @iac[acmag] = 1
-ac lin 401 1.8g 3.2g
-let admittance = 1 / (v(tank_p) - v(tank_n))
-wrdata pnoise_admittance real(admittance) imag(admittance)
-destroy all
-
-* noise of the tank and the active devices at resonance
-op
-noise v(tank_p, tank_n) iac lin 1 2.442g 2.442g 1
-setplot noise1
-let total = onoise_spectrum
-let active = onoise.m.xdut.xcore.xnp.msky130_fd_pr__nfet_01v8_lvt^2
-let active = active + onoise.m.xdut.xcore.xnn.msky130_fd_pr__nfet_01v8_lvt^2
-let active = active + onoise.m.xdut.xcore.xpp.msky130_fd_pr__pfet_01v8_lvt^2
-let active = active + onoise.m.xdut.xcore.xpn.msky130_fd_pr__pfet_01v8_lvt^2
-let active = active + onoise.m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8^2
-let total_sq = total^2
-echo "noise_total_v2 = $&total_sq"
-echo "noise_active_v2 = $&active"
-destroy all
-alter @iac[acmag] = 0
-
-* baseband noise at the varactor gate, the gate bias, the well and the tail
-* The kit's res_high_po is noisy in .noise, so each node's total already holds its resistors.
-op
-noise v(xdut.xcore.gate_p) iac lin 1 1meg 1meg 1
-setplot noise1
-let rb_noise = onoise_r.xdut.xcore.xrbp.rbody^2 + onoise_r.xdut.xcore.xrbp.rhead^2
-echo "rb_noise_v2 = $&rb_noise"
-destroy all
-noise v(xdut.vgate) iac lin 1 1meg 1meg 1
-setplot noise1
-let vgate_noise = onoise_spectrum^2
-echo "vgate_noise_v2 = $&vgate_noise"
-destroy all
-noise v(xdut.vwell) iac lin 1 1meg 1meg 1
-setplot noise1
-let well_noise = onoise_spectrum^2
-echo "well_noise_v2 = $&well_noise"
-destroy all
-noise v(xdut.pgate) iac lin 1 1meg 1meg 1
-setplot noise1
-let pgate_noise = onoise_spectrum^2
-echo "pgate_noise_v2 = $&pgate_noise"
-destroy all
-noise v(xdut.xcore.source_p) iac lin 1 1meg 1meg 1
-setplot noise1
-let tail_own = onoise.m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8^2
-echo "tail_own_noise_v2 = $&tail_own"
-destroy all
-
-* impedance that turns the tail current noise into source_p voltage
-alter @isource[acmag] = 1
-ac lin 1 1meg 1meg
-let source_z = abs(v(xdut.xcore.source_p))
-echo "source_impedance_ohm = $&source_z"
-destroy all
-alter @isource[acmag] = 0
-
-* resonance shifts for Kvco and the well sensitivity
-* The well sits behind a large resistance, so a fraction of a microampere moves it some 20 mV.
-alter @iac[acmag] = 1
-let step = 0
-while step < 3
-  if step = 1
-    alter vvtune dc = 0.92
+let code = 0
+while code < 4
+  let level0 = (code % 2) * supply
+  let level1 = floor(code / 2) * supply
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  let point = 0
+  while point < 8
+    let tune = 0.2 + 0.2 * point
+    alter vvtune dc = $&tune
+    op
+    ac lin 141 1.8g 3.2g
+    let susceptance = imag(1 / (v(tank_p) - v(tank_n)))
+    meas ac resonance when susceptance=0 rise=1
+    let const.scan[8 * const.code + const.point] = resonance
+    destroy all
+    setplot const
+    let point = point + 1
   end
-  if step = 2
-    alter vvtune dc = 0.9
-    alter iwell dc = 0.2u
+  let code = code + 1
+end
+
+* take the code with the largest margin beyond the band edges
+* A first pass assumes the carrier at the small-signal resonance; the transients below
+* then give the ratio of the two, and the band edges are placed with it.
+let ratio = 1
+let pass = 0
+while pass < 2
+  let best_code = 0
+  let best_margin = -1e12
+  let code = 0
+  while code < 4
+    let top = ratio * scan[8 * code]
+    let bottom = ratio * scan[8 * code + 7]
+    let margin = min(top - band_high, band_low - bottom)
+    if margin > best_margin
+      let best_code = code
+      let best_margin = margin
+    end
+    let code = code + 1
   end
+
+  * find the Vtune of the band centre and of both band edges on the scan, descending in f
+  let targets = vector(3)
+  let targets[0] = (band_low + band_high) / 2
+  let targets[1] = band_high
+  let targets[2] = band_low
+  let found = vector(3)
+  let which = 0
+  while which < 3
+    let goal = targets[which] / ratio
+    let found[which] = 0.2
+    if goal < scan[8 * best_code + 7]
+      let found[which] = 1.6
+    end
+    let point = 0
+    while point < 7
+      let upper = scan[8 * best_code + point]
+      let lower = scan[8 * best_code + point + 1]
+      if goal <= upper
+        if goal >= lower
+          let found[which] = 0.2 + 0.2 * (point + (upper - goal) / (upper - lower))
+        end
+      end
+      let point = point + 1
+    end
+    let which = which + 1
+  end
+  let tune_centre = found[0]
+  let tune_top = found[1]
+  let tune_bottom = found[2]
+
+  * run the carrier at the band centre, at two bias currents for amplitude, f0 and pushing
+  if pass = 0
+    let level0 = (best_code % 2) * supply
+    let level1 = floor(best_code / 2) * supply
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vvtune dc = $&tune_centre
+    alter @iac[acmag] = 0
+    save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
+    tran 5p 350n 0 5p
+    let vdiff = v(tank_p) - v(tank_n)
+    let tail_id = @r.xdut.xwires.rcore_supply[i]
+    wrdata pnoise_nominal vdiff tail_id
+    meas tran first when vdiff=0 rise=1 td=250n
+    meas tran last when vdiff=0 rise=201 td=250n
+    let const.carrier = 200 / (last - first)
+    destroy all
+    alter @ibias[pulse] = [ 0 110u 10n 1n 1n 2u 4u ]
+    save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
+    tran 5p 350n 0 5p
+    let vdiff = v(tank_p) - v(tank_n)
+    let tail_id = @r.xdut.xwires.rcore_supply[i]
+    wrdata pnoise_pushed vdiff tail_id
+    destroy all
+    alter @ibias[pulse] = [ 0 100u 10n 1n 1n 2u 4u ]
+    delete all
+    setplot const
+
+    * compare with the small-signal resonance at the same point
+    alter @iac[acmag] = 1
+    op
+    ac lin 141 1.8g 3.2g
+    let susceptance = imag(1 / (v(tank_p) - v(tank_n)))
+    meas ac centre_resonance when susceptance=0 rise=1
+    let const.ratio = const.carrier / centre_resonance
+    destroy all
+    setplot const
+  end
+  let pass = pass + 1
+end
+let level0 = (best_code % 2) * supply
+let level1 = floor(best_code / 2) * supply
+alter vband0 dc = $&level0
+alter vband1 dc = $&level1
+echo "best_code = $&best_code"
+echo "carrier_ratio = $&ratio"
+echo "tune_centre_v = $&tune_centre"
+
+* estimate each band edge in turn: the top of the band first, then the bottom
+let edge = 0
+while edge < 2
+  let tune = tune_top
+  if edge = 1
+    let tune = tune_bottom
+  end
+  echo "tune_v_edge$&edge = $&tune"
+  alter vvtune dc = $&tune
+
+  * tank admittance around resonance, with the core running and with its bias off
+  alter @iac[acmag] = 1
   op
-  let well_v = v(xdut.vwell)
-  let tune_v = v(vtune)
-  echo "probe_well_v$&step = $&well_v"
-  echo "probe_tune_v$&step = $&tune_v"
-  destroy all
   ac lin 401 1.8g 3.2g
   let admittance = 1 / (v(tank_p) - v(tank_n))
-  wrdata pnoise_probe$&step imag(admittance)
+  wrdata pnoise_admittance$&edge real(admittance) imag(admittance)
+  let susceptance = imag(admittance)
+  meas ac resonance when susceptance=0 rise=1
+  let const.noise_at = resonance
   destroy all
-  let step = step + 1
+  setplot const
+  alter ibias dc = 0
+  op
+  ac lin 401 1.8g 3.2g
+  let admittance = 1 / (v(tank_p) - v(tank_n))
+  wrdata pnoise_passive$&edge real(admittance) imag(admittance)
+  destroy all
+  setplot const
+  alter ibias dc = 100u
+  alter @iac[acmag] = 0
+
+  * noise of everything at the tank at its resonance
+  op
+  noise v(tank_p, tank_n) iac lin 1 $&noise_at $&noise_at 1
+  setplot noise1
+  let total = onoise_spectrum^2
+  let at = const.noise_at
+  echo "noise_at_hz_edge$&edge = $&at"
+  echo "noise_total_v2_edge$&edge = $&total"
+  destroy all
+  setplot const
+
+  * baseband noise at 1 MHz on the varactor gate, the gate bias, the well and the tail source
+  * Each node's total holds every source there, the kit's resistors included.
+  op
+  noise v(xdut.xcore.gate_p) iac lin 1 1meg 1meg 1
+  setplot noise1
+  let density = onoise_spectrum^2
+  echo "gate_noise_v2_edge$&edge = $&density"
+  destroy all
+  setplot const
+  op
+  noise v(xdut.vgate) iac lin 1 1meg 1meg 1
+  setplot noise1
+  let density = onoise_spectrum^2
+  echo "vgate_noise_v2_edge$&edge = $&density"
+  destroy all
+  setplot const
+  op
+  noise v(xdut.vwell) iac lin 1 1meg 1meg 1
+  setplot noise1
+  let density = onoise_spectrum^2
+  echo "well_noise_v2_edge$&edge = $&density"
+  destroy all
+  setplot const
+  op
+  noise v(xdut.xcore.source_p) iac lin 1 1meg 1meg 1
+  setplot noise1
+  let density = onoise_spectrum^2
+  echo "source_noise_v2_edge$&edge = $&density"
+  destroy all
+  setplot const
+
+  * impedance that turns the tail current noise into source_p voltage
+  alter @isource[acmag] = 1
+  op
+  ac lin 1 1meg 1meg
+  let source_z = abs(v(xdut.xcore.source_p))
+  echo "source_impedance_ohm_edge$&edge = $&source_z"
+  destroy all
+  setplot const
+  alter @isource[acmag] = 0
+
+  * resonance shifts for Kvco and the well sensitivity
+  * The well's string is about 70 ohm, so 200 uA moves it some 15 mV.
+  alter @iac[acmag] = 1
+  let step = 0
+  while step < 3
+    let probe_tune = tune
+    if step = 1
+      let probe_tune = tune + 0.02
+    end
+    alter vvtune dc = $&probe_tune
+    if step = 2
+      alter iwell dc = 200u
+    end
+    op
+    let well_v = v(xdut.vwell)
+    let tune_v = v(vtune)
+    let index = 10 * edge + step
+    echo "probe_well_v$&index = $&well_v"
+    echo "probe_tune_v$&index = $&tune_v"
+    ac lin 401 1.8g 3.2g
+    let admittance = 1 / (v(tank_p) - v(tank_n))
+    wrdata pnoise_probe$&index imag(admittance)
+    destroy all
+    setplot const
+    let step = step + 1
+  end
+  alter iwell dc = 0
+  alter @iac[acmag] = 0
+  let edge = edge + 1
 end
 .endc
 .end

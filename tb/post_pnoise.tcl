@@ -23,12 +23,30 @@ proc resonance {path} {
     return [list $f0 $slope $data $index]
 }
 
-puts "post_pnoise: reading $folder"
-set values [vco::logged $folder {op_gm_n_s op_gm_p_s op_gm_tail_s noise_total_v2 noise_active_v2
-    rb_noise_v2 vgate_noise_v2 well_noise_v2 pgate_noise_v2 tail_own_noise_v2 source_impedance_ohm
-    probe_well_v0 probe_well_v2 probe_tune_v0 probe_tune_v1}]
+# Interpolate a column of a sweep at frequency f
+proc at_frequency {data name f} {
+    set frequency [dict get $data [lindex [dict keys $data] 0]]
+    set index 0
+    if {$f < [lindex $frequency 0] || $f > [lindex $frequency end]} {
+        error "post_pnoise: $f Hz lies outside the sweep"
+    }
+    return [measure::interpolate $frequency [dict get $data $name] $f index]
+}
 
-# Take amplitude, f0 and tail current from the settled carrier
+puts "post_pnoise: reading $folder"
+set names {carrier_ratio best_code}
+foreach edge {0 1} {
+    foreach name {tune_v noise_at_hz noise_total_v2 gate_noise_v2 vgate_noise_v2 well_noise_v2
+            source_noise_v2 source_impedance_ohm} {
+        lappend names ${name}_edge$edge
+    }
+    foreach step {0 1 2} {
+        lappend names probe_well_v[expr {10 * $edge + $step}] probe_tune_v[expr {10 * $edge + $step}]
+    }
+}
+set values [vco::logged $folder $names]
+
+# Take amplitude, f0 and tail current from the settled carrier at the band centre
 foreach run {nominal pushed} {
     set data [measure::read_wrdata [file join $folder pnoise_$run]]
     set times [dict get $data time]
@@ -41,69 +59,79 @@ foreach run {nominal pushed} {
         [expr {$t_end - 50e-9}]])}]
 }
 set pushing [expr {($frequency(pushed) - $frequency(nominal)) / ($tail(pushed) - $tail(nominal))}]
+set four_kt [expr {4.0 * $measure::boltzmann * $temperature}]
 
-# Load the tank: capacitance from the susceptance slope, loss with the pairs' gm added back
-lassign [resonance [file join $folder pnoise_admittance]] f_small slope data index
-set conductance_name [lindex [dict keys $data] 1]
-set conductance [lindex [dict get $data $conductance_name] $index]
-set capacitance [expr {$slope / (2.0 * 3.141592653589793) / 2.0}]
-set loss [expr {$conductance + ([dict get $values op_gm_n_s] + [dict get $values op_gm_p_s]) / 2.0}]
-if {$loss <= 0} {
-    error "post_pnoise: tank loss $loss S is not positive"
+# Estimate each band edge of the code that covers the band
+# The noise factor compares the noise at the tank with what its passive loss alone would
+# give there. The loss is read with the core's bias off, so the pairs' output conductance
+# counts as noise and F errs high. The varactor term takes the whole noise at one gate, which
+# also holds vgate's share, so it errs high too. The varactor follows vtune - vgate, so vgate
+# acts with the full Kvco and each gate with half of it.
+foreach edge {0 1} {
+    set running [resonance [file join $folder pnoise_admittance$edge]]
+    lassign $running f_small slope data
+    set passive [measure::read_wrdata [file join $folder pnoise_passive$edge]]
+    set noise_at [dict get $values noise_at_hz_edge$edge]
+    set conductance [at_frequency $data [lindex [dict keys $data] 1] $noise_at]
+    set loss [at_frequency $passive [lindex [dict keys $passive] 1] $noise_at]
+    if {$loss <= 0} {
+        error "post_pnoise: tank loss $loss S at edge $edge is not positive"
+    }
+    set capacitance [expr {$slope / (2.0 * 3.141592653589793) / 2.0}]
+    set quality [expr {2.0 * 3.141592653589793 * $f_small * $capacitance / $loss}]
+    set power [expr {$amplitude(nominal) ** 2 / 2.0 * $loss}]
+    set passive_noise [expr {$four_kt * $loss / $conductance ** 2}]
+    set factor [expr {[dict get $values noise_total_v2_edge$edge] / $passive_noise}]
+    if {$factor < 1.0} {
+        error "post_pnoise: noise factor $factor at edge $edge is below 1"
+    }
+    set factor_db [expr {10.0 * log10($factor)}]
+    set carrier [expr {$f_small * [dict get $values carrier_ratio]}]
+
+    # Sensitivities from the resonance shifts
+    set f0_probe {}
+    foreach step {0 1 2} {
+        lappend f0_probe [lindex [resonance [file join $folder pnoise_probe[expr {10 * $edge + $step}]]] 0]
+    }
+    set kvco [expr {([lindex $f0_probe 1] - [lindex $f0_probe 0]) /
+        ([dict get $values probe_tune_v[expr {10 * $edge + 1}]]
+         - [dict get $values probe_tune_v[expr {10 * $edge}]])}]
+    set well_step [expr {[dict get $values probe_well_v[expr {10 * $edge + 2}]]
+        - [dict get $values probe_well_v[expr {10 * $edge}]]}]
+    if {abs($well_step) < 1e-3 || abs($well_step) > 0.1} {
+        error "post_pnoise: the well probe moved vwell by $well_step V, outside 1 to 100 mV"
+    }
+    set kwell [expr {([lindex $f0_probe 2] - [lindex $f0_probe 0]) / $well_step}]
+
+    # Sum Leeson's term and the FM terms at 1 MHz
+    set leeson [measure::leeson_dbc $factor_db $temperature $power $carrier $quality $offset]
+    set varactor [expr {[measure::fm_dbc [expr {abs($kvco) / 2.0}] \
+        [dict get $values gate_noise_v2_edge$edge] $offset] + 10.0 * log10(2.0)}]
+    set gate_bias [measure::fm_dbc [expr {abs($kvco)}] [dict get $values vgate_noise_v2_edge$edge] $offset]
+    set well [measure::fm_dbc [expr {abs($kwell)}] [dict get $values well_noise_v2_edge$edge] $offset]
+    set tail_noise [expr {[dict get $values source_noise_v2_edge$edge]
+        / [dict get $values source_impedance_ohm_edge$edge] ** 2}]
+    set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
+    set total_pn [measure::power_sum_db $leeson $varactor $gate_bias $well $tail_fm]
+    vco::report pn_1mhz_dbc_edge$edge $total_pn
+    set estimate($edge) [dict create carrier_mhz [expr {$carrier / 1e6}] \
+        tune_v [dict get $values tune_v_edge$edge] loaded_q $quality \
+        tank_loss_ohm [expr {1.0 / $loss}] signal_power_mw [expr {$power * 1e3}] \
+        noise_factor_db $factor_db kvco_mhz_per_v [expr {abs($kvco) / 1e6}] \
+        kwell_mhz_per_v [expr {abs($kwell) / 1e6}] leeson_dbc $leeson fm_varactor_dbc $varactor \
+        fm_vgate_dbc $gate_bias fm_well_dbc $well fm_tail_dbc $tail_fm pn_1mhz_dbc $total_pn]
 }
-set quality [expr {2.0 * 3.141592653589793 * $f_small * $capacitance / $loss}]
-set power [expr {$amplitude(nominal) ** 2 / 2.0 * $loss}]
 
-# Noise factor of the linearised core
-set total [dict get $values noise_total_v2]
-set active [dict get $values noise_active_v2]
-if {$active >= $total} {
-    error "post_pnoise: active noise $active is not below the total $total"
-}
-set factor [expr {$total / ($total - $active)}]
-set factor_db [expr {10.0 * log10($factor)}]
-
-# Sensitivities from the resonance shifts
-set f0_probe {}
-foreach step {0 1 2} {
-    lappend f0_probe [lindex [resonance [file join $folder pnoise_probe$step]] 0]
-}
-set kvco [expr {([lindex $f0_probe 1] - [lindex $f0_probe 0]) /
-    ([dict get $values probe_tune_v1] - [dict get $values probe_tune_v0])}]
-set well_step [expr {[dict get $values probe_well_v2] - [dict get $values probe_well_v0]}]
-if {abs($well_step) < 1e-3 || abs($well_step) > 0.1} {
-    error "post_pnoise: the well probe moved vwell by $well_step V, outside 1 to 100 mV"
-}
-set kwell [expr {([lindex $f0_probe 2] - [lindex $f0_probe 0]) / $well_step}]
-
-# Estimate the phase noise at 1 MHz
-# The varactor's capacitance follows vtune - vgate, so vgate acts with the full Kvco and each
-# gate's own Rb with half of it. The two Rb are independent, so their terms add in power.
-set leeson [measure::leeson_dbc $factor_db $temperature $power $frequency(nominal) $quality $offset]
-set varactor [expr {[measure::fm_dbc [expr {abs($kvco) / 2.0}] [dict get $values rb_noise_v2] $offset]
-    + 10.0 * log10(2.0)}]
-set gate_bias [measure::fm_dbc [expr {abs($kvco)}] [dict get $values vgate_noise_v2] $offset]
-set well [measure::fm_dbc [expr {abs($kwell)}] [dict get $values well_noise_v2] $offset]
-set tail_noise [expr {[dict get $values tail_own_noise_v2] / [dict get $values source_impedance_ohm] ** 2
-    + [dict get $values pgate_noise_v2] * [dict get $values op_gm_tail_s] ** 2}]
-set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
-set total_pn [measure::power_sum_db $leeson $varactor $gate_bias $well $tail_fm]
-
-vco::report f0_mhz [expr {$frequency(nominal) / 1e6}]
+# Report the worse edge
+lassign [measure::worst_max [list [list 0 [dict get $estimate(0) pn_1mhz_dbc]] \
+    [list 1 [dict get $estimate(1) pn_1mhz_dbc]]]] worst
+vco::report worst_edge $worst %d
+vco::report best_code [dict get $values best_code] %d
 vco::report amplitude_v $amplitude(nominal)
 vco::report tail_ma [expr {$tail(nominal) * 1e3}]
-vco::report loaded_q $quality
-vco::report tank_loss_ohm [expr {1.0 / $loss}]
-vco::report signal_power_mw [expr {$power * 1e3}]
-vco::report noise_factor_db $factor_db
-vco::report kvco_mhz_per_v [expr {abs($kvco) / 1e6}]
-vco::report kwell_mhz_per_v [expr {abs($kwell) / 1e6}]
 vco::report pushing_mhz_per_ma [expr {$pushing / 1e9}]
-vco::report leeson_dbc $leeson
-vco::report fm_varactor_dbc $varactor
-vco::report fm_vgate_dbc $gate_bias
-vco::report fm_well_dbc $well
-vco::report fm_tail_dbc $tail_fm
-vco::report pn_1mhz_dbc $total_pn
+dict for {name value} $estimate($worst) {
+    vco::report $name $value
+}
 puts "post_pnoise: the phase noise is an estimate, Leeson's term plus the FM terms"
 vco::print_figures

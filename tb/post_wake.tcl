@@ -34,10 +34,10 @@ set targets [vco::check_steady $folder $times $vdiff $data]
 # No DC current flows in Rf, so the diode node's voltage is the value that pgate must reach.
 set t_final [expr {[lindex $times end] - 50e-9}]
 set tail_id [expr {abs([measure::final_value $times [dict get $data tail_id] $t_final])}]
-set tail_gm [measure::final_value $times [dict get $data tail_gm] $t_final]
+set gm_over_id [expr {abs([measure::final_value $times [dict get $data gm_over_id] $t_final])}]
 set diode [dict get $targets dc_diode_v]
 lassign [vco::columns [vco::window_average $times [dict get $data pgate] 4e-9]] pgate_times pgate
-set tolerance [expr {0.01 * $tail_id / $tail_gm / abs($diode)}]
+set tolerance [expr {0.01 / $gm_over_id / abs($diode)}]
 set pgate_settle [measure::settle_time $pgate_times $pgate $diode $tolerance $en_edge]
 vco::report pgate_settle_ns [expr {$pgate_settle * 1e9}]
 

@@ -17,12 +17,15 @@ ibias ibias 0 dc 100u pulse(0 100u 10n 1n 1n 2u 4u)
 .control
 save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v(ibias) v(xdut.xcore.source_p)
 + v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
-+ @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
++ @r.xdut.xwires.rcore_supply[i] @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm]
 tran 5p 450n 0 5p
 set wr_singlescale
 set wr_vecnames
-let tail_id = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
-let tail_gm = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[gm]
+* The core's supply carries the tail current, and Cf's current, which averages out.
+* The diode's gm / Id stands in for the tail's, whose name the extracted core does not keep.
+let tail_id = @r.xdut.xwires.rcore_supply[i]
+let gm_over_id = @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 let source_p = v(xdut.xcore.source_p)
 let fast = v(xdut.fast)
 let pgate = v(xdut.pgate)
@@ -33,7 +36,7 @@ let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 let supply = v(vdd)
-wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id tail_gm
+wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id gm_over_id
 + vgate vwell gate_p gate_n supply
 destroy all
 

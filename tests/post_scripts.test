@@ -272,7 +272,7 @@ proc failure {run pattern} {
 
 # wake.txt on a 12.5 ps grid to 250 ns. The carrier starts at the en edge,
 # 10.05 ns; see startup_value. The tank common mode is 0.7 V, source_p 1.5 V,
-# the tail carries 2 mA at 20 mS, and pgate falls from 1.4 V to pgate_final
+# the tail carries 2 mA at a gm / Id of 10 /V, and pgate falls from 1.4 V to pgate_final
 # with a 10 ns time constant. vwell sits at 1.8 V, and vgate and both varactor
 # gates at 0.3 V plus vgate_drift decaying with a 100 ns time constant. The
 # operating point in run.log gives the DC targets: diode 0.9 V, vgate 0.3 V,
@@ -302,10 +302,10 @@ proc write_wake {folder {oneshot_edges {}} {pgate_final 0.9} {vgate_drift 0.0}} 
     set en [logic_wave $times [list [list $t_ref 1]] 0.1e-9 1.8]
     set fast [logic_wave $times $oneshot_edges 0.1e-9 1.8]
     write_wrdata [file join $folder wake.txt] \
-        {time v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id tail_gm
+        {time v(tank_p) v(tank_n) v(en) fast pgate source_p tail_id gm_over_id
             vgate vwell gate_p gate_n supply} \
         [list $times $tank_p $tank_n $en $fast $pgate \
-            [constant $times 1.5] [constant $times -2e-3] [constant $times 20e-3] \
+            [constant $times 1.5] [constant $times 2e-3] [constant $times 10.0] \
             $vgate [constant $times 1.8] $gate_p $gate_n [constant $times 1.8]]
     write_text [file join $folder run.log] \
         "Circuit: * Duftank wake-up bench\ndc_diode_v = 0.9\ndc_vgate_v = 0.3\ndc_vwell_v = 1.8\n"
@@ -320,7 +320,7 @@ write_wake $wake_folder
 # low. Amplitude: the ramp of 41 / (0.9 * 2.30 GHz) = 19.8068 ns reaches 90 %
 # at rise 41, so cycle 40, at 40.5 / 2.30 GHz = 17.6087 ns, is the last below
 # 90 % (it reads 88.9 %, cycle 41 reads 91.1 %).
-# pgate: the band is 1 % of 2 mA over 20 mS, 1 mV. Its 4 ns windows start at 0;
+# pgate: the band is 1 % over a gm / Id of 10 /V, 1 mV. Its 4 ns windows start at 0;
 # the [68, 72] ns window averages 0.5 V * 2.5 ns / 4 ns * (1 - exp(-0.4)) *
 # exp(-(68 - 10.05) / 10) = 1.25 mV above 0.9 V and the next 0.84 mV, so pgate
 # settles at the 70 ns mid-point, 59.95 ns after en.
@@ -390,8 +390,8 @@ test post_wake-5 {missing column} -body {
     set folder [new_folder wake_no_gm]
     file copy [file join $wake_folder wake.txt] $folder
     file copy [file join $wake_folder run.log] $folder
-    drop_column [file join $folder wake.txt] tail_gm
-    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*tail_gm*}
+    drop_column [file join $folder wake.txt] gm_over_id
+    failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*gm_over_id*}
 } -result failed
 
 test post_wake-6 {file cut short} -body {
