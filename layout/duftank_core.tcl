@@ -9,7 +9,7 @@ set tail_l 0.5
 set tail_w 18.0
 set tail_nf 25
 set cf_side 30.0
-set cf_count 4
+set cf_count 2
 set cc_side 26.2
 set cc_count 2
 set rb_w 1.41

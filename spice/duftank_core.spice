@@ -6,11 +6,10 @@
 xtail source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=450 nf=25
 + ad=67.5 as=70.2 pd=474 ps=493
 
-* noise filter capacitor on the tail gate, four 30 um units (7.3 pF)
+* noise filter capacitor on the tail gate, two 30 um units (3.6 pF)
+* More Cf slows the last settling of pgate through the diode's own gm inside the one-shot.
 xcf1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf3 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf4 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PMOS pair in its own n-well on its source, for headroom at ss and -40 C
 xpp tank_p tank_n source_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=16

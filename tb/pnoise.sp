@@ -30,6 +30,8 @@ let band_high = 2483.5e6
 * map the small-signal resonance of every code at Vtune 0.2 to 1.6 V in 0.2 V steps
 setplot const
 let scan = vector(32)
+let carrier = 0
+let noise_at = 0
 alter @iac[acmag] = 1
 let code = 0
 while code < 4
@@ -239,6 +241,7 @@ while edge < 2
   alter @iac[acmag] = 1
   let step = 0
   while step < 3
+    let probe_index = 10 * edge + step
     let probe_tune = tune
     if step = 1
       let probe_tune = tune + 0.02
@@ -250,12 +253,11 @@ while edge < 2
     op
     let well_v = v(xdut.vwell)
     let tune_v = v(vtune)
-    let index = 10 * edge + step
-    echo "probe_well_v$&index = $&well_v"
-    echo "probe_tune_v$&index = $&tune_v"
+    echo "probe_well_v$&probe_index = $&well_v"
+    echo "probe_tune_v$&probe_index = $&tune_v"
     ac lin 401 1.8g 3.2g
     let admittance = 1 / (v(tank_p) - v(tank_n))
-    wrdata pnoise_probe$&index imag(admittance)
+    wrdata pnoise_probe$&probe_index imag(admittance)
     destroy all
     setplot const
     let step = step + 1

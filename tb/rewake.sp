@@ -17,9 +17,12 @@ ibias ibias 0 dc 100u pwl(0 0 10n 0 11n 100u 70n 100u 71n 0 130n 0 131n 100u
 + 200n 100u 201n 0 205n 0 206n 100u 280n 100u 281n 0 300n 0 301n 100u)
 
 .control
-save v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut.vgate) v(xdut.vwell)
+let supply_end = 0
+save v(vdd) v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut.vgate) v(xdut.vwell)
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
-tran 5p 650n 0 5p
+* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
+* its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
+tran 3.5p 650n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)
@@ -30,9 +33,15 @@ let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 wrdata rewake vdiff v(en) fast pgate vgate vwell gate_p gate_n
+meas tran supply_end avg v(vdd) from=630n to=650n
+let const.supply_end = supply_end
 destroy all
 
 * find the DC targets of the slow nodes at the enabled operating point
+* The operating point runs from the supply that the macro saw at the end of the transient,
+* because vwell, vgate and the diode node all follow vdd and the LDO's drop differs.
+alter rldo = 1u
+alter vdd dc = $&supply_end
 op
 let dc_diode = v(ibias)
 let dc_vgate = v(xdut.vgate)

@@ -15,11 +15,14 @@ vvtune vtune_source 0 {vtune}
 ibias ibias 0 dc 100u pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
+let supply_end = 0
 save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v(ibias) v(xdut.xcore.source_p)
 + v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 + @r.xdut.xwires.rcore_supply[i] @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm]
-tran 5p 450n 0 5p
+* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
+* its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
+tran 3.5p 450n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.
@@ -36,11 +39,17 @@ let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 let supply = v(vdd)
+meas tran supply_end avg v(vdd) from=430n to=450n
 wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id gm_over_id
 + vgate vwell gate_p gate_n supply
+let const.supply_end = supply_end
 destroy all
 
 * find the DC targets of the slow nodes at the enabled operating point
+* The operating point runs from the supply that the macro saw at the end of the transient,
+* because vwell, vgate and the diode node all follow vdd and the LDO's drop differs.
+alter rldo = 1u
+alter vdd dc = $&supply_end
 op
 let dc_diode = v(ibias)
 let dc_vgate = v(xdut.vgate)

@@ -993,43 +993,43 @@ test power_sum_db-1 {total of the worked terms} -body {
 
 # post_pnoise
 
-# The same case as the deck would report it. The tank holds C = QL G / (2 pi f0)
-# = 7.5 * 2 mS / (2 pi * 2.44 GHz) = 0.97841 pF; it reads -3 mS, and the pairs
-# add (6 + 4) / 2 = 5 mS back, giving G = 2 mS. The noise factor is
-# 1e-15 / (1e-15 - 8.415107e-16) = 6.3096 (8.000 dB). The probes move the
-# resonance from 2440 MHz to 2437 MHz for +20 mV of Vtune (-150 MHz/V) and to
-# 2439.4 MHz for +20 mV at the well (-30 MHz/V). The pushed run adds 0.2 mA of
-# tail current and moves the carrier to 2437.8 MHz, so the pushing is
-# -11 MHz/mA.
+# Both band edges sit at 2440 MHz with a carrier ratio of 1, on a tank of
+# C = QL G / (2 pi f0) = 7.5 * 2 mS / (2 pi * 2.44 GHz) = 0.97841 pF. The running
+# core reads -3 mS and the core with its bias off 2 mS, so the passive noise at
+# the tank is 4kT * 2 mS / (3 mS)^2 = 3.6818e-18 V^2/Hz at 300 K, and a total of
+# 2.3230e-17 gives F = 6.3096 (8.000 dB). The pushed run adds 0.2 mA of tail
+# current and moves the carrier to 2437.8 MHz, so the pushing is -11 MHz/mA.
 # The script takes the susceptance slope as the secant over the sweep step
 # around f0, 2437.0 to 2440.5 MHz. There the inductive part of the slope reads
 # 2440^2 / (2437 * 2440.5) = 1.00103 of its value at f0, so the tank reads
-# QL = 7.5038, and the Leeson term drops by 0.0045 dB to -118.596 dBc/Hz.
-# The FM terms, each Kvco^2 Sv / (2 fm^2):
-#   Rb on each gate at half the Kvco, 75 MHz/V, 1e-16 V^2/Hz:
-#     5.625e15 * 1e-16 / 2e12 = 2.8125e-13 (-125.509), -122.499 dBc/Hz for two
-#   vgate at the full Kvco, 4e-18 V^2/Hz: 4.5e-14, -133.468 dBc/Hz
-#   well, 4e-16 V^2/Hz at 30 MHz/V: 1.8e-13, -127.447 dBc/Hz
-#   tail, 4e-18 / 200^2 + 1e-18 * 0.025^2 = 7.25e-22 A^2/Hz at 1.1e10 Hz/A:
-#     4.3856e-14, -133.579 dBc/Hz
-# The sum is -116.550 dBc/Hz. Had the two Rb been taken as one coherent source,
-# or at the full Kvco, the varactor term would read 3 dB or 6 dB higher.
+# QL = 7.5038, and the Leeson term is -118.596 dBc/Hz with 1 mW in the tank.
+# The probes move the resonance by -3 MHz (edge 0, -150 MHz/V) or -6 MHz
+# (edge 1, -300 MHz/V) for +20 mV of Vtune, and by -0.6 MHz for +20 mV at the
+# well (-30 MHz/V). The FM terms, each Kvco^2 Sv / (2 fm^2):
+#   each gate at half the Kvco, 1e-16 V^2/Hz, two gates:
+#     edge 0: -125.509 + 3.010 = -122.499 dBc/Hz; edge 1: -116.478 dBc/Hz
+#   vgate at the full Kvco, 4e-18 V^2/Hz: edge 0 -133.468, edge 1 -127.447 dBc/Hz
+#   well, 4e-16 V^2/Hz at 30 MHz/V: -127.447 dBc/Hz
+#   tail, 4e-18 / 200^2 = 1e-22 A^2/Hz at 1.1e10 Hz/A: -142.182 dBc/Hz
+# The sums are -116.625 dBc/Hz at edge 0 and -113.982 dBc/Hz at edge 1. Had the
+# two gates been taken as one coherent source, or at the full Kvco, the
+# varactor term would read 3 dB or 6 dB higher.
 set pnoise_capacitance [expr {7.5 * 2e-3 / (2.0 * $pi * 2.44e9)}]
-set pnoise_values {
-    op_gm_n_s 6.000000e-03
-    op_gm_p_s 4.000000e-03
-    op_gm_tail_s 2.500000e-02
-    noise_total_v2 1.000000e-15
-    noise_active_v2 8.415107e-16
-    rb_noise_v2 1.000000e-16
-    vgate_noise_v2 4.000000e-18
-    well_noise_v2 4.000000e-16
-    pgate_noise_v2 1.000000e-18
-    tail_own_noise_v2 4.000000e-18
-    source_impedance_ohm 2.000000e+02
-    probe_well_v0 1.2 probe_tune_v0 0.9
-    probe_well_v1 1.2 probe_tune_v1 0.92
-    probe_well_v2 1.22 probe_tune_v2 0.9
+
+proc pnoise_values {kvco_edge0 kvco_edge1} {
+    set values {carrier_ratio 1.0 best_code 1}
+    foreach edge {0 1} kvco [list $kvco_edge0 $kvco_edge1] {
+        lappend values tune_v_edge$edge [expr {$edge ? 1.3 : 0.5}] \
+            noise_at_hz_edge$edge 2.44e9 noise_total_v2_edge$edge 2.323015e-17 \
+            gate_noise_v2_edge$edge 1e-16 vgate_noise_v2_edge$edge 4e-18 \
+            well_noise_v2_edge$edge 4e-16 source_noise_v2_edge$edge 4e-18 \
+            source_impedance_ohm_edge$edge 200.0
+        foreach step {0 1 2} tune {0.9 0.92 0.9} well {1.2 1.2 1.22} {
+            lappend values probe_tune_v[expr {10 * $edge + $step}] $tune \
+                probe_well_v[expr {10 * $edge + $step}] $well
+        }
+    }
+    return $values
 }
 
 proc pnoise_log {values} {
@@ -1056,24 +1056,32 @@ proc susceptance {f_r} {
 }
 
 # Transients sample 64 points a cycle of 2.44 GHz, so the nominal peaks are exact
-proc write_pnoise {folder values} {
+proc write_pnoise {folder kvco_edge0 kvco_edge1} {
     set step [expr {1.0 / (64 * 2.44e9)}]
     set times [grid $step 120e-9]
     write_wrdata [file join $folder pnoise_nominal] {time vdiff tail_id} \
-        [list $times [sine_wave $times 2.44e9 1.0] [constant $times -2.0e-3]]
+        [list $times [sine_wave $times 2.44e9 1.0] [constant $times 2.0e-3]]
     write_wrdata [file join $folder pnoise_pushed] {time vdiff tail_id} \
-        [list $times [sine_wave $times 2.4378e9 1.05] [constant $times -2.2e-3]]
+        [list $times [sine_wave $times 2.4378e9 1.05] [constant $times 2.2e-3]]
     lassign [susceptance 2.44e9] frequencies admittance
-    write_wrdata [file join $folder pnoise_admittance] {frequency real(admittance) imag(admittance)} \
-        [list $frequencies [constant $frequencies -3e-3] $admittance]
-    foreach step {0 1 2} f_r {2.44e9 2.437e9 2.4394e9} {
-        write_wrdata [file join $folder pnoise_probe$step] {frequency imag(admittance)} [susceptance $f_r]
+    foreach edge {0 1} kvco [list $kvco_edge0 $kvco_edge1] {
+        write_wrdata [file join $folder pnoise_admittance$edge] \
+            {frequency real(admittance) imag(admittance)} \
+            [list $frequencies [constant $frequencies -3e-3] $admittance]
+        write_wrdata [file join $folder pnoise_passive$edge] \
+            {frequency real(admittance) imag(admittance)} \
+            [list $frequencies [constant $frequencies 2e-3] $admittance]
+        foreach step {0 1 2} f_r [list 2.44e9 [expr {2.44e9 - 0.02 * $kvco}] 2.4394e9] {
+            write_wrdata [file join $folder pnoise_probe[expr {10 * $edge + $step}]] \
+                {frequency imag(admittance)} [susceptance $f_r]
+        }
     }
-    write_text [file join $folder run.log] [pnoise_log $values]
+    write_text [file join $folder run.log] [pnoise_log [pnoise_values $kvco_edge0 $kvco_edge1]]
 }
 
 set pnoise_folder [new_folder pnoise]
-write_pnoise $pnoise_folder $pnoise_values
+write_pnoise $pnoise_folder 150e6 300e6
+set pnoise_values [pnoise_values 150e6 300e6]
 set pnoise_temperature {SIGNOFF_TEMP 26.85}
 
 proc pnoise_case {name} {
@@ -1084,36 +1092,56 @@ proc pnoise_case {name} {
     return $folder
 }
 
-test post_pnoise-1 {worked case with negative Kwell and pushing} -body {
+test post_pnoise-1 {worked case, the bottom edge worse} -body {
     mismatches [run_post post_pnoise.tcl $pnoise_folder $pnoise_temperature] {
-        f0_mhz 2440.0 0.01
+        worst_edge 1 0
+        best_code 1 0
+        carrier_mhz 2440.0 0.01
+        tune_v 1.3 1e-9
         amplitude_v 1.0 1e-6
         tail_ma 2.0 1e-6
         loaded_q 7.5038 0.0005
         tank_loss_ohm 500.0 0.01
         signal_power_mw 1.0 1e-5
         noise_factor_db 8.0 1e-4
-        kvco_mhz_per_v 150.0 0.1
+        kvco_mhz_per_v 300.0 0.1
         kwell_mhz_per_v 30.0 0.1
         pushing_mhz_per_ma -11.0 0.005
         leeson_dbc -118.596 0.005
-        fm_varactor_dbc -122.499 0.005
-        fm_vgate_dbc -133.468 0.005
+        fm_varactor_dbc -116.478 0.005
+        fm_vgate_dbc -127.447 0.005
         fm_well_dbc -127.447 0.005
-        fm_tail_dbc -133.579 0.005
-        pn_1mhz_dbc -116.550 0.005
+        fm_tail_dbc -142.182 0.005
+        pn_1mhz_dbc -113.982 0.005
+        pn_1mhz_dbc_edge0 -116.625 0.005
+        pn_1mhz_dbc_edge1 -113.982 0.005
     }
 } -result {}
 
-# At 27 C, 300.15 K, the Leeson term rises by 10 log10(300.15 / 300) = 0.0022 dB
+test post_pnoise-13 {worked case, the top edge worse} -body {
+    set folder [new_folder pnoise_top_worse]
+    write_pnoise $folder 300e6 150e6
+    mismatches [run_post post_pnoise.tcl $folder $pnoise_temperature] {
+        worst_edge 0 0
+        tune_v 0.5 1e-9
+        kvco_mhz_per_v 300.0 0.1
+        fm_varactor_dbc -116.478 0.005
+        pn_1mhz_dbc -113.982 0.005
+        pn_1mhz_dbc_edge0 -113.982 0.005
+        pn_1mhz_dbc_edge1 -116.625 0.005
+    }
+} -result {}
+
+# At 27 C the passive noise is 300.15 / 300 of the worked case's, so F reads
+# 8 - 10 log10(300.15 / 300) = 7.9978 dB
 test post_pnoise-2 {temperature in Celsius} -body {
-    mismatches [run_post post_pnoise.tcl $pnoise_folder {SIGNOFF_TEMP 27}] {leeson_dbc -118.5938 0.001}
+    mismatches [run_post post_pnoise.tcl $pnoise_folder {SIGNOFF_TEMP 27}] {noise_factor_db 7.9978 0.0002}
 } -result {}
 
 test post_pnoise-3 {missing probe file} -body {
     set folder [pnoise_case pnoise_no_probe]
-    file delete [file join $folder pnoise_probe2]
-    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*no file*pnoise_probe2*}
+    file delete [file join $folder pnoise_probe12]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*no file*pnoise_probe12*}
 } -result failed
 
 test post_pnoise-4 {run.log missing} -body {
@@ -1124,19 +1152,19 @@ test post_pnoise-4 {run.log missing} -body {
 
 test post_pnoise-5 {echoed value that is not a number} -body {
     set folder [pnoise_case pnoise_log_nan]
-    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values noise_active_v2 nan]]
-    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*noise_active_v2 is not a number*}
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values gate_noise_v2_edge1 nan]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*gate_noise_v2_edge1 is not a number*}
 } -result failed
 
 test post_pnoise-6 {echoed value missing} -body {
     set folder [pnoise_case pnoise_log_short]
-    write_text [file join $folder run.log] [pnoise_log [dict remove $pnoise_values source_impedance_ohm]]
-    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*did not report source_impedance_ohm*}
+    write_text [file join $folder run.log] [pnoise_log [dict remove $pnoise_values source_impedance_ohm_edge0]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*did not report source_impedance_ohm_edge0*}
 } -result failed
 
 test post_pnoise-7 {non-numeric cell} -body {
     set folder [pnoise_case pnoise_nan]
-    garble [file join $folder pnoise_admittance] 200 1 n/a
+    garble [file join $folder pnoise_admittance0] 200 1 n/a
     failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*'n/a' is not a number*}
 } -result failed
 
@@ -1152,15 +1180,15 @@ test post_pnoise-9 {file cut short} -body {
     failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*rising crossings*}
 } -result failed
 
-test post_pnoise-10 {active noise above the total} -body {
-    set folder [pnoise_case pnoise_active]
-    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values noise_active_v2 1.2e-15]]
-    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*not below the total*}
+test post_pnoise-10 {total noise below the passive tank's} -body {
+    set folder [pnoise_case pnoise_low_total]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values noise_total_v2_edge0 3e-18]]
+    failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*noise factor * at edge 0 is below 1*}
 } -result failed
 
 test post_pnoise-11 {well probe that did not move the well} -body {
     set folder [pnoise_case pnoise_well_stuck]
-    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values probe_well_v2 1.2]]
+    write_text [file join $folder run.log] [pnoise_log [dict replace $pnoise_values probe_well_v12 1.2]]
     failure [run_post post_pnoise.tcl $folder $pnoise_temperature] {*moved vwell by 0* V, outside 1 to 100 mV*}
 } -result failed
 
