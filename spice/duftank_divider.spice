@@ -15,7 +15,7 @@ xhead vdiv runb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8
 xdecap1 vdiv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * toggle chain
-xdiv1 lo_p run q1 vdiv vss tspc_div2
+xdiv1 lo_p run q1 vdiv vss tspc_div2_first
 xdiv2 q1 run q2 vdiv vss tspc_div2
 xdiv3 q2 run q3 vdiv vss tspc_div2
 xdiv4 q3 run q4 vdiv vss tspc_div2

@@ -2,6 +2,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/duftank_buffer.spice
+.include spice/tspc_div2_first.spice
 .include spice/tspc_div2.spice
 .include spice/duftank_divider.spice
 .include tb/mixer_load.spice

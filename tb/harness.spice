@@ -4,6 +4,7 @@
 .include $ROOT/spice/duftank_bias.spice
 .include $ROOT/spice/duftank_control.spice
 .include $ROOT/spice/duftank_buffer.spice
+.include $ROOT/spice/tspc_div2_first.spice
 .include $ROOT/spice/tspc_div2.spice
 .include $ROOT/spice/duftank_divider.spice
 .include $ROOT/spice/duftank_detector.spice
