@@ -50,6 +50,7 @@ xkeepa1 a ckd ka vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.
 xkeepa2 ka b n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
 xkeepb1 b ckd kb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
 xkeepb2 kb q n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+* unclocked, so kept long to stay weak against m5 and m6 as an evaluation starts
 xkeepbp b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=2.0 ps=2.0
 
 * hold devices for run low

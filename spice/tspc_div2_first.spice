@@ -14,7 +14,7 @@ xgaten2 gmid run vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd
 
 * clock inverter
 * ck follows clk, so it rests low with lo_p. In that phase a and b are driven and
-* only q needs holding, which the clocked keeper below does without slowing a toggle.
+* only q floats, which a keeper clocked by ck can hold without fighting a toggle.
 xckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=4.16 ps=4.16
 xckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.66 ps=2.66
 
@@ -35,7 +35,8 @@ xm9 n3 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=4.16 ps
 
 * q keeper for ck low, a clocked inverter from qb
 * The keeper hangs off q rather than a, because a is the slow node and any gate
-* on it costs toggle speed. The pull-down shares m9, which b holds on in ck low.
+* on it costs toggle speed. The pull-down shares m9, so it acts only once b has
+* precharged, by when qb has followed a late rise of q.
 xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
 xqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
 xkeepn q qb n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
