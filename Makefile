@@ -7,7 +7,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png whole unit logic-test cosim-test signoff test cpu timestep pending clean
+.PHONY: all rtl layout layout-png extract whole unit logic-test cosim-test signoff test cpu timestep pending clean
 
 all: whole
 
@@ -36,7 +36,7 @@ layout-png: $(BUILD)/layout/duftank_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/duftank_core_layout.png
 
 # Run the whole circuit at typical
-whole: rtl
+whole: rtl extract
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 # Run the measurement and logic tests
@@ -49,8 +49,17 @@ logic-test:
 cosim-test: rtl
 	tclsh tests/cosim/run.tcl $(BUILD)/cosim-build $(BUILD)/cosim-run
 
+# Extract the core and merge its fingers back into the schematic's devices
+EXTRACTED := $(BUILD)/extracted/duftank_core_merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl
+	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
+
 # Sign off every configuration, then print what is still open
-signoff: rtl layout
+signoff: rtl extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE_CONFIG)
 
@@ -61,7 +70,7 @@ pending:
 test: unit logic-test cosim-test pending signoff
 
 # Record the CPU time of every bench at typical
-cpu: rtl layout
+cpu: rtl extract
 	@mkdir -p $(BUILD)
 	@rm -f $(BUILD)/cpu.txt
 	@for bench in $(BENCHES); do \
@@ -75,7 +84,7 @@ cpu: rtl layout
 	@cat $(BUILD)/cpu.txt
 
 # Compare the tuning bench at half the maximum timestep
-timestep: rtl
+timestep: rtl extract
 	tclsh tests/timestep.tcl $(CONFIG)
 
 clean:

@@ -20,6 +20,11 @@ xfast_n ibias fast pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2
 xfast_p ibias fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
 + ad=2.32 as=3.48 pd=17.2 ps=25.8
+* half-size dummy on pgate, so the switch's channel charge stays off pgate as it opens
+* At ss_cold pgate sits too low for the PMOS side to conduct, and the NMOS side alone
+* dumped some 4 fC, 1 mV on pgate, when the one-shot ended.
+xfast_dummy pgate fast_b pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost leg for the first part of the one-shot
 * Four more diode units and a 1.6 kohm leg carry 250 to 450 uA over corners, so the 5 pC on

@@ -16,11 +16,11 @@ ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
 save i(vdd)
-tran 5p 400n 0 5p
+tran 5p 300n 0 5p
 
 * average over three reference periods once settled; the bias current is drawn from vdd too
 let supply = @vdd[dc]
-meas tran idd avg i(vdd) from=306.25n to=400n
+meas tran idd avg i(vdd) from=206.25n to=300n
 let enabled = -idd * supply * 1e3
 echo "enabled_mw = $&enabled"
 .endc
