@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/tb/harness.spice
 .include $ROOT/tb/counter.spice
-.param vdd=1.8 vtune=0.9 band0=0 band1=1 vthr=0.15
+.param vdd=1.8 vtune=1.3 band0=0 band1=0 vthr=0.15
 .options num_threads=1 klu
 
 * enable with test mode on
