@@ -41,8 +41,8 @@ xvn vtune gate_n vtune vwell sky130_fd_pr__pfet_01v8 l=0.5 w=240 nf=48
 + ad=34.8 as=36.0 pd=278 ps=290
 
 * fixed tank capacitance across the tank, two halves with opposite plates so the bottom plates balance
-xcfixp tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
-xcfixn tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcfixp tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
+xcfixn tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
 
 * bank bit 0, one unit of 156 fF a side
 xb0p tank_p bit0_p sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
