@@ -17,7 +17,7 @@ set rb_l 4.9
 set var_l 0.5
 set var_w 5.0
 set var_nf 48
-set cfix_side 13.5
+set cfix_side 13.63
 set bank0_side 8.8
 set bank1_side 12.5
 set switch_l 0.15
