@@ -7,7 +7,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png extract whole unit logic-test cosim-test signoff test cpu timestep pending clean
+.PHONY: all rtl layout layout-png extract crossings whole unit logic-test cosim-test signoff test cpu timestep pending clean
 
 all: whole
 
@@ -82,6 +82,27 @@ cpu: rtl extract
 		$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt > $(BUILD)/cpu_core.log 2>&1 \
 		|| echo "core: failed, see $(BUILD)/cpu_core.log" >> $(BUILD)/cpu.txt
 	@cat $(BUILD)/cpu.txt
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_passives_low ff_hot_low_supply sf_cold_low_supply fs_cold_low_supply \
+	sf_hot_high_supply fs_hot_high_supply
+CROSSING_BENCHES := control buffer divider detector wake
+
+crossings: rtl extract
+	@mkdir -p $(BUILD)/crossings
+	@rm -f $(BUILD)/crossings/summary.txt
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossings: $$bench at $$corner"; \
+			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out $(BUILD)/crossings/$${bench}_$$corner > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1; \
+			grep -E "^(row|$$bench $$corner)" $(BUILD)/crossings/$${bench}_$$corner.log \
+				>> $(BUILD)/crossings/summary.txt \
+				|| echo "$$bench $$corner: no figures, see $(BUILD)/crossings/$${bench}_$$corner.log" \
+				>> $(BUILD)/crossings/summary.txt; \
+		done; \
+	done
+	@cat $(BUILD)/crossings/summary.txt
 
 # Compare the tuning bench at half the maximum timestep
 timestep: rtl extract
