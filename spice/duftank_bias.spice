@@ -51,20 +51,27 @@ xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
 
 * varactor well and gate bias from one string, drawn only while enabled
 * vwell sits at 0.945 vdd, above the highest Vtune at 1.71 V, and vgate at 0.17 vdd, so gate to
-* well stays below 1.95 V with the coupled swing at 1.89 V. The string is only 1.2 kohm on
+* well stays below 1.95 V with the coupled swing at 1.89 V. The string is only 1.3 kohm on
 * purpose: vgate moves both varactors with the full Kvco, near 380 MHz/V at the band edges,
-* and its 180 ohm source keeps the noise near 1.7 nV/rtHz at 1 MHz. A filtered high-value
+* and its 200 ohm source keeps the noise near 1.7 nV/rtHz at 1 MHz. A filtered high-value
 * divider would be quiet but would settle in microseconds.
 xwell_top1 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 xwell_top2 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 xwell_top3 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 xwell_top4 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-xwell_gate1 vwell vgate vss sky130_fd_pr__res_high_po w=5.73 l=32.5
-xwell_gate2 vwell vgate vss sky130_fd_pr__res_high_po w=5.73 l=32.5
-xgate_bottom1 vgate gate_sink vss sky130_fd_pr__res_high_po w=5.73 l=5.46
-xgate_bottom2 vgate gate_sink vss sky130_fd_pr__res_high_po w=5.73 l=5.46
+xwell_gate1 string_mid vgate vss sky130_fd_pr__res_high_po w=5.73 l=31.3
+xwell_gate2 string_mid vgate vss sky130_fd_pr__res_high_po w=5.73 l=31.3
+xgate_bottom1 vgate vss vss sky130_fd_pr__res_high_po w=5.73 l=6.44
+xgate_bottom2 vgate vss vss sky130_fd_pr__res_high_po w=5.73 l=6.44
 
-* string switch, L = 0.35 um so its off-state leakage at ff and 85 C stays below a nanoampere
-xgate_switch gate_sink en vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=80 nf=16
-+ ad=11.6 as=13.1 pd=92.6 ps=104
+* string switch under vwell, so in power-down vwell rests at vdd and vgate at vss
+* With the switch at the bottom, vgate rose to vdd at power-down and kicked the tank up
+* through Cc, and the tank's slow fall drew microamperes from vdd for a microsecond.
+* L = 0.35 um keeps its off-state leakage at ff and 85 C in the picoamperes.
+xinv_en_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_en_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstring_switch string_mid en_b vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=160 nf=16
++ ad=23.2 as=26.1 pd=185 ps=208
 .ends duftank_bias

@@ -14,8 +14,8 @@ vband1 band1_source 0 {band1*vdd}
 * pulls the carrier by a few tenths of a megahertz. The last 12 ns of every plateau then sit at
 * the same ref phase, so that ripple cannot make a flat part of the curve read as rising.
 vvtune vtune_source 0 pwl(
-+ 0 0.2 200n 0.2 201n 0.4 231.25n 0.4 232.25n 0.6 262.5n 0.6 263.5n 0.8 293.75n 0.8
-+ 294.75n 1.0 325n 1.0 326n 1.2 356.25n 1.2 357.25n 1.4 387.5n 1.4 388.5n 1.6 418.75n 1.6)
++ 0 0.2 137.5n 0.2 138.5n 0.4 168.75n 0.4 169.75n 0.6 200n 0.6 201n 0.8 231.25n 0.8
++ 232.25n 1.0 262.5n 1.0 263.5n 1.2 293.75n 1.2 294.75n 1.4 325n 1.4 326n 1.6 356.25n 1.6)
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
@@ -33,7 +33,7 @@ while code < 4
   save v(tank_p) v(tank_n) v(vtune_source) v(vtune) v(xdut.vwell)
   + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.bank0) v(xdut.bank1)
   + v(xdut.xcore.bit0_p) v(xdut.xcore.bit0_n) v(xdut.xcore.bit1_p) v(xdut.xcore.bit1_n)
-  tran 5p 418.75n 0 5p
+  tran 5p 356.25n 0 5p
 
   * record the carrier for the post script
   let vdiff = v(tank_p) - v(tank_n)

@@ -21,7 +21,9 @@ csout sout 0 1p
 
 .control
 save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
-tran 5p 1.56u 0 5p
+* 7 ps maximum step: trapezoidal integration then reads the carrier about 0.09 % low,
+* far below one count of the test counter
+tran 7p 1.56u 0 7p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)
