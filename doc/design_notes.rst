@@ -1,9 +1,12 @@
 Design notes
 ============
 
-These notes keep the failures met while the first circuit was built, each
-with its cause and its fix, and the CPU time of every bench. Figures come from
-the schematic with estimated wire loads, from the run named beside them.
+These notes keep the failures met while the circuit was built, each with its
+cause and its fix, and the CPU time of every bench. Each figure names the run
+that made it and its view. The first entries come from the schematic with
+estimated wire loads. Since the core was drawn, ``signoff sim`` runs simulate
+the extracted core, with its parallel fingers merged back into the
+schematic's devices, and the other blocks as schematics.
 
 Failures and fixes
 ------------------
@@ -59,9 +62,9 @@ Tail gate drift at ss_cold is mostly integration error
    is expected to sink that at -40 C. Rerunning the first 300 ns with a 2.5 ps maximum
    step cut the drift to 0.4 times its value at 5 ps, and the gear method
    did not remove it, so most of it is integration error in the tail
-   device's charge under the 2 f0 ripple on its drain. The row stays on the
-   pending list until a run at a smaller step, or a tail gate with less
-   ripple on it, shows the settling within the budget.
+   device's charge under the 2 f0 ripple on its drain. A later study on the
+   revised circuit settled it (see "False drift of the tail gate at 5 ps"
+   below).
 
 Buffer output rested mid-rail with a quiet tank
    With the bias current off, the noosc bench read a count of 58 at ff_hot
@@ -84,8 +87,8 @@ Divider makes edges with its clock stopped
    (``signoff sim``, schematic) showed 34 clk_div transitions in bursts, and
    in a plain ngspice copy of it at ff, 1.71 V and 85 C the
    last burst reached 574 ns, inside the counting window. The count still
-   read 0 in both runs, but nothing guarantees it. Keepers on the floating nodes of
-   ``tspc_div2`` are not built yet, and the case is on the pending list.
+   read 0 in both runs, but nothing guarantees it. The fix is under
+   "Divider with a stopped clock" below.
 
 Detector missed a large carrier at ss_cold
    In the whole circuit at ss_cold the tank swung 1.17 V differential peak
@@ -116,7 +119,8 @@ Varactor terminal voltage above 1.95 V
    the reviewed plan, where the gates return to vss with no generated bias,
    the row is out of reach. Raising the gate return by about 0.15 V from a
    quiet divider tap would meet it, but that changes the plan's B6 fix and
-   needs its own review first. The row stays on the pending list.
+   needs its own review first. The revised plan made that change (see
+   "Varactor well and gate bias" below).
 
 Noise vectors missing in the pnoise bench
    The pnoise bench's ``.noise`` runs found no ``onoise_spectrum``. The
@@ -145,6 +149,122 @@ Tuning bench at half the timestep
    (38.0 MHz at 5 ps, 37.1 MHz at 2.5 ps). The check fails and is listed as
    ``tune_timestep`` on the pending list. Halving the bench's step would
    about double its CPU time.
+
+Wake-up judged against a moving final value
+   The first wake bench took its final frequency from the last 100 ns of a
+   650 ns run. At ss_cold the same deck run to 1.4 us was still falling, so
+   the true wake-up was 654 ns, over the limit. The wake and rewake benches
+   now run an operating point with en high after the transient and judge
+   pgate against the diode node, and vgate, vwell and both varactor gates
+   against theirs, over whole carrier periods at the end of the run. A run
+   that has not reached its DC targets fails. The operating point must run
+   from the supply that the macro saw at the end of the transient. The first
+   version used the bench's own supply, and the LDO's 1 ohm moved the diode
+   node by 1 to 2 mV between the two, which read as pgate failing to settle
+   (``signoff sim`` wake at tt, ss_cold and ff_hot, extracted core).
+
+False drift of the tail gate at 5 ps
+   With Rf at 2 Mohm, pgate fell away from the diode node after the
+   one-shot at about 0.4 mV every 100 ns at ss_cold, a current of some
+   40 nA out of pgate that no device can sink at -40 C. Copies of the
+   ss_cold wake deck (plain ngspice) gave 1.1 mV of drift from 175 to 400 ns
+   at 5 ps, 0.8 mV with gear integration, 1.1 mV with trtol at 1, 0.25 mV at
+   3.5 ps and none at 2.5 ps. It is integration error in the tail's gate
+   charge under the 2 f0 ripple on its drain. The wake and rewake benches run
+   at a 3.5 ps maximum step, which costs 1.3 times the CPU of 5 ps.
+
+Tail gate left short of the diode node
+   At ff_hot, pgate stayed 1.5 mV below the diode node after the one-shot
+   (``signoff sim`` wake, extracted core, Cf of four units). The boost leg
+   ends at the early tap, and the unit diode then settles pgate and Cf with a
+   time constant of C over its own gm, some 13 ns, which had not finished
+   when the switch opened. Cf is now two 30 um units and Rf 6 Mohm, which
+   keeps the filter's noise and shortens that time constant. At ss_cold the
+   error was then 1.0 mV, now of the other sign. pgate sits too low there
+   for the switch's PMOS side to conduct, and the NMOS side alone dumped
+   about 4 fC on pgate as it opened. A half-size dummy NMOS on pgate, driven
+   by fast_b, takes that charge, and the error at ss_cold fell to 0.10 mV
+   (``signoff sim`` wake at ss_cold, extracted core).
+
+Tail current short at ss_cold
+   The tail runs in triode, with about 0.25 V across it at ss_cold against
+   an overdrive near 0.6 V, so a 1:25 mirror gave 2.175 mA at ss_cold,
+   under the 2.2 mA row (``signoff sim`` wake, extracted core). The diode
+   reference is now 17.3 um wide, 1/26 of the tail, and the tail carries
+   2.24 mA at ss_cold.
+
+Power-down current after the string bias
+   The first string for vwell and vgate had its switch at the bottom, so in
+   power-down vgate rose to vdd. That kicked both tank nodes up through Cc,
+   and while the NMOS pair pulled them slowly down again, the string fed the
+   varactor gates from vdd. The pd bench read 11.8 uA in the first slot at
+   ff_hot, decaying to 0.36 uA after 700 ns (``signoff sim`` pd at ff_hot,
+   extracted core). The switch now sits under vwell, so in power-down vwell
+   rests at vdd and vgate at vss, and the bench reads 0.29 uA.
+
+Varactor well and gate bias
+   The first well bias held vwell on vdd through 100 kohm. The varactors'
+   junctions coupled every Vtune step into that node, so in one sweep at tt
+   vwell drifted from 1.68 V to 1.89 V, and a 0.2 vdd gate divider took over
+   300 ns to come down from vdd after en (plain ngspice copy of the tune
+   deck, code 1, tt, schematic). Both nodes now come from one res_high_po
+   string of about 1.3 kohm. vwell sits at 0.945 vdd, 1.616 V at ss_cold, so
+   no junction is forward biased, and vgate at 0.17 vdd. The string's 200 ohm
+   source leaves 1.7 nV/rtHz on vgate at 1 MHz (``.noise`` at tt), and it
+   costs 2.6 mW. A gate bias that tracked the varactor's threshold was
+   considered and not used: it would fall at ss_cold, where the gate-to-well
+   stress is already at its limit, and at ss, 1.89 V and -40 C every scheme
+   that meets the limit gives the same vgate.
+
+Off bank switches above 1.95 V
+   With the tune bench also checking each bit node to vss and each bank gate
+   to the body, the largest terminal voltage moved from the varactors to the
+   off bank switches: 2.35 V at tt, 2.27 V at ss_cold and 2.39 V at ff_hot
+   on the bit1 nodes in codes 0 and 1 (``signoff sim`` tune, schematic). The
+   varactor pairs stay at or below 1.89 V. The bank's off-state bias, about
+   1.2 V, plus the coupled tank swing exceeds the rating, so the off-state
+   level needs a new design, and the row stays on the pending list.
+
+Tune bench read ripple as rising steps
+   The detector's comparator, clocked by ref, pulls the carrier by 0.3 to
+   0.5 MHz with a 31.25 ns period. With 0.1 V steps of 20 ns, the flat part
+   of the curve at low Vtune counted 2 rising steps at tt. Each plateau is
+   now exactly one ref period, in 0.2 V steps, so every measurement window
+   sees the same ref phase, and the bench reads no rising step at any corner.
+
+Detector offset
+   In 20 mismatch samples at tt the first comparator flagged a quiet tank in
+   every sample tried. Its offset, found by bisecting the threshold with no
+   carrier, had a sigma of about 45 mV against 8.6 mV estimated from the
+   input and follower devices (plain ngspice copies of the detector bench in
+   signoff's compatibility mode). The PMOS latch began to conduct after only
+   a few hundred millivolts of integration, so its mismatch reached the
+   input about four times over. The inputs now drive the outputs directly
+   and only a wide NMOS pair regenerates. All 20 samples give flag 0 with no
+   carrier and 1 at 0.5 V, and the trip point is 263 mV mean with 31.3 mV
+   sigma over the samples (``signoff sim`` detector with 20 samples,
+   schematic). The detector now draws 134 uA at tt, over its 0.2 mW budget.
+
+Divider power-down and stopped clock
+   The TSPC stages held 0.15 um PMOS off with the full supply across them,
+   523 nA at ff_hot with en low. A header of L 0.35 um now feeds the stages
+   only while run is high, and an NMOS clamps clk_div low, so the divider
+   draws 18 pA at ff_hot. With run high and lo_p at rest, the dynamic nodes
+   floated and leaked through mid-rail: 43 clk_div edges in 400 ns at
+   ff_hot. Keepers first stopped the first stage at ss_cold and 3.3 GHz,
+   because it has no speed margin there. The first stage is now its own cell
+   whose clock rests low with lo_p, with a q keeper that acts only while its
+   clock is low, and stages 2 to 4 hold q while their clock is low and a and
+   b while it is high, behind a delayed clock. stopped_edges is 0 and the
+   ratio 16 at 2.7 and 3.3 GHz at every corner, for 297 uA at tt against
+   203 uA before (``signoff sim`` divider, schematic).
+
+Extracted fingers doubled the CPU time
+   Magic extracts every finger as a device, 215 in the core against 19 in
+   the schematic, and the wake bench took 2.2 times the CPU for each step.
+   ``layout/merge_fingers.tcl`` merges fingers that share model, length and
+   nets back into one device with the schematic's nf, keeping every
+   parasitic capacitor, and the macro benches simulate that netlist.
 
 CPU time
 --------

@@ -50,10 +50,10 @@ Ordinary operation
      - The control block drives the off-state bias to about 1.16 V at typical (vdd - 0.64 V).
      - tune bench prints ``terminal_v``, the largest voltage across any
        terminal pair of the switches and varactors, held to 1.95 V by the
-       row ``terminal_voltage`` at every corner, in CI. The switches stay
-       below 1.94 V. The varactors reach 2.04 V at ss_cold, because vtune at
-       1.6 V meets the gate's coupled swing below 0 V, so the row is missed
-       and stands on the pending list.
+       row ``terminal_voltage`` at every corner, in CI. Since the tune bench
+       also checks each bit node to vss and each bank gate to the body, it
+       finds 2.27 to 2.39 V on the off switches, so the fix is not enough
+       and the row stands on the pending list (see D11 for the varactors).
 
 Limits, errors and mode changes
 -------------------------------
@@ -111,12 +111,8 @@ Limits, errors and mode changes
      - minor
      - Every transient bench starts in power-down and raises en through
        1 kohm with a 100 ps edge. No bench uses ``.ic`` or ``uic``.
-     - ``make timestep`` runs the tune bench at 5 ps and 2.5 ps maximum
-       step and compares every point against 0.01 %. Run once, on the
-       design before the pgate pull-up change, outside CI: it failed,
-       with 0.061 % at code 0 and Vtune 0.8 V (trapezoidal frequency error of
-       the 5 ps step). The miss is on the pending list and in the design
-       notes.
+     - The wake bench starts from power-down at every corner and under 20
+       mismatch samples, in CI. ``make timestep`` is covered under D9.
 
 Budgets
 -------
@@ -144,10 +140,8 @@ Budgets
      - Each code of the tune bench is one transient that steps Vtune, the en
        sequence is its own bench, and the whole-circuit run ends 50 ns after
        the flag bit.
-     - ``make cpu`` records the CPU time of every bench at typical. It has
-       not been run in full. The design notes give the CPU time of single
-       timed ``signoff sim`` runs and of the full runs (1509 s on 8 cores
-       for the second).
+     - ``make cpu`` records the CPU time of every bench at typical; see D15
+       and the CPU table in the design notes.
    * - B3
      - 1.9 mA into a 317 ohm tank cannot give the 0.8 V amplitude floor, and
        the phase-noise budget did not close.
@@ -160,13 +154,13 @@ Budgets
      - The one-shot and the settling did not fit in 300 ns, and ibias alone
        could not charge a large filter capacitor in time.
      - serious
-     - Cf is 1.8 pF, the one-shot is 108 ns at typical, and the fast switch
-       shorts Rf while it lasts.
+     - Cf is two 30 um MIM units (3.6 pF), the one-shot is 111 ns at
+       typical, the fast switch shorts Rf while it lasts, and a boost leg
+       carries the charge until an early tap of the one-shot (see D4).
      - wake bench prints ``pgate_settle_ns``, ``oneshot_ns`` and
        ``settle_ns`` at every corner, in CI. Row ``pgate_settle`` holds the
-       80 ns budget. It is met at tt and ff_hot and missed at ss_cold
-       (448 ns), where most of the drift is integration error, so it stands
-       on the pending list.
+       80 ns budget, and rows ``kick_delay`` and ``kick_lead`` hold the
+       early tap in the control bench.
    * - B5
      - Equal bank units cannot give 420 MHz of span with 180 MHz a code.
      - minor
@@ -177,11 +171,11 @@ Budgets
      - A generated varactor bias and the tail bias reach the carrier as FM
        noise.
      - serious
-     - The varactor gates return to vss through Rb. The tail filter is
-       Rf = 1 Mohm with Cf. The varactor well bias of R2 is a resistor
-       divider with a MIM, and its FM term is printed too.
+     - Replaced by D11 to D13: the varactor gates return to a generated
+       vgate, and the tail filter is Rf = 6 Mohm with Cf.
      - pnoise bench prints ``pushing_mhz_per_ma``, ``fm_tail_dbc``,
-       ``fm_well_dbc`` and ``fm_varactor_dbc`` at every corner, in CI.
+       ``fm_well_dbc``, ``fm_vgate_dbc`` and ``fm_varactor_dbc`` at every
+       corner, in CI.
 
 Second reading
 --------------
@@ -212,8 +206,8 @@ Second reading
        Vtune. A device run of the first core gave 12.7 fF at 0.2 V, 11.0 fF
        near 0.5 V and 38 fF at 1.6 V.
      - serious
-     - The varactor n-well has its own bias, ``vwell``, at 0.75 vdd from a
-       divider that is switched off in power-down.
+     - The varactor n-well has its own bias, ``vwell``, now at 0.945 vdd
+       (see D2).
      - tune bench prints ``rising_steps``, the Vtune steps at which the
        frequency rises (row ``tuning_monotonic``, none allowed), at every
        corner, in CI.
@@ -223,7 +217,146 @@ Second reading
      - serious
      - The control block gates ref with en and test (``ref_gated``), so the
        counter sees no clock in power-down.
-     - The control bench prints ``ref_gated_ok`` (1 at every corner in the
-       second full run), in CI. The routed counter's
-       power-down current needs the logic flow, which is not built yet, and
-       stands on the pending list.
+     - The control bench prints ``ref_gated_ok`` at every corner, in CI. The
+       routed counter's power-down current needs the logic flow, which is
+       not built yet, and stands on the pending list.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists, benches and waveforms, and a fresh
+reading of the revised plan followed. D1 to D10 are faults of the first
+circuit and its benches, D11 to D15 faults of the revision. "In CI" again means
+a bench of ``signoff run`` at tt, ss_cold and ff_hot, now on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The TSPC stages hold 0.15 um PMOS off with the full supply across
+       them, 0.5 uA at ff_hot, and with lo stopped and run high their
+       dynamic nodes drift and clock the next stage.
+     - serious
+     - A low-leakage header (L 0.35 um) cuts the divider's supply unless run
+       is high, clk_div is clamped low, and keepers hold the dynamic nodes.
+       The first stage is its own cell, whose clock rests low with lo_p.
+     - divider bench, rows ``divider_stopped_clock``, ``divider_top_carrier``
+       and ``divider_toggle``, and the pd bench, at every corner, in CI.
+   * - D2
+     - vwell at 0.75 vdd forward-biases the varactor junctions by 0.32 V at
+       1.71 V with Vtune at 1.6 V.
+     - serious
+     - vwell is 0.945 vdd from a low-resistance string (1.616 V at ss_cold).
+     - tune bench prints ``forward_bias_v`` at every corner, in CI.
+   * - D3
+     - Cc was a 37 um MIM, Rb and the well divider used widths the kit's
+       generators cannot draw.
+     - serious
+     - MIM units of at most 30 um (Cc is two 26.2 um units a side) and
+       res_high_po only at the kit's widths.
+     - LVS of the drawn core, ``signoff run signoff/duftank_core.toml``, in
+       CI.
+   * - D4
+     - The build-up ran after the fast-charge switch opened, and its step on
+       the tail drain reached pgate through Cgd, which Rf took microseconds
+       to remove.
+     - serious
+     - An early tap of the one-shot (about 50 ns after en) ends a boost leg
+       on the bias diode and kicks the tank, so the build-up ends while the
+       switch still holds pgate. A half-size dummy takes the switch's
+       channel charge off pgate when it opens.
+     - wake bench, pgate against the diode node (row ``pgate_settle``), and
+       the control bench (rows ``kick_delay`` and ``kick_lead``), at every
+       corner, in CI.
+   * - D5
+     - The detector's margin at the 0.5 V trip was 1.3 sigma of its offset.
+     - medium
+     - The comparator's inputs drive its outputs directly and only an NMOS
+       pair regenerates, so latch mismatch no longer reaches the input.
+     - detector bench with 20 mismatch samples (rows
+       ``detector_quiet_mismatch`` and ``detector_trip_mismatch``), in CI.
+   * - D6
+     - Wake-up was judged against a final value that was still moving at
+       ss_cold.
+     - serious
+     - The wake and rewake benches judge every slow node against its DC
+       target at the end of the run and fail a run that has not reached it.
+     - wake and rewake benches at every corner and under the 20 wake
+       samples, in CI. The 3 us run at ss_cold outside CI was not made; the
+       DC-target check stands in for it.
+   * - D7
+     - ``pgate_settle`` measured the run length rather than the settling.
+     - serious
+     - pgate is judged against the diode node, and the wake benches run at
+       a 3.5 ps maximum step, which removes the false drift that the 5 ps
+       step gave pgate.
+     - wake bench at every corner, in CI.
+   * - D8
+     - The divide-ratio rows counted the buffer's own edges, so a buffer
+       dropping every 17th cycle passed.
+     - serious
+     - Carrier cycles are counted as zero crossings of the differential tank
+       voltage, per clk_div period and over the window.
+     - whole bench (rows ``divide_ratio_low``, ``divide_ratio_high`` and
+       ``count_carrier``) at every corner, in CI, and the case of a buffer
+       that drops every 17th cycle in ``tests/post_scripts.test``.
+   * - D9
+     - The half-timestep check compared raw frequencies, which differ by the
+       trapezoidal error alone, and did not cover start-up.
+     - medium
+     - Not built yet. The wake benches now run at 3.5 ps for the reason
+       under D7.
+     - ``make timestep`` was not rerun in this step. The item stands on the
+       pending list.
+   * - D10
+     - Phase noise was estimated at one point of one code.
+     - medium
+     - The pnoise bench maps the small-signal resonance of every code, takes
+       the code with the largest margin, and estimates both band edges of
+       it, printing the worse.
+     - pnoise bench at every corner, in CI.
+   * - D11
+     - No gate bias that scales with vdd meets both the stress and the range.
+     - serious
+     - vwell and vgate come from one string, 0.945 vdd and 0.17 vdd. The
+       varactor pairs stay at or below 1.89 V and the tuning row holds at
+       every corner. The string is a ratio of vdd after all, because a bias
+       that tracked the varactor's threshold would fall at ss_cold, where
+       the gate-to-well stress is already at its limit.
+     - tune bench (rows ``tuning`` and ``terminal_voltage``) at every corner,
+       in CI. The ss, 1.89 V, -40 C case was run once with plain ngspice
+       before the last resizing of the fixed capacitors (band margin
+       55.5 MHz, varactor pairs 1.78 V).
+   * - D12
+     - vgate cannot be quiet, fast and cheap at once.
+     - serious
+     - vgate comes from a 200 ohm source, 1.7 nV/rtHz at 1 MHz, for 2.6 mW.
+     - pnoise bench prints ``fm_vgate_dbc`` at every corner, in CI.
+   * - D13
+     - The tail term dominated the phase noise, and the post script counted
+       the resistors' noise twice.
+     - serious
+     - Rf is 6 Mohm on about 5 pF. The pnoise post script takes each node's
+       total noise from ``.noise`` and adds nothing to it, and its
+       arithmetic has its own test.
+     - pnoise bench prints ``fm_tail_dbc`` at every corner, in CI, and
+       ``tests/post_scripts.test``.
+   * - D14
+     - Two equal windows do not prove steady state.
+     - medium
+     - As D6, against DC targets from an operating point run at the supply
+       that the macro saw at the end of the transient.
+     - wake and rewake benches, in CI, and ``tests/post_scripts.test``.
+   * - D15
+     - CI grows past its time with the extracted core.
+     - serious
+     - The benches simulate Magic's extraction with parallel fingers merged
+       back into the schematic's devices, and every run was shortened.
+     - ``make cpu`` and the CPU table in the design notes.

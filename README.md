@@ -77,15 +77,20 @@ give their causes.
 ## Using it
 
 You need these tools on the PATH: `signoff` (the project's sign-off command),
-ngspice with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), tclsh
-with tcllib, and make. The SKY130 PDK must be installed under `PDK_ROOT`.
+ngspice with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), Magic,
+tclsh with tcllib, and make. The SKY130 PDK must be installed under
+`PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit (every block as transistors, the counter in d_cosim) at typical |
-| `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run signoff/duftank.toml` |
+| `make layout` | draws the core with the kit's Magic generators into `build/layout/duftank_core.gds` |
+| `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
+| `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` |
 | `make cpu` | records the CPU time of every bench at typical |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI |
 | `make timestep` | runs the tuning bench at 5 ps and 2.5 ps maximum step and compares them against 0.01 % |
+| `make layout-png` | redraws `doc/duftank_core_layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 
 `signoff` is the sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
@@ -100,8 +105,9 @@ best figure and corner.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `duftank` |
+| `layout/` | the Magic script of the drawn core, the finger merge and the layout plot |
 | `tb/` | ngspice benches, the bench harness and the Tcl measurement scripts |
 | `rtl/` | the test counter and its d_cosim wrapper |
-| `signoff/` | the configuration, the specification's limits and the pending list |
-| `tests/` | unit tests of the measurement scripts, the counter's Icarus test and its d_cosim test |
+| `signoff/` | the configurations of the macro, the drawn core and the crossings, the specification's limits and the pending list |
+| `tests/` | unit tests of the measurement scripts and the finger merge, the counter's Icarus test and its d_cosim test, and the planted faults |
 | `doc/` | design review table and design notes |
