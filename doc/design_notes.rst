@@ -216,14 +216,19 @@ Varactor well and gate bias
    stress is already at its limit, and at ss, 1.89 V and -40 C every scheme
    that meets the limit gives the same vgate.
 
-Off bank switches above 1.95 V
-   With the tune bench also checking each bit node to vss and each bank gate
-   to the body, the largest terminal voltage moved from the varactors to the
-   off bank switches: 2.35 V at tt, 2.27 V at ss_cold and 2.39 V at ff_hot
-   on the bit1 nodes in codes 0 and 1 (``signoff sim`` tune, schematic). The
-   varactor pairs stay at or below 1.89 V. The bank's off-state bias, about
-   1.2 V, plus the coupled tank swing exceeds the rating, so the off-state
-   level needs a new design, and the row stays on the pending list.
+Terminal voltage of the varactors on the extracted core
+   With the string bias and the schematic core, the varactor pairs stayed at
+   or below 1.89 V, and the largest pair was an off bank switch at 2.35 V
+   (tt) to 2.39 V (ff_hot) on the bit1 nodes (``signoff sim`` tune,
+   schematic core, before the string's switch moved under vwell). On the
+   extracted core with the final bias, the switches stay at or below 1.83 V,
+   but vwell to the varactor gate reaches 2.04 V at tt and 2.15 V at ff_hot
+   (1.91 V at ss_cold), because the gate's coupled swing grew to 0.64 to
+   0.69 V with the larger tank amplitude (``signoff sim`` tune, extracted
+   core). Raising vgate by the 0.2 V that ff_hot needs would move the C-V
+   transition out of the range, and at ss_cold the band margin is only
+   16.8 MHz. The row stays open on the pending list, and the next step is a
+   smaller coupling ratio or a limit on the amplitude at ff_hot.
 
 Tune bench read ripple as rising steps
    The detector's comparator, clocked by ref, pulls the carrier by 0.3 to

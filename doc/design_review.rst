@@ -3,14 +3,12 @@ Design review
 
 The plan was reviewed before design work started, by working concrete cases
 through it at the worst corner. A second reading of the plan added three cases
-(R1 to R3). This table keeps each finding with its severity, the fix now in
-the design, and the bench or run that covers it. "In CI" means that the bench
-runs at tt, ss_cold and ff_hot in ``signoff run signoff/duftank.toml``, as
-called by ``make test``. Each such bench has run in the second full
-``signoff run`` (build/signoff/full2, after the buffer change) and in
-``.ci/run`` on a clean clone of main at the end of the same step. Every
-figure quoted here is from the schematic, from the second full run unless
-the row names another run.
+(R1 to R3), and a review of the first circuit added D1 to D15. This table
+keeps each finding with its severity, the fix now in the design, and the
+bench or run that covers it. "In CI" means that the bench runs at tt, ss_cold
+and ff_hot in ``signoff run signoff/duftank.toml``, as called by ``make test``,
+on the extracted core. Each such bench has run in ``.ci/run`` on a clean clone
+of main at the end of this step. Figures quoted here name their run.
 
 Ordinary operation
 ------------------
