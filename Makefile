@@ -94,7 +94,7 @@ crossings: rtl extract
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "crossings: $$bench at $$corner"; \
-			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
+			$(SIGNOFF) sim tb/crossings.toml $$bench --corner $$corner --samples 0 \
 				--out $(BUILD)/crossings/$${bench}_$$corner > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1; \
 			grep -E "^(row|$$bench $$corner)" $(BUILD)/crossings/$${bench}_$$corner.log \
 				>> $(BUILD)/crossings/summary.txt \

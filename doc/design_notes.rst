@@ -271,6 +271,49 @@ Extracted fingers doubled the CPU time
    nets back into one device with the schematic's nf, keeping every
    parasitic capacitor, and the macro benches simulate that netlist.
 
+Crossings
+---------
+
+``make crossings`` ran the control, buffer, divider, detector and wake
+benches once at each crossing of the specification's ranges (``signoff sim``
+on ``tb/crossings.toml``, extracted core, on 2026-12-25, before the last
+shortening of the wake run; the bias block was changed to its final string
+switch during the run, after the first two crossings). Every buffer and
+divider row held at every crossing, and wake-up stayed between 38 and 93 ns.
+These rows were missed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Figure
+   * - ss, 1.71 V, -40 C, res and cap low
+     - ``oneshot_length``, ``oneshot_rearm``
+     - 76.7 ns (90 to 130)
+   * - ff, 1.71 V, 85 C, res and cap high
+     - ``oneshot_length``, ``oneshot_rearm``, ``kick_delay``, ``pgate_settle``
+     - 162 ns, 160 ns, 72.0 ns (at most 60), 95.9 ns (at most 80)
+   * - sf, 1.71 V, -40 C
+     - ``oneshot_length``, ``oneshot_rearm``, ``detector_large``
+     - 86.4 ns, flag 0 at 1.4 V
+   * - fs, 1.71 V, -40 C
+     - none
+     -
+   * - sf, 1.89 V, 85 C
+     - none (``pgate_settle`` 79.9 ns)
+     -
+   * - fs, 1.89 V, 85 C
+     - ``oneshot_length``, ``oneshot_rearm``, ``kick_delay``, ``pgate_settle``
+     - 138.8 ns, 62.1 ns, 99.9 ns
+
+The one-shot is an RC timer, so the passives' spread moves it by more than
+the 90 to 130 ns window, and the longer one-shot also delays the early tap
+and the end of the boost, which sets ``pgate_settle``. A timer charged from a
+current taken off the bias diode would leave only the MIM's spread. The
+detector at sf and -40 C no longer weighs a large carrier correctly. None of
+these is mended yet, and each stands on the pending list.
+
 CPU time
 --------
 
