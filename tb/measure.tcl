@@ -76,6 +76,17 @@ proc measure::need_series {times values {minimum 2}} {
     }
 }
 
+proc measure::need_interval {times t0 t1} {
+    need_number t0 $t0
+    need_number t1 $t1
+    if {$t1 <= $t0} {
+        fail "empty interval from $t0 to $t1"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "interval from $t0 to $t1 runs past the data"
+    }
+}
+
 # Value at time t by linear interpolation, searching forward from index start
 proc measure::interpolate {times values t start_name} {
     upvar 1 $start_name i
@@ -221,14 +232,7 @@ proc measure::periods {times values level} {
 
 proc measure::count_edges {times values level t0 t1} {
     need_series $times $values
-    need_number t0 $t0
-    need_number t1 $t1
-    if {$t1 <= $t0} {
-        fail "empty interval \[$t0, $t1)"
-    }
-    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        fail "interval \[$t0, $t1) runs past the data"
-    }
+    need_interval $times $t0 $t1
     set count 0
     foreach t [crossings $times $values $level rise] {
         if {$t >= $t0 && $t < $t1} {
@@ -332,14 +336,7 @@ proc measure::final_value {times values t_from} {
 # Time average from t0 to t1, with the ends interpolated so that whole periods average out
 proc measure::mean_between {times values t0 t1} {
     need_series $times $values
-    need_number t0 $t0
-    need_number t1 $t1
-    if {$t1 <= $t0} {
-        fail "empty interval from $t0 to $t1"
-    }
-    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        fail "interval from $t0 to $t1 runs past the data"
-    }
+    need_interval $times $t0 $t1
     set index 0
     set previous_t $t0
     set previous_v [interpolate $times $values $t0 index]

@@ -67,34 +67,25 @@ vco::report code_step_max_mhz $step_max
 vco::report overlap_min_mhz $overlap_min
 
 # Largest voltage across the bank switches and the varactors, from the deck's log
-set channel [open [file join $folder run.log] r]
-set log [read $channel]
-close $channel
-set stress {}
-foreach {line name value} [regexp -all -inline -line {^(switch_v_code\d|varactor_v_code\d) = (\S+)$} $log] {
-    if {![measure::is_number $value]} {
-        error "post_tune: $name is not a number: $value"
-    }
-    lappend stress $name $value
+set names {}
+foreach code {0 1 2 3} {
+    lappend names switch_v_code$code varactor_v_code$code forward_bias_code$code
 }
-if {[llength $stress] != 16} {
-    error "post_tune: the deck reported [expr {[llength $stress] / 2}] terminal voltages, expected 8"
+set logged [vco::logged $folder $names]
+set stress {}
+set forward {}
+dict for {name value} $logged {
+    if {[string match forward_bias_* $name]} {
+        lappend forward $name $value
+    } else {
+        lappend stress $name $value
+    }
 }
 lassign [measure::worst_max $stress] worst_name worst_value
 puts "post_tune: largest terminal voltage at $worst_name"
 vco::report terminal_v $worst_value
 
 # Largest forward bias of a varactor junction, v(vtune) - v(vwell), over every run
-set forward {}
-foreach {line name value} [regexp -all -inline -line {^(forward_bias_code\d) = (\S+)$} $log] {
-    if {![measure::is_number $value]} {
-        error "post_tune: $name is not a number: $value"
-    }
-    lappend forward $name $value
-}
-if {[llength $forward] != 8} {
-    error "post_tune: the deck reported [expr {[llength $forward] / 2}] junction biases, expected 4"
-}
 lassign [measure::worst_max $forward] worst_name worst_value
 puts "post_tune: largest junction forward bias at $worst_name"
 vco::report forward_bias_v $worst_value

@@ -697,7 +697,7 @@ test post_tune-10 {terminal voltage missing from run.log} -body {
     }
     set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} $forward_a]
     write_text [file join $folder run.log] [regsub -line {^switch_v_code2 = .*\n} $log ""]
-    failure [run_post post_tune.tcl $folder {}] {*7 terminal voltages, expected 8*}
+    failure [run_post post_tune.tcl $folder {}] {*did not report switch_v_code2*}
 } -result failed
 
 test post_tune-11 {junction bias that is not a number} -body {
@@ -717,7 +717,7 @@ test post_tune-12 {junction bias missing from run.log} -body {
     }
     set log [tune_log {2.05 1.62 1.98 1.60 1.97 1.64 1.96 1.70} $forward_a]
     write_text [file join $folder run.log] [regsub -line {^forward_bias_code1 = .*\n} $log ""]
-    failure [run_post post_tune.tcl $folder {}] {*3 junction biases, expected 4*}
+    failure [run_post post_tune.tcl $folder {}] {*did not report forward_bias_code1*}
 } -result failed
 
 # post_whole
