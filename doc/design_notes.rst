@@ -271,6 +271,19 @@ Extracted fingers doubled the CPU time
    nets back into one device with the schematic's nf, keeping every
    parasitic capacitor, and the macro benches simulate that netlist.
 
+The boost leg runs the core without the bias current
+   With ibias off, the noosc bench read flag 1 at tt and counted 1232 carrier
+   crossings in the window (``make cpu``, noosc at tt, extracted core). The
+   boost leg draws current through the bias diode whether or not the pin
+   current is there, so the one-shot still pulls pgate down to about the
+   diode's voltage, and after the one-shot Cf holds it there through Rf's
+   30 us time constant. The detector is right to report the oscillation.
+   The bench's premise, that no bias current means no carrier, no longer
+   holds. The count on the slow pin still reads 0 at every corner, but
+   ``noosc_flag`` reads 1 at every corner (``.ci/run`` on a clean clone of
+   this step). A boost leg that runs only while the pin current is present
+   is not built yet, and the row stands on the pending list.
+
 Crossings
 ---------
 
