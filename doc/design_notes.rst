@@ -331,11 +331,11 @@ CPU time
 --------
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
-mismatch samples. It has not been run in full yet. The figures below are the
-user CPU times of single ``signoff sim`` runs taken with ``/usr/bin/time``
-on 2026-12-24, while other runs shared the machine, before the buffer and
-detector changes. Each is the typical corner unless the table says
-otherwise.
+mismatch samples, on the extracted core. The figures are user CPU times from
+its run of 2026-12-25 (build/cpu.txt), made while a clean-clone ``.ci/run``
+shared the machine. The wake run was 280 ns long then and is 250 ns now.
+``make cpu`` marks tune and noosc as failed because each misses a row on the
+pending list, and their times are still recorded.
 
 .. list-table::
    :header-rows: 1
@@ -344,45 +344,53 @@ otherwise.
      - Simulated time
      - CPU time, s
    * - tune
-     - 4 x 675 ns
-     - 695
+     - 4 x 356 ns at 5 ps
+     - 539
    * - wake
-     - 650 ns
-     - 183 a run, 3839 with the 20 mismatch samples
+     - 280 ns at 3.5 ps
+     - 131
    * - rewake
-     - 900 ns
-     - 262
+     - 500 ns at 3.5 ps
+     - 242
    * - pnoise
-     - 2 x 400 ns, .ac, .noise
-     - 212 (ss_cold)
+     - band scan, 2 x 250 ns, two band edges
+     - 252
    * - whole
-     - 1.56 us
-     - 462
+     - 1.56 us at 7 ps
+     - 537
    * - noosc
      - 1.56 us at 20 ps
-     - 117
+     - 151
    * - pd
-     - 1.11 us
-     - 253
+     - 1.11 us at 20 ps
+     - 98
    * - power
-     - 400 ns
-     - 139
+     - 300 ns at 5 ps
+     - 136
    * - hd2
-     - buffer output at 2.5 ps
-     - 231
+     - 300 ns at 5 ps (200 ns now)
+     - 84
    * - buffer
      - block
-     - 18
+     - 48
    * - divider
-     - block, 2.7 and 3.3 GHz
-     - 33
+     - block, 2.7 and 3.3 GHz, two stopped-clock cases
+     - 126
    * - detector
-     - block, 8 trials
-     - 28
+     - block, 9 trials
+     - 41
    * - control
      - block
-     - 2
+     - 3
+   * - core (``signoff/duftank_core.toml``)
+     - 4 codes x 180 ns
+     - 224
 
-The first whole ``signoff run`` (every bench at three corners and the 20
-wake samples) took 10316 s of CPU and 1617 s on 8 cores, while a helper's
-runs shared the machine.
+One corner of ``signoff/duftank.toml`` is 2388 s. Three corners, the 20 wake
+samples (2620 s) and the 20 detector samples (820 s) come to about 10600 s,
+and the core's configuration to about 700 s, so ``make test`` takes about
+190 core-minutes, within the 200 core-minute budget. An earlier clean-clone
+``.ci/run`` of this step took 25.7 minutes on 8 cores, with ``make cpu``
+running beside it, and 175 core-minutes. It stopped after the macro's
+sign-off, on ``noosc_flag``, which was not yet on the pending list, so the
+core's configuration did not run in it.
