@@ -389,8 +389,10 @@ pending list, and their times are still recorded.
 One corner of ``signoff/duftank.toml`` is 2388 s. Three corners, the 20 wake
 samples (2620 s) and the 20 detector samples (820 s) come to about 10600 s,
 and the core's configuration to about 700 s, so ``make test`` takes about
-190 core-minutes, within the 200 core-minute budget. An earlier clean-clone
-``.ci/run`` of this step took 25.7 minutes on 8 cores, with ``make cpu``
-running beside it, and 175 core-minutes. It stopped after the macro's
-sign-off, on ``noosc_flag``, which was not yet on the pending list, so the
-core's configuration did not run in it.
+190 core-minutes, within the 200 core-minute budget. The last clean-clone
+``.ci/run`` of this step, at commit "Pending: the noosc flag with the boost
+leg", took 25.7 minutes on 8 cores and 176.8 core-minutes in all (both
+configurations, the unit, Icarus and d_cosim tests and the build). On a
+2-core machine that is about 90 minutes. An earlier clean-clone run stopped
+after the macro's sign-off on ``noosc_flag``, which was not yet on the
+pending list.

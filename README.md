@@ -48,34 +48,40 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the
-core is not drawn yet), from the run ``signoff run signoff/duftank.toml``
-of 2026-12-25 at commit "Buffer: NAND second stage with en" (run folder
-``build/signoff/full2``, 1509 s on 8 cores). The worst corner is given, and
+Every figure below comes from the ``signoff run`` of ``signoff/duftank.toml``
+inside ``.ci/run`` on a clean clone of main at commit "Pending: the noosc flag
+with the boost leg" (2026-12-25, 8 cores). The view is the extracted core
+(Magic's extraction, parallel fingers merged back into the schematic's
+devices) with the other blocks as schematics. The worst corner is given, and
 the phase-noise figure is an estimate: Leeson's term from the loaded Q and the
 noise factor of ``.noise`` on the linearised core, plus the FM terms of the
-varactor gates, the varactor well and the tail bias.
+varactor gates, vgate, the varactor well and the tail bias, taken at both
+band edges of the code that covers the band.
 
 | Figure | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
-| tuning: best code's margin beyond the band edges | at least 0 MHz | 38.1 MHz | tt (49.5 ss_cold, 55.8 ff_hot) | schematic | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 104 ns | tt (64.8 ss_cold, 46.5 ff_hot) | schematic | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 104.5 ns | tt | schematic | met |
-| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -112.0 dBc/Hz | tt (-116.5 ss_cold, -112.1 ff_hot) | schematic | met |
-| test count error | at most 1 count | 0.50 | ss_cold | schematic | met |
-| carrier at typical | 2400 to 2483.5 MHz | 2434.5 MHz | tt | schematic | met |
-| oscillation flag on the slow pin | 1 | 1 | every corner | schematic | met |
-| power-down current | at most 2 uA | 0.73 uA | ff_hot | schematic | met |
-| enabled power, test mode on | at most 14 mW | 7.52 mW | tt | schematic | met |
+| tuning: best code's margin beyond the band edges | at least 0 MHz | 16.8 MHz | ss_cold (30.2 tt, 49.4 ff_hot) | extracted core | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 72.8 ns | ff_hot (70.3 tt, 64.3 ss_cold) | extracted core | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 77.4 ns | tt | extracted core | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | met |
+| test count error | at most 1 count | 0.68 | ss_cold | extracted core | met |
+| carrier at typical | 2400 to 2483.5 MHz | 2450.9 MHz | tt | extracted core | met |
+| oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | met |
+| power-down current | at most 2 uA | 0.29 uA | ff_hot | extracted core | met |
+| enabled power, test mode on | at most 14 mW | 10.1 mW | tt | extracted core | met |
 | model agreement | at most 0.5 % | not built | | model | pending |
-| HD2 at the buffer output (stretch) | at most -35 dBc | -63.2 dBc | ss_cold | schematic | met |
-| phase noise at typical (stretch) | at most -116 dBc/Hz | -112.0 dBc/Hz | tt | schematic | missed |
+| HD2 at the buffer output (stretch) | at most -35 dBc | -55.4 dBc | ss_cold | extracted core | met |
+| phase noise at typical (stretch) | at most -116 dBc/Hz | -115.6 dBc/Hz | tt | extracted core | missed |
+
+The drawn core itself is signed off by ``signoff run signoff/duftank_core.toml``
+in the same ``.ci/run``: zero DRC errors, an LVS match, and its own tuning row
+on the extracted core with the coil and its real loads.
 
 Rows of the project's own, from the design review, are met at every corner
-except two, which stand on the pending list: the largest terminal voltage of
-the varactors (2.04 V at ss_cold against 1.95 V) and the tail gate's settling
-to 1 % of its current (428 ns at ss_cold against 80 ns). The design notes
-give their causes.
+except two, which stand on the pending list with the crossing runs that missed
+a row: the largest terminal voltage of the varactors (2.15 V at ff_hot against
+1.95 V) and the flag with the bias current off (1, because the boost leg runs
+the core without it). The design notes give their causes.
 
 ## Using it
 
