@@ -50,8 +50,9 @@ xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * varactor well and gate bias from one string, drawn only while enabled
-* vwell sits at 0.945 vdd, above the highest Vtune at 1.71 V, and vgate at 0.17 vdd, so gate to
-* well stays below 1.95 V with the coupled swing at 1.89 V. The string is only 1.3 kohm on
+* vwell sits at 0.945 vdd, above the highest Vtune at 1.71 V, and vgate at 0.17 vdd, the lowest
+* vgate that keeps the band at ss_cold. Gate to well still exceeds 1.95 V at tt and ff_hot with
+* the extracted core's gate swing, which the pending list carries. The string is only 1.3 kohm on
 * purpose: vgate moves both varactors with the full Kvco, near 380 MHz/V at the band edges,
 * and its 200 ohm source keeps the noise near 1.7 nV/rtHz at 1 MHz. A filtered high-value
 * divider would be quiet but would settle in microseconds.
