@@ -131,7 +131,7 @@ proc merge::netlist {text} {
     return [join $lines \n]
 }
 
-proc merge::file {source target} {
+proc merge::write_file {source target} {
     if {![::file isfile $source]} {
         fail "no file $source"
     }
@@ -151,6 +151,6 @@ if {[info exists argv0] && [::file tail $argv0] eq "merge_fingers.tcl"} {
         exit 2
     }
     puts "merge_fingers: merging the fingers of [lindex $argv 0]"
-    merge::file {*}$argv
+    merge::write_file {*}$argv
     puts "merge_fingers: wrote [lindex $argv 1]"
 }

@@ -20,7 +20,7 @@ proc resonance {path} {
     set index [lsearch -sorted -real -bisect $frequency $f0]
     set slope [expr {([lindex $susceptance $index+1] - [lindex $susceptance $index]) /
         ([lindex $frequency $index+1] - [lindex $frequency $index])}]
-    return [list $f0 $slope $data $index]
+    return [list $f0 $slope $data]
 }
 
 # Interpolate a column of a sweep at frequency f

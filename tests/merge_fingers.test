@@ -70,7 +70,7 @@ test merge-7 {netlist with no transistor} -body {
 } -returnCodes error -match glob -result {*no transistor*}
 
 test merge-8 {missing file} -body {
-    merge::file [file join $scratch none.spice] [file join $scratch out.spice]
+    merge::write_file [file join $scratch none.spice] [file join $scratch out.spice]
 } -returnCodes error -match glob -result {*no file*none.spice*}
 
 set failures $::tcltest::numTests(Failed)
