@@ -54,7 +54,7 @@ EXTRACTED := $(BUILD)/extracted/duftank_core_merged.spice
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl
+$(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl spice/duftank_core.spice
 	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
 

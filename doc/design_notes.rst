@@ -274,15 +274,42 @@ Extracted fingers doubled the CPU time
 The boost leg runs the core without the bias current
    With ibias off, the noosc bench read flag 1 at tt and counted 1232 carrier
    crossings in the window (``make cpu``, noosc at tt, extracted core). The
-   boost leg draws current through the bias diode whether or not the pin
-   current is there, so the one-shot still pulls pgate down to about the
-   diode's voltage, and after the one-shot Cf holds it there through Rf's
-   30 us time constant. The detector is right to report the oscillation.
-   The bench's premise, that no bias current means no carrier, no longer
-   holds. The count on the slow pin still reads 0 at every corner, but
-   ``noosc_flag`` reads 1 at every corner (``.ci/run`` on a clean clone of
-   this step). A boost leg that runs only while the pin current is present
-   is not built yet, and the row stands on the pending list.
+   boost leg drew current through the bias diode whether or not the pin
+   current was there, so the one-shot still pulled pgate down to about the
+   diode's voltage, and after the one-shot Cf held it there through Rf's
+   30 us time constant. The detector was right to report the oscillation.
+   The fast-charge switch and the boost leg now wait for the pin current. A
+   small mirror of the diode (one quarter of a unit) against a 4 uA sink
+   sets a latch once the pin pulls its node down, and en low clears it. The
+   pin node is apart from pgate until then, so it falls within 5 ns of en.
+   With ibias off the latch never sets, pgate stays at vdd and
+   ``noosc_flag`` reads 0 at tt, ss_cold and ff_hot (``signoff sim`` noosc,
+   extracted core). A first latch with a single 20 um sink device stopped
+   the operating point converging at ss_cold. Two 8 um devices in series
+   replaced it.
+
+Boost leg missed the diode's current density
+   The boost leg was a 1.6 kohm resistor to vss under four more diode units.
+   Its current followed pgate's own voltage, which runs from 0.34 V at
+   ss_cold to 0.73 V at ff_hot, so the units ran at the wrong current
+   density and the early tap left pgate 30 to 40 mV from the diode node
+   (tt 43 mV low, ss_cold 31 mV high, ff_hot 42 mV low). The unit diode
+   alone then took some 20 ns to close the gap, and pgate_settle read 75.9
+   ns at each of the three corners, 87.9 ns at ss_cold with a longer
+   resistor. The leg is now a 1:4.4 NMOS mirror of a sense device that
+   copies the unit diode at the pin. The pin is parted from the filter side
+   while the leg runs, so the sense sees only the pin current, and the four
+   units are switched at their drains, where the switch costs no
+   gate-source voltage. Two faults were met on the way. A switch in the
+   sense's drain starved it at ss_cold, and the leg slewed pgate in 45 ns
+   instead of 20, so the mirror's sources are switched instead. When the
+   mirror's gate was left to rise to vdd after the boost, the sink's channel
+   charge lifted pgate 15 mV, so a clear switch now holds that gate low and
+   a head switch cuts the sense. pgate now ends the boost within 3 to 9 mV
+   of the diode node. Two new inverters first added 160 nA to the power-down
+   current at ff_hot through their 0.15 um pull-ups, which rest off with the
+   output low, and they now use 0.35 um. The runs behind the figures are in
+   the results table.
 
 Crossings
 ---------

@@ -9,16 +9,61 @@ xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=17.3 nf=1
 
 * filter resistor, 6 Mohm on about 5 pF of Cf and tail gate
 * Its noise on pgate at 1 MHz falls as 1 / (C sqrt(R)), to about 1.7 nV/rtHz here.
-xrf ibias pgate vss sky130_fd_pr__res_high_po w=0.35 l=6000
+xrf bias_int pgate vss sky130_fd_pr__res_high_po w=0.35 l=6000
 
-* fast-charge switch across the filter resistor
-xinv_fast_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_fast_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+* pin current seen, latched until en falls
+* The sense mirror watches the pin node while it is still apart from pgate. It needs the pin
+* current to pull the node down, so with no current the switch and boost leg stay open.
+* The head cuts the sense in power-down, where the pin node creeps up to vdd for a
+* microsecond and the sense's leakage into the clear switch showed up as 0.4 uA at ff_hot.
+xseen_head seen_head en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfast_n ibias fast pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
+xseen_sense seen_raw ibias seen_head vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4.33 nf=1
++ ad=1.26 as=1.26 pd=9.24 ps=9.24
+* weak sink of two 8 um devices in series, so the sense trips near a fifth of the pin current
+* A single 20 um device stopped the operating point converging at ss and -40 C.
+xseen_sink1 seen_raw en seen_sink vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xseen_sink2 seen_sink en vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xseen_clear seen_raw en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NOR latch, set by seen_raw, cleared by en_b
+xlatch_qp1 latch_q1 en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_qp2 seen latch_qb latch_q1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_qn1 seen en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlatch_qn2 seen latch_qb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlatch_bp1 latch_b1 seen_raw vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_bp2 latch_qb seen latch_b1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_bn1 latch_qb seen_raw vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlatch_bn2 latch_qb seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* fast-charge switch across the filter resistor, closed once the pin current is seen
+xfast_nand1 fast_b fast fast_nand vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_nand2 fast_nand seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_nandp1 fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_nandp2 fast_b seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 0.35 um on the pull-up, because its output rests low in power-down, and at 0.15 um
+* it leaked 80 nA at ff_hot.
+xinv_fast_n fast_on fast_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_fast_p fast_on fast_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_n bias_int fast_on pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.2
-xfast_p ibias fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
+xfast_p bias_int fast_b pgate vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
 + ad=2.32 as=3.48 pd=17.2 ps=25.8
 * half-size dummy on pgate, so the switch's channel charge stays off pgate as it opens
 * At ss_cold pgate sits too low for the PMOS side to conduct, and the NMOS side alone
@@ -27,20 +72,63 @@ xfast_dummy pgate fast_b pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost leg for the first part of the one-shot
-* Four more diode units and a 1.6 kohm leg carry 250 to 450 uA over corners, so the 5 pC on
-* pgate moves in some 15 ns near the diode's own current density. The leg opens at the early
-* tap, and the unit diode alone then settles pgate before the fast-charge switch opens.
-xinv_boost_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_boost_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+* The pin is parted from the filter side while the leg runs, and a mirror of its unit diode
+* sets the leg to four times the pin current. Four more diode units then hold pgate at the
+* unit diode's own current density, so the 5 pC on pgate moves in some 15 ns and the
+* early tap leaves only a few millivolts to settle. A resistor leg missed the density by
+* 30 to 40 mV over corners, because its current followed pgate's voltage.
+xboost_nand1 boost_b boost boost_nand vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_head boost_source boost_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=24 nf=4
-+ ad=3.48 as=4.64 pd=25.8 ps=34.4
-xboost_diode ibias ibias boost_source vdd sky130_fd_pr__pfet_01v8 l=0.5 w=69.2 nf=4
+xboost_nand2 boost_nand seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_nandp1 boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_nandp2 boost_b seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 0.35 um on the pull-up for the same leakage
+xinv_boost_n boost_on boost_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_boost_p boost_on boost_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pin to filter side, open while the leg runs
+* No DC current flows here in steady state, so its resistance adds nothing to Rf's noise.
+xjoin_n ibias boost_b bias_int vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xjoin_p ibias boost_on bias_int vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+* pin current sense, one diode unit, behind a wide head switch
+* The head drops about 2 mV, 1.6 % of the sense current.
+xboost_head boost_head boost_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4
++ ad=5.8 as=8.7 pd=45.8 ps=68.7
+xboost_sense leg_gate ibias boost_head vdd sky130_fd_pr__pfet_01v8 l=0.5 w=17.3 nf=1
++ ad=5.0 as=5.0 pd=35.2 ps=35.2
+* hold the mirror off between boosts, so its gate never swings up to vdd and drags
+* the sink's channel charge out of the filter side
+xleg_clear leg_gate boost_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 1:4.4 NMOS mirror with switched sources
+* The extra 10 % makes up for the sense and sink running at lower drain voltages than the
+* diodes that they copy. The footers take the full vdd on their gates and are scaled with
+* the mirror, so both sources sit at about the same voltage. A switch in the sense's drain
+* starved it at ss and -40 C.
+xleg_diode leg_gate leg_gate leg_diode_source vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=2
++ ad=2.9 as=5.8 pd=22.9 ps=45.8
+xleg_diode_foot leg_diode_source boost_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_sink bias_int leg_gate leg_sink_source vss sky130_fd_pr__nfet_01v8 l=0.5 w=88 nf=8
++ ad=11.6 as=13.05 pd=91.6 ps=103
+xleg_sink_foot leg_sink_source boost_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.8
+
+* four diode units on the filter side, switched at the drain
+* The switch sits in the drain so that it drops nothing from the units' gate-source voltage.
+xboost_units boost_drain bias_int vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=69.2 nf=4
 + ad=10.0 as=10.0 pd=75.4 ps=75.4
-xboost_switch ibias boost boost_leg vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
-+ ad=1.45 as=2.9 pd=10.6 ps=21.2
-xboost_res boost_leg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xboost_switch boost_drain boost_on bias_int vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4
++ ad=5.8 as=8.7 pd=45.8 ps=68.7
 
 * power-down pull-up of the tail gate
 * L = 0.35 um on purpose. Its off-state leakage can only leave pgate through Rf, and a
