@@ -221,7 +221,7 @@ Terminal voltage of the varactors on the extracted core
    or below 1.89 V, and the largest pair was an off bank switch at 2.35 V
    (tt) to 2.39 V (ff_hot) on the bit1 nodes (``signoff sim`` tune,
    schematic core, before the string's switch moved under vwell). On the
-   extracted core with the final bias, the switches stay at or below 1.83 V,
+   extracted core with the final bias, the switches stay at or below 1.93 V at ff_hot,
    but vwell to the varactor gate reaches 2.04 V at tt and 2.15 V at ff_hot
    (1.91 V at ss_cold), because the gate's coupled swing grew to 0.64 to
    0.69 V with the larger tank amplitude (``signoff sim`` tune, extracted

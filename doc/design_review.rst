@@ -266,10 +266,12 @@ core.
        the tail drain reached pgate through Cgd, which Rf took microseconds
        to remove.
      - serious
-     - An early tap of the one-shot (about 50 ns after en) ends a boost leg
-       on the bias diode and kicks the tank, so the build-up ends while the
-       switch still holds pgate. A half-size dummy takes the switch's
-       channel charge off pgate when it opens.
+     - A boost leg pulls pgate to the diode's voltage in some 20 ns. It is a
+       mirror of the pin current that runs four more diode units at the
+       unit's own current density, and it starts only once the pin current
+       is seen. An early tap of the one-shot ends it and kicks the tank, so
+       the build-up ends while the switch still holds pgate. A half-size
+       dummy takes the switch's channel charge off pgate when it opens.
      - wake bench, pgate against the diode node (row ``pgate_settle``), and
        the control bench (rows ``kick_delay`` and ``kick_lead``), at every
        corner, in CI.
@@ -331,7 +333,9 @@ core.
      - tune bench (rows ``tuning`` and ``terminal_voltage``) at every corner,
        in CI. The ss, 1.89 V, -40 C case was run once with plain ngspice
        before the last resizing of the fixed capacitors (band margin
-       55.5 MHz, varactor pairs 1.78 V).
+       55.5 MHz, varactor pairs 1.78 V). On the extracted core the gate's
+       coupled swing grew to 0.64 to 0.69 V, and ``terminal_voltage`` is
+       missed at tt and ff_hot. It stands on the pending list.
    * - D12
      - vgate cannot be quiet, fast and cheap at once.
      - serious
