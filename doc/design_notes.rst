@@ -248,7 +248,8 @@ Detector offset
    and only a wide NMOS pair regenerates. All 20 samples give flag 0 with no
    carrier and 1 at 0.5 V, and the trip point is 263 mV mean with 31.3 mV
    sigma over the samples (``signoff sim`` detector with 20 samples,
-   schematic). The detector now draws 134 uA at tt, over its 0.2 mW budget.
+   schematic). The detector then drew 134 uA at tt, over its 0.2 mW budget
+   (see "Detector drew its tail current for half of each ref period" below).
 
 Divider power-down and stopped clock
    The TSPC stages held 0.15 um PMOS off with the full supply across them,
@@ -284,6 +285,125 @@ The boost leg runs the core without the bias current
    this step). A boost leg that runs only while the pin current is present
    is not built yet, and the row stands on the pending list.
 
+Detector missed a large carrier at sf and -40 C
+   ``make crossings`` found flag 0 at 1.4 V differential peak at sf, 1.71 V
+   and -40 C. A rerun (``signoff sim tb/crossings.toml detector --corner
+   sf_cold_low_supply --samples 0``, detector schematic) missed in the same
+   way: flag 1 at the bench's 30 mV threshold, flag 0 at the macro's 0.15 V.
+   In a plain ngspice copy of that trial, peak sat at 0.60 V, replica at
+   0.15 V and thr at 0.14 V, and the shared tail node rose to 1.33 V. Both
+   input pairs hung from one tail, which weighs peak - replica against
+   thr - zero only while every input conducts and both pairs sit at about the
+   same common mode. With a large carrier the peak device was cut off, so
+   side r was the zero device alone against two devices 0.15 V higher. The
+   zero device also conducted first while the tail node rose from its reset
+   level, and at 1.71 V and -40 C the overdrive left was too small for side l
+   to catch up. The largest threshold that still gave flag 1 at 1.4 V was
+   0.125 to 0.15 V at sf, 0.15 to 0.2 V at ss_cold and 0.2 to 0.25 V at tt
+   (plain ngspice copies). Each pair now has its own tail of half the former
+   width, so neither pair can add more than its own tail current to a side.
+   Flag 1 at 1.4 V then holds up to a 0.3 V threshold at sf, ss and fs at
+   -40 C and at tt. With the macro's 0.15 V threshold the flag sets at or
+   below 0.7 V differential peak at tt, ss_cold, ff_hot and at sf and fs,
+   1.71 V, -40 C, under the tank's 0.8 V floor (plain ngspice copies). The
+   trip at the bench's threshold moved from 257 mV to 195 mV at tt, which is
+   where the rectified step equals the 30 mV threshold. The old trip carried
+   about 20 mV of systematic offset from the shared tail.
+
+Detector drew its tail current for half of each ref period
+   The comparator evaluated for the whole high half of ref. Once the latch
+   had decided, the losing side's NMOS held its output low against that
+   side's input current until reset, so the detector drew 134 uA at tt
+   (0.24 mW, ``signoff sim`` detector at tt, no samples). A NAND now ends
+   each evaluation when a delayed copy of the clock falls. The delay comes
+   from a long NMOS (L 3 um) that discharges a 6 um MIM, and it holds the
+   evaluation for 4.5 ns at ff_hot to 6.9 ns at ss_cold, against about 1 ns
+   from the clock edge to the set of the flag latch (plain ngspice copies).
+   With the split tails, the detector draws 57.1 uA at tt (0.10 mW).
+
+Detector after these fixes
+   The detector bench holds every row at the three corners and at every
+   crossing, and in 20 mismatch samples at tt (``signoff sim`` detector on
+   the detector schematic, the crossings through ``tb/crossings.toml``). The
+   margins are the trip point less 3 sigma and 30 mV, and 500 mV less the
+   trip point, 3 sigma and 30 mV. In single runs sigma is the computed
+   offset. Over the samples it is the sample sigma of the trip point,
+   29.1 mV against 28.2 mV computed. On the macro, the tune bench at tt
+   still reads no rising step and a band margin of 30.2 MHz, and the whole
+   bench at ss_cold reads flag 1 and a count error of 0.68 (``signoff sim``,
+   extracted core, other blocks schematic), so the shorter evaluation leaves
+   the tuning curve and the flag on the slow pin as they were.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Trip, mV
+        - Sigma, mV
+        - Margin low, mV
+        - Margin high, mV
+        - Current, uA
+      * - tt
+        - 194.9
+        - 28.2
+        - 80.3
+        - 190.4
+        - 57.1
+      * - ss_cold
+        - 195.0
+        - 27.6
+        - 82.2
+        - 192.3
+        - 51.2
+      * - ff_hot
+        - 210.5
+        - 29.1
+        - 93.2
+        - 172.3
+        - 63.5
+      * - tt, 20 samples
+        - 199.6 mean (148.2 to 241.7)
+        - 29.1
+        - 82.3
+        - 183.1
+        - 55.9 to 58.5
+      * - ss, 1.71 V, -40 C, res and cap low
+        - 194.9
+        - 28.3
+        - 79.8
+        - 190.1
+        - 43.4
+      * - ff, 1.71 V, 85 C, res and cap high
+        - 195.0
+        - 28.4
+        - 79.9
+        - 189.9
+        - 65.8
+      * - sf, 1.71 V, -40 C
+        - 194.9
+        - 27.1
+        - 83.5
+        - 193.7
+        - 39.2
+      * - fs, 1.71 V, -40 C
+        - 179.3
+        - 28.0
+        - 65.4
+        - 206.8
+        - 53.4
+      * - sf, 1.89 V, 85 C
+        - 210.5
+        - 28.7
+        - 94.3
+        - 173.3
+        - 61.9
+      * - fs, 1.89 V, 85 C
+        - 210.5
+        - 29.4
+        - 92.3
+        - 171.2
+        - 76.6
+
 Crossings
 ---------
 
@@ -308,8 +428,8 @@ These rows were missed:
      - ``oneshot_length``, ``oneshot_rearm``, ``kick_delay``, ``pgate_settle``
      - 162 ns, 160 ns, 72.0 ns (at most 60), 95.9 ns (at most 80)
    * - sf, 1.71 V, -40 C
-     - ``oneshot_length``, ``oneshot_rearm``, ``detector_large``
-     - 86.4 ns, flag 0 at 1.4 V
+     - ``oneshot_length``, ``oneshot_rearm``
+     - 86.4 ns (``detector_large`` met in the detector's rerun after its fix)
    * - fs, 1.71 V, -40 C
      - none
      -
@@ -323,9 +443,19 @@ These rows were missed:
 The one-shot is an RC timer, so the passives' spread moves it by more than
 the 90 to 130 ns window, and the longer one-shot also delays the early tap
 and the end of the boost, which sets ``pgate_settle``. A timer charged from a
-current taken off the bias diode would leave only the MIM's spread. The
-detector at sf and -40 C no longer weighs a large carrier correctly. None of
-these is mended yet, and each stands on the pending list.
+current taken off the bias diode would leave only the MIM's spread. These
+misses are not mended yet, and each stands on the pending list. The
+detector's miss at sf and -40 C is mended (see "Detector missed a large
+carrier at sf and -40 C"), and after the fix the detector bench held every
+row at every crossing.
+
+The sf, 1.71 V, -40 C case cannot be a row of ``signoff/duftank.toml`` for
+the detector alone. ``signoff`` judges a row at every corner of its
+configuration, a row's ``corners`` can only name corners that the
+configuration defines, and ``at`` moves the supply, the temperature and
+deck parameters but not the process. A corner added there would also run
+every locked row, so the case stays in ``tb/crossings.toml``, which
+``make crossings`` runs.
 
 CPU time
 --------

@@ -60,32 +60,60 @@ xclk_inv_n clk clk_nand vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 xclk_inv_p clk clk_nand vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xclk_drv_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16
-xclk_drv_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
+
+* delay the clock
+* L = 3 um into 6 um of MIM ends the evaluation 4.5 ns (ff_hot) to 6.9 ns (ss_cold)
+* after the clock edge, against about 1 ns to set the flag.
+xdelay_1n delay_1 clk vss vss sky130_fd_pr__nfet_01v8 l=3 w=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay_1p delay_1 clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay_cap delay_1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xdelay_2n delay_2 delay_1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xdelay_2p delay_2 delay_1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xdelay_3n late delay_2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
++ ad=0.145 as=0.145 pd=2.16 ps=2.16
+xdelay_3p late delay_2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* evaluate from the clock edge until the delayed clock falls
+* Once decided, the losing side's latch device sinks that side's tail current. Over the
+* whole high half of ref this was most of the detector's supply current.
+xclk_drv_n1 clk_b clk drive_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xclk_drv_n2 drive_mid late vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xclk_drv_p1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xclk_drv_p2 clk_b late vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * latched comparator with two PMOS input pairs
 * Side l wins when peak - replica exceeds thr - zero.
-* Low-Vt inputs keep the peak device conducting while peak sits up to 0.45 V above the
-* other gates. A standard device is all but off there at ss and -40 C, and side r then
-* wins at a 0.15 V threshold however large the carrier.
+* Each pair has its own tail, so neither pair can add more than its own tail current
+* to a side. On one shared tail a large carrier cut off the peak device, and at sf,
+* 1.71 V and -40 C the zero device alone then outweighed side l at a 0.15 V threshold.
+* Low-Vt inputs keep their overdrive at ss and -40 C, where a standard device on the
+* peak is all but off.
 * W = 8 um by L = 1 um gives 3.9 mV offset a device.
 * The inputs drive the outputs directly and only an NMOS pair regenerates. A PMOS latch
 * between them started to conduct after a few hundred millivolts of integration, which
 * multiplied its threshold mismatch about four times at the input.
-* The tail keeps the inputs in strong inversion, where the two pairs weigh
-* peak - replica and thr - zero alike, and the wide latch holds the losing output
-* low against the whole tail current.
-xtail tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=4 nf=1
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
-xin_replica out_l replica tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+* Each tail is half of the former shared 4 um tail, so every input keeps its current,
+* and the wide latch holds the losing output low against that side's current.
+xtail_sig tail_sig clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xtail_thr tail_thr clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xin_replica out_l replica tail_sig vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_thr out_l thr tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_thr out_l thr tail_thr vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_peak out_r peak tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_peak out_r peak tail_sig vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
-xin_zero out_r zero tail vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
+xin_zero out_r zero tail_thr vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 xlatch_nl out_l out_r vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
