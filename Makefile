@@ -104,9 +104,9 @@ crossings: rtl extract
 	done
 	@cat $(BUILD)/crossings/summary.txt
 
-# Compare the tuning bench at half the maximum timestep
-timestep: rtl extract
-	tclsh tests/timestep.tcl $(CONFIG)
+# Rerun the tune and wake benches at half their step and the tune bench at a tenth of its reltol
+timestep: extract
+	tclsh tests/timestep.tcl $(CONFIG) $(SIGNOFF)
 
 clean:
 	rm -rf $(BUILD)

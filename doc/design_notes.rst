@@ -146,9 +146,9 @@ Tuning bench at half the timestep
    largest at code 0 and Vtune 0.8 V, against the 0.01 % that the review
    asks for. This is the frequency error of trapezoidal integration of an LC
    tank at 82 points a period, and it moves the band margin by about 1 MHz
-   (38.0 MHz at 5 ps, 37.1 MHz at 2.5 ps). The check fails and is listed as
-   ``tune_timestep`` on the pending list. Halving the bench's step would
-   about double its CPU time.
+   (38.0 MHz at 5 ps, 37.1 MHz at 2.5 ps). Halving the bench's step would
+   about double its CPU time. The check now removes that bias before it
+   compares two runs (see "Time step" below).
 
 Wake-up judged against a moving final value
    The first wake bench took its final frequency from the last 100 ns of a
@@ -326,6 +326,105 @@ and the end of the boost, which sets ``pgate_settle``. A timer charged from a
 current taken off the bias diode would leave only the MIM's spread. The
 detector at sf and -40 C no longer weighs a large carrier correctly. None of
 these is mended yet, and each stands on the pending list.
+
+Time step
+---------
+
+``make timestep`` checks that the tune and wake figures do not depend on the
+simulator's step or tolerance. It is not part of ``make test``. It runs each
+bench once at tt through ``signoff sim`` at the bench's own maximum step (tune
+5 ps, wake 3.5 ps), then runs plain ngspice on copies of the deck that signoff
+prepared in that run's folder, changed only in the transient line or by one
+added ``.options reltol`` line. The copies rerun both benches at half the
+step, and the tune bench at its own step with a tenth of the deck's reltol
+(1e-4 against ngspice's default of 1e-3). At most two simulations run at once,
+and the check takes about 35 minutes and 51 CPU minutes. You find the runs
+and ``summary.txt`` in ``build/timestep``. An unmodified copy of the wake
+deck, run the same way, wrote a waveform file identical to that of signoff's
+own run.
+
+Trapezoidal integration lowers the carrier by (w h)^2 / 12, so every
+frequency is corrected to f / (1 - (w h)^2 / 12) before two runs are
+compared, with w = 2 pi f taken from the measured frequency. The step h comes
+from the time points inside each measurement window as
+sqrt(sum h^3 / sum h), which is the maximum step wherever ngspice holds it and
+follows the simulator where a tighter reltol shortens the step. A run whose
+effective step is above its maximum step is refused. These limits apply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Figure
+     - Limit
+   * - tune, 5 ps against 2.5 ps
+     - largest difference of the 32 corrected frequencies (four codes, eight
+       Vtune plateaus)
+     - 0.01 %
+   * - tune, reltol 1e-3 against 1e-4 at 5 ps
+     - the same
+     - 0.01 %
+   * - wake, 3.5 ps against 1.75 ps
+     - wake-up time
+     - 1 %
+   * - wake, 3.5 ps against 1.75 ps
+     - settled carrier, corrected
+     - 0.01 %
+
+The 0.01 % is the design review's limit for the tune bench at two steps, and
+it is applied to the wake's carrier as well. The wake-up time is read from a
+frequency taken cycle by cycle over four carrier periods, so it cannot be
+resolved much finer than one period (0.41 ns). 1 % of a 70 ns wake-up is under
+two periods.
+
+The run of 2026-12-25 (``make timestep``, tt, extracted core with the other
+blocks as schematics) gave these figures, each the finer run against the
+coarser one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Result
+     - Where
+     - Status
+   * - tune, 5 ps against 2.5 ps
+     - +0.0122 % (raw +0.0502 %)
+     - code 0, Vtune 1.2 V
+     - missed
+   * - tune, reltol 1e-3 against 1e-4 at 5 ps
+     - +0.0090 %
+     - code 0, Vtune 1.2 V
+     - met
+   * - wake, wake-up time
+     - 70.28 ns against 70.27 ns, -0.014 %
+     -
+     - met
+   * - wake, settled carrier
+     - 2432.790 MHz against 2432.795 MHz, +0.0002 % (raw +0.0181 %)
+     -
+     - met
+
+The correction accounts for the tank's error. On the flat parts of every code
+(Vtune 0.2 to 0.8 V and 1.6 V) the 5 ps and 2.5 ps runs agree within
+0.0008 %, where the raw frequencies differ by 0.030 % to 0.041 %. What is left
+sits on the steep part of the varactor's C-V curve: 0.0018 % to 0.0047 % at
+1.0 V, 0.0058 % to 0.0122 % at 1.2 V and 0.0022 % to 0.0047 % at 1.4 V. A
+tighter reltol moves the same points the same way and by a similar amount
+(0.0090 % at code 0 and 1.2 V), which points to the accuracy of the
+varactor's strongly nonlinear charge there rather than to the tank's bias.
+One more plain ngspice copy of the tune deck, at 2.5 ps and reltol 1e-4
+(1358 CPU s), separates the two settings. Against that run, 5 ps at reltol
+1e-4 reads within 0.0033 % (code 0, Vtune 1.2 V), and 2.5 ps at reltol 1e-3
+within 0.0006 %. The tune bench at reltol 1e-4 took 715 CPU s against 660 s,
+so that setting is the cheap fix. It is not made yet, because it moves the
+tune bench's figures, and ``make timestep`` would then also have to show
+reltol 1e-5 against 1e-4. The band margin is read at Vtune 0.2 and 1.6 V,
+where the runs agree, so this error does not reach it. Note that the bench's
+raw frequencies still carry the (w h)^2 / 12 bias, 0.046 % at 2.37 GHz and
+5 ps, so the low end of code 0 at tt reads 2369.8 MHz where the corrected
+value is 2370.8 MHz, and its 30.2 MHz margin is 29.2 MHz. The check stands as
+``tune_timestep`` on the pending list.
 
 CPU time
 --------

@@ -309,10 +309,15 @@ core.
      - The half-timestep check compared raw frequencies, which differ by the
        trapezoidal error alone, and did not cover start-up.
      - medium
-     - Not built yet. The wake benches now run at 3.5 ps for the reason
-       under D7.
-     - ``make timestep`` was not rerun in this step. The item stands on the
-       pending list.
+     - ``make timestep`` removes the (w h)^2 / 12 error from every frequency
+       before it compares two runs. It reruns the tune bench at half its
+       step and at a tenth of its reltol, and the wake bench at half its
+       3.5 ps step, where it compares the wake-up time and the settled
+       carrier.
+     - ``make timestep`` at tt, outside CI, recorded in the design notes. The
+       wake and reltol comparisons are met. The tune bench at 2.5 ps reads
+       0.0122 % above 5 ps at code 0 and Vtune 1.2 V against 0.01 %, so the
+       item stands on the pending list.
    * - D10
      - Phase noise was estimated at one point of one code.
      - medium

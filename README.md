@@ -98,7 +98,7 @@ tclsh with tcllib, and make. The SKY130 PDK must be installed under
 | `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` |
 | `make cpu` | records the CPU time of every bench at typical |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI |
-| `make timestep` | runs the tuning bench at 5 ps and 2.5 ps maximum step and compares them against 0.01 % |
+| `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
 | `make layout-png` | redraws `doc/duftank_core_layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 
 `signoff` is the sign-off. Its last line is the verdict, and only
