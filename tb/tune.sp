@@ -2,7 +2,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/tb/harness.spice
 .param vdd=1.8 band0=0 band1=0 vthr=0.15
-.options num_threads=1 klu
+* reltol 1e-4 on purpose. At the default 1e-3 the frequency on the steep part of the C-V
+* curve moved by 0.012 % between 5 ps and 2.5 ps, over the 0.01 % that make timestep allows.
+.options num_threads=1 klu reltol=1e-4
 
 * enable, test mode and Vtune
 ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
