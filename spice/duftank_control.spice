@@ -1,7 +1,7 @@
 * Duftank control
 
-.subckt duftank_control en test band0 band1 ref fast boost tank_p bank0 bank1 bank_off0 bank_off1
-+ run ref_gated vdd vss
+.subckt duftank_control en test band0 band1 ref ibias fast boost tank_p bank0 bank1
++ bank_off0 bank_off1 run ref_gated vdd vss
 
 * buffer the enable
 xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
@@ -13,49 +13,93 @@ xen_buf_n en_high en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 xen_buf_p en_high en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=2 nf=1
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* charge the timing capacitor from the buffered enable
-* About 73 kohm with 1.8 pF gives 108 ns at typical with the threshold below.
-xtime_res en_high timer vss sky130_fd_pr__res_high_po w=0.35 l=75.5
-xtime_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* connect the copies' gates to the bias diode while en is high
+* The switch is in the gate line, so it costs the copies no accuracy. With the pin current off,
+* the ibias node creeps up to vdd only as the diode's own current decays, and without the switch
+* the copies drew some 60 nA in power-down. The pull-up is weak, so a short low pulse on en
+* barely moves the line.
+xgate_pass mirror_gate en_high ibias vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=3.16 ps=3.16
+xgate_release mirror_gate en_high vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+
+* charge the timing capacitor from the pin current
+* 4.2 / 17.3 of the diode at its own length gives 24 uA, which takes 3.7 pF to 0.4 vdd in 108 ns.
+xtime_mirror timer mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4.2 nf=1
++ ad=1.218 as=1.218 pd=9.56 ps=9.56
+xtime_cap1 timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xtime_cap2 timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * clear the timing capacitor while en is low
-* The switch empties 1.8 pF to a few millivolts within 5 ns, so any low pulse re-arms the one-shot.
-xclear timer en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Sized to empty 3.7 pF from vdd to a few millivolts within 5 ns, so any low pulse re-arms.
+xclear timer en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* detect the end of the pulse
-* The PMOS is five times the NMOS on purpose. Its trip point then falls with slow, cold
-* devices and rises with fast, hot ones, which offsets most of the resistor and MIM spread.
-xtrip_n trip_b timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
-+ ad=0.122 as=0.122 pd=2 ps=2
-xtrip_p trip_b timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+* divide vdd for the end (0.4) and the early tap (0.12)
+* A ratio of vdd holds over process and temperature and moves the length by 5 % over the supply
+* range, less than a diode voltage would. The switch is at the foot, so in power-down the taps
+* rest at vdd above the cleared timer, and neither comparator can trip as en rises.
+xthreshold_top vdd end_tap vss sky130_fd_pr__res_high_po w=0.35 l=149.5
+xthreshold_mid end_tap early_tap vss sky130_fd_pr__res_high_po w=0.35 l=69.28
+xthreshold_bottom early_tap threshold_foot vss sky130_fd_pr__res_high_po w=0.35 l=29.16
+xthreshold_switch threshold_foot en_high vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* compare the timer with the end tap
+* An lvt pair with its body on vdd stays saturated from the early tap's 0.2 V to the end's 0.76 V.
+xend_tail end_tail mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1.73 nf=1
++ ad=0.502 as=0.502 pd=4.62 ps=4.62
+xend_in_timer end_mirror timer end_tail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xend_in_tap end_out end_tap end_tail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xend_load_diode end_mirror end_mirror vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xend_load end_out end_mirror vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xend_reset end_out en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
+
+* amplify to trip_b
+* Twice the load at twice its current, so it trips with the first stage balanced.
+xtrip_gain trip_b end_out vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xtrip_source trip_b mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1.73 nf=1
++ ad=0.502 as=0.502 pd=4.62 ps=4.62
+xtrip_reset trip_b en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
 xdone_n done trip_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
 xdone_p done trip_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* pull the timer up once it trips, so the slow ramp crosses the threshold only once
-xsnap timer trip_b en_high vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
-+ ad=0.145 as=0.145 pd=2.16 ps=2.16
-
-* early tap, a second timer at 0.42 of the first
-* Its own RC, with the same trip stage, ends the boost and fires the kick some 45 ns
-* after en, so the build-up ends while the fast-charge switch still holds pgate.
-xearly_res en_high early_timer vss sky130_fd_pr__res_high_po w=0.35 l=75.5
-xearly_cap early_timer vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xearly_clear early_timer en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+* compare the timer with the early tap
+* At 0.3 of the one-shot, so the kick still comes within 60 ns of en at ss_cold, where the
+* ibias node reaches the diode's voltage some 19 ns after en inside the macro.
+xearly_tail early_tail mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1.73 nf=1
++ ad=0.502 as=0.502 pd=4.62 ps=4.62
+xearly_in_timer early_mirror timer early_tail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xearly_in_tap early_out early_tap early_tail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xearly_load_diode early_mirror early_mirror vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1
 + ad=0.58 as=0.58 pd=5.16 ps=5.16
-xearly_trip_n early_b early_timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+xearly_load early_out early_mirror vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1
++ ad=0.58 as=0.58 pd=5.16 ps=5.16
+xearly_reset early_out en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 + ad=0.122 as=0.122 pd=2 ps=2
-xearly_trip_p early_b early_timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* amplify to early_b
+xearly_gain early_b early_out vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
+xearly_source early_b mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1.73 nf=1
++ ad=0.502 as=0.502 pd=4.62 ps=4.62
+xearly_b_reset early_b en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
++ ad=0.122 as=0.122 pd=2 ps=2
 xearly_n early early_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
 + ad=0.145 as=0.145 pd=2.16 ps=2.16
 xearly_p early early_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
-xearly_snap early_timer early_b en_high vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
-+ ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * gate the pulse with the enable
 xfast_nor_n1 fast_int en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1

@@ -25,7 +25,13 @@ rband1 band1_src band1 1k
 vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 15.125n 31.25n)
 rref ref_src ref 1k
 
-xdut en test band0 band1 ref fast boost tank_p bank0 bank1 bank_off0 bank_off1 run ref_gated vdd 0
+* bias pin current following en, into a copy of the bias diode
+* This node settles within a nanosecond, while the macro's carries pgate and Cf at start-up.
+gibias ibias 0 en_src 0 {100u / vdd}
+xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=17.3 nf=1
++ ad=5.0 as=5.0 pd=35.2 ps=35.2
+
+xdut en test band0 band1 ref ibias fast boost tank_p bank0 bank1 bank_off0 bank_off1 run ref_gated vdd 0
 + duftank_control
 
 * stand-in tank node, 2.8 pF returned to 0.65 V
