@@ -284,6 +284,92 @@ The boost leg runs the core without the bias current
    this step). A boost leg that runs only while the pin current is present
    is not built yet, and the row stands on the pending list.
 
+One-shot spread with the passives
+   The first one-shot charged a MIM from en through a res_high_po, so its
+   length followed the product of the two passives. The first crossing run
+   read 76.7 ns at ss, 1.71 V, -40 C with res and cap low and 162 ns at ff,
+   1.71 V, 85 C with res and cap high, and the early tap then came 72 ns
+   after en (control bench, see Crossings). The timer now charges two 30 um
+   MIM units from a 4.2 um copy of the bias diode, 24 uA of the pin's
+   100 uA. Two comparators with lvt PMOS inputs take the end at 0.4 vdd and
+   the early tap at 0.12 vdd from one res_high_po string, whose ratio does
+   not move with process or temperature. The MIM (-11 % to +12 %) and the
+   supply (5 % either way) are left. A comparator against a diode voltage
+   would have added about 10 % either way, because the diode's Vsg runs from
+   1.13 V to 1.39 V over the corners and crossings. The control bench, which
+   feeds ibias from a copy of the bias diode with 100 uA that follows en,
+   reads 92.7 to 116.0 ns over the three corners and the six crossings. No
+   corner has the MIM high at 1.89 V; the MIM's ratio puts that case near
+   127 ns at sf, 1.89 V, 85 C.
+
+Copies drew current in power-down
+   With the copies' gates on the ibias node itself, the control bench read
+   63 nA in power-down at tt instead of 5.8 nA (``signoff sim`` control at
+   tt, schematic). With the pin current off, the ibias node rises to vdd only
+   as the diode's own subthreshold current decays, and every copy carried
+   its share. The gates now sit on a line that a switch joins to ibias while
+   en is high and a weak pull-up holds at vdd in power-down. The bench then
+   reads 13.8 nA at tt and 24.5 nA at ff_hot (5.8 nA and 13.2 nA before),
+   most of it the decay of the comparators' floating tail nodes after en
+   falls. The pd bench at ff_hot reads 0.296 uA against 0.290 uA before
+   (``signoff sim`` pd at ff_hot, extracted core, both versions).
+
+pgate settling behind the early tap at ss_cold
+   With the early tap at 0.42 of the one-shot, as in the RC timer, the wake
+   bench read ``pgate_settle`` 87.9 ns at ss_cold (``signoff sim`` wake at
+   ss_cold, extracted core). Inside the macro the copy conducts only once
+   the ibias node has come down from vdd with pgate and Cf on it, which at
+   ss_cold is some 19 ns after en, so the kick came 71 ns after en, and pgate
+   settles some 17 ns after the boost ends. The early tap is now at 0.3 of
+   the one-shot. The kick comes 58 ns after en at ss_cold, and
+   ``pgate_settle`` reads 75.9 ns there and 67.9 ns at tt and ff_hot. The
+   earlier kick also shortened wake-up at tt from 70.3 ns to 62.9 ns.
+
+One-shot of the macro follows the ibias node
+   The control bench's ibias node settles within a nanosecond of en. In the
+   macro the node starts at vdd with pgate and Cf on it, and during the
+   boost it sits at the voltage of five diode units that carry the pin and
+   boost currents. The wake bench therefore reads a one-shot outside the
+   90 to 130 ns budget at ss_cold and ff_hot (``signoff sim`` wake, extracted
+   core):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - One-shot, control bench, ns
+        - One-shot, wake bench, ns
+        - Kick after en, wake bench, ns
+      * - tt
+        - 107.6
+        - 109.5
+        - 41.9
+      * - ss_cold
+        - 116.0
+        - 134.7
+        - 58.2
+      * - ff_hot
+        - 98.5
+        - 89.7
+        - 30.4
+
+   At ss_cold the node reaches the diode's voltage about 19 ns late. At
+   ff_hot the boost holds it at 0.628 V against the unit diode's 0.725 V, so
+   the copy runs fast until the early tap. A boost leg that carries a current
+   proportional to the pin current removes the second effect. The first
+   stays with the bias block's start, so the budget can only be judged in
+   the macro once that leg is in. ``oneshot_length`` reads the control
+   bench, and the case stands on the pending list.
+
+   With the pin current off, the boost leg alone pulls the ibias node down,
+   so the copy charges the timer from the boost's current and the early tap
+   still ends the boost. No current is left after that, the timer stops
+   short of the end tap, the fast-charge switch stays closed and pgate
+   follows the ibias node up. In the noosc bench at tt the tank swings
+   1.2 V from 30 to 70 ns after the start of the run and is below 3 uV from
+   130 ns on, as with the RC timer, and the bench reads count 0 and flag 1
+   as before (``signoff sim`` noosc at tt, extracted core, both versions).
+
 Crossings
 ---------
 
@@ -292,40 +378,114 @@ benches once at each crossing of the specification's ranges (``signoff sim``
 on ``tb/crossings.toml``, extracted core, on 2026-12-25, before the last
 shortening of the wake run; the bias block was changed to its final string
 switch during the run, after the first two crossings). Every buffer and
-divider row held at every crossing, and wake-up stayed between 38 and 93 ns.
-These rows were missed:
+divider row held at every crossing. After the one-shot was rebuilt (see
+"One-shot spread with the passives"), the control and wake benches were run
+again at every crossing on the same day (``signoff sim tb/crossings.toml
+control`` and ``wake`` with ``--corner`` set to each crossing, extracted
+core, other blocks schematic). The table gives the rows missed now, with
+the control and wake rows from the second run and the others from the
+first, and the rows that the first run missed and the second met.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Row
-     - Figure
+     - Missed now
+     - Missed in the first run only
    * - ss, 1.71 V, -40 C, res and cap low
-     - ``oneshot_length``, ``oneshot_rearm``
-     - 76.7 ns (90 to 130)
+     - none
+     - ``oneshot_length`` and ``oneshot_rearm`` 76.7 ns (90 to 130)
    * - ff, 1.71 V, 85 C, res and cap high
-     - ``oneshot_length``, ``oneshot_rearm``, ``kick_delay``, ``pgate_settle``
-     - 162 ns, 160 ns, 72.0 ns (at most 60), 95.9 ns (at most 80)
+     - none
+     - ``oneshot_length`` 162 ns, ``oneshot_rearm`` 160 ns, ``kick_delay``
+       72.0 ns (at most 60), ``pgate_settle`` 95.9 ns (at most 80)
    * - sf, 1.71 V, -40 C
-     - ``oneshot_length``, ``oneshot_rearm``, ``detector_large``
-     - 86.4 ns, flag 0 at 1.4 V
+     - ``detector_large``, flag 0 at 1.4 V
+     - ``oneshot_length`` and ``oneshot_rearm`` 86.4 ns
    * - fs, 1.71 V, -40 C
      - none
-     -
+     - none
    * - sf, 1.89 V, 85 C
+     - none
      - none (``pgate_settle`` 79.9 ns)
-     -
    * - fs, 1.89 V, 85 C
-     - ``oneshot_length``, ``oneshot_rearm``, ``kick_delay``, ``pgate_settle``
-     - 138.8 ns, 62.1 ns, 99.9 ns
+     - none
+     - ``oneshot_length`` and ``oneshot_rearm`` 138.8 ns, ``kick_delay``
+       62.1 ns, ``pgate_settle`` 99.9 ns
 
-The one-shot is an RC timer, so the passives' spread moves it by more than
-the 90 to 130 ns window, and the longer one-shot also delays the early tap
-and the end of the boost, which sets ``pgate_settle``. A timer charged from a
-current taken off the bias diode would leave only the MIM's spread. The
-detector at sf and -40 C no longer weighs a large carrier correctly. None of
-these is mended yet, and each stands on the pending list.
+The second run read these figures, all in nanoseconds. The one-shot and the
+kick in the wake bench are not rows (see "One-shot of the macro follows the
+ibias node").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``oneshot_length``
+     - ``oneshot_rearm``
+     - ``kick_delay``
+     - ``kick_lead``
+     - One-shot, wake
+     - Kick, wake
+     - ``pgate_settle``
+     - ``wakeup``
+   * - ss, 1.71 V, -40 C, res and cap low
+     - 92.7
+     - 92.8
+     - 32.9
+     - 60.6
+     - 100.4
+     - 41.5
+     - 55.9
+     - 49.0
+   * - ff, 1.71 V, 85 C, res and cap high
+     - 113.3
+     - 113.3
+     - 38.1
+     - 75.7
+     - 121.0
+     - 47.2
+     - 71.9
+     - 62.2
+   * - sf, 1.71 V, -40 C
+     - 104.5
+     - 104.5
+     - 36.1
+     - 69.0
+     - 118.8
+     - 50.4
+     - 59.9
+     - 49.6
+   * - fs, 1.71 V, -40 C
+     - 100.6
+     - 100.7
+     - 34.4
+     - 66.8
+     - 109.6
+     - 44.4
+     - 59.9
+     - 54.5
+   * - sf, 1.89 V, 85 C
+     - 114.1
+     - 114.1
+     - 39.9
+     - 74.7
+     - 110.0
+     - 39.9
+     - 71.9
+     - 66.8
+   * - fs, 1.89 V, 85 C
+     - 110.9
+     - 111.0
+     - 36.6
+     - 74.8
+     - 105.5
+     - 35.6
+     - 71.9
+     - 66.2
+
+The detector at sf and -40 C no longer weighs a large carrier correctly. It
+is not mended yet and stands on the pending list.
 
 CPU time
 --------

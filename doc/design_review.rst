@@ -70,7 +70,7 @@ Limits, errors and mode changes
        filter capacitor charges through Rf alone.
      - serious
      - A switch clears the one-shot's timing capacitor while en is low
-       (1.8 pF to a few millivolts within 5 ns).
+       (3.7 pF to a few millivolts within 5 ns).
      - rewake bench (row ``rewake``) and control bench (rows
        ``oneshot_length`` and ``oneshot_rearm``) at every corner, in CI.
    * - L2
@@ -152,9 +152,10 @@ Budgets
      - The one-shot and the settling did not fit in 300 ns, and ibias alone
        could not charge a large filter capacitor in time.
      - serious
-     - Cf is two 30 um MIM units (3.6 pF), the one-shot is 111 ns at
-       typical, the fast switch shorts Rf while it lasts, and a boost leg
-       carries the charge until an early tap of the one-shot (see D4).
+     - Cf is two 30 um MIM units (3.6 pF), the one-shot is 108 ns at
+       typical, timed by a copy of the pin current, the fast switch shorts
+       Rf while it lasts, and a boost leg carries the charge until an early
+       tap of the one-shot (see D4).
      - wake bench prints ``pgate_settle_ns``, ``oneshot_ns`` and
        ``settle_ns`` at every corner, in CI. Row ``pgate_settle`` holds the
        80 ns budget, and rows ``kick_delay`` and ``kick_lead`` hold the
@@ -266,7 +267,7 @@ core.
        the tail drain reached pgate through Cgd, which Rf took microseconds
        to remove.
      - serious
-     - An early tap of the one-shot (about 50 ns after en) ends a boost leg
+     - An early tap of the one-shot (about 40 ns after en) ends a boost leg
        on the bias diode and kicks the tank, so the build-up ends while the
        switch still holds pgate. A half-size dummy takes the switch's
        channel charge off pgate when it opens.
