@@ -7,7 +7,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png extract crossings whole unit logic-test cosim-test signoff test cpu timestep pending clean
+.PHONY: all rtl layout layout-png extract crossings FORCE whole unit logic-test cosim-test signoff test cpu timestep pending clean
 
 all: whole
 
@@ -84,25 +84,31 @@ cpu: rtl extract
 	@cat $(BUILD)/cpu.txt
 
 # Run each block's shortest bench at the crossings of the specification's ranges
+# Each run is its own target, so make -j runs them side by side.
 CROSSINGS := ss_cold_passives_low ff_hot_low_supply sf_cold_low_supply fs_cold_low_supply \
 	sf_hot_high_supply fs_hot_high_supply
 CROSSING_BENCHES := control buffer divider detector wake
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench)_$(corner).log))
 
-crossings: rtl extract
-	@mkdir -p $(BUILD)/crossings
+crossings: $(CROSSING_LOGS)
 	@rm -f $(BUILD)/crossings/summary.txt
-	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			echo "crossings: $$bench at $$corner"; \
-			$(SIGNOFF) sim tb/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out $(BUILD)/crossings/$${bench}_$$corner > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1; \
-			grep -E "^(row|$$bench $$corner)" $(BUILD)/crossings/$${bench}_$$corner.log \
-				>> $(BUILD)/crossings/summary.txt \
-				|| echo "$$bench $$corner: no figures, see $(BUILD)/crossings/$${bench}_$$corner.log" \
-				>> $(BUILD)/crossings/summary.txt; \
-		done; \
+	@for log in $(CROSSING_LOGS); do \
+		grep -E "^(row|[a-z]+ [a-z_]+:)" $$log >> $(BUILD)/crossings/summary.txt \
+			|| echo "$$log: no figures" >> $(BUILD)/crossings/summary.txt; \
 	done
 	@cat $(BUILD)/crossings/summary.txt
+
+# Split each log's name into its bench, the first word, and its crossing
+crossing_bench = $(firstword $(subst _, ,$(1)))
+crossing_corner = $(patsubst $(call crossing_bench,$(1))_%,%,$(1))
+
+$(BUILD)/crossings/%.log: FORCE | rtl extract
+	@mkdir -p $(dir $@)
+	@echo "crossings: $(call crossing_bench,$*) at $(call crossing_corner,$*)"
+	-@$(SIGNOFF) sim tb/crossings.toml $(call crossing_bench,$*) --corner $(call crossing_corner,$*) \
+		--samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1
+
+FORCE:
 
 # Rerun the tune and wake benches at half their step and the tune bench at a tenth of its reltol
 timestep: extract

@@ -276,9 +276,13 @@ The boost leg runs the core without the bias current
    With ibias off, the noosc bench read flag 1 at tt and counted 1232 carrier
    crossings in the window (``make cpu``, noosc at tt, extracted core). The
    boost leg drew current through the bias diode whether or not the pin
-   current was there, so the one-shot still pulled pgate down to about the
-   diode's voltage, and after the one-shot Cf held it there through Rf's
-   30 us time constant. The detector was right to report the oscillation.
+   current was there, so it pulled pgate down to about the diode's voltage,
+   the core swung 1.2 V until the early tap ended the boost, and the
+   detector latched the flag. The detector was right to report it. An
+   earlier reading of this case blamed Cf holding the tail on for 30 us,
+   but the tank is quiet from 130 ns on. The carrier crossings counted in
+   the window are crossings of microvolt residue, because the post script
+   counts crossings of 0 V with no hysteresis.
    The fast-charge switch and the boost leg now wait for the pin current. A
    small mirror of the diode (one quarter of a unit) against a 4 uA sink
    sets a latch once the pin pulls its node down, and en low clears it. The
@@ -504,18 +508,20 @@ One-shot of the macro follows the ibias node
    ff_hot the boost holds it at 0.628 V against the unit diode's 0.725 V, so
    the copy runs fast until the early tap. A boost leg that carries a current
    proportional to the pin current removes the second effect. The first
-   stays with the bias block's start, so the budget can only be judged in
-   the macro once that leg is in. ``oneshot_length`` reads the control
-   bench, and the case stands on the pending list.
+   stays with the bias block's start.
 
-   With the pin current off, the boost leg alone pulls the ibias node down,
-   so the copy charges the timer from the boost's current and the early tap
-   still ends the boost. No current is left after that, the timer stops
-   short of the end tap, the fast-charge switch stays closed and pgate
-   follows the ibias node up. In the noosc bench at tt the tank swings
-   1.2 V from 30 to 70 ns after the start of the run and is below 3 uV from
-   130 ns on, as with the RC timer, and the bench reads count 0 and flag 1
-   as before (``signoff sim`` noosc at tt, extracted core, both versions).
+   Both went with the bias block's new start. The pin is now parted from
+   pgate until the pin current is seen and while the boost runs, so the pin
+   node falls to the diode's voltage within 5 ns of en and stays there, and
+   the boost leg is a mirror of the pin current (see "Boost leg missed the
+   diode's current density"). The wake bench then reads a one-shot of
+   111.9 ns at tt, 121.2 ns at ss_cold and 102.4 ns at ff_hot, and
+   ``pgate_settle`` 59.9, 55.9 and 67.9 ns (``signoff sim`` wake, extracted
+   core, after both changes were merged). With the pin current off the
+   latch never sets, so neither the boost leg nor the timer's copy runs, and
+   the noosc bench reads count 0 and flag 0. ``oneshot_length`` still reads
+   the control bench, whose ibias node settles within a nanosecond, and the
+   wake bench prints the macro's one-shot as ``oneshot_ns``.
 
 Crossings
 ---------
@@ -550,7 +556,56 @@ spread with the passives"), the detector has split tails (see "Detector
 missed a large carrier at sf and -40 C"), and the boost leg is a mirror of
 the pin current (see "Boost leg missed the diode's current density").
 
-FINAL_CROSSINGS
+The final run (``make -j5 crossings`` on 2026-12-25, at the merge of the
+three changes, extracted core, other blocks schematic) held every row of
+the five benches at every crossing. These are its wake-up figures, in
+nanoseconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``oneshot_length``, control bench
+     - ``kick_delay``
+     - One-shot, wake bench
+     - ``pgate_settle``
+     - ``wakeup``
+   * - ss, 1.71 V, -40 C, res and cap low
+     - 92.7
+     - 32.9
+     - 97.4
+     - 43.9
+     - 36.5
+   * - ff, 1.71 V, 85 C, res and cap high
+     - 113.3
+     - 38.1
+     - 117.6
+     - 63.9
+     - 52.0
+   * - sf, 1.71 V, -40 C
+     - 104.5
+     - 36.1
+     - 109.6
+     - 55.9
+     - 44.4
+   * - fs, 1.71 V, -40 C
+     - 100.6
+     - 34.4
+     - 105.1
+     - 35.9
+     - 36.8
+   * - sf, 1.89 V, 85 C
+     - 114.1
+     - 39.9
+     - 118.2
+     - 71.9
+     - 52.7
+   * - fs, 1.89 V, 85 C
+     - 110.9
+     - 36.6
+     - 114.7
+     - 75.9
+     - 62.6
 
 The sf, 1.71 V, -40 C case cannot be a row of ``signoff/duftank.toml`` for
 the detector alone. ``signoff`` judges a row at every corner of its

@@ -3,18 +3,20 @@
 Duftank is a 2.4 GHz complementary cross-coupled LC VCO hard macro in SKY130
 (1.8 V devices) for the radio of a duty-cycled sensor chip. It runs from the
 radio's LDO (1.71 to 1.89 V, -40 to 85 C) and wakes from power-down to a
-settled carrier in well under 500 ns. A one-shot shorts the tail filter
-resistor while the tail gate charges, a boost leg on the bias diode carries
-the filter capacitor's charge until an early tap of the one-shot, and that tap
-kicks one tank node through a small MIM, so the oscillation builds up while
-the tail gate is still held and start-up never rests on an initial
-condition. A test
+settled carrier in well under 500 ns. Once the bias pin's current is seen, a
+one-shot timed from a copy of that current shorts the tail filter resistor
+while the tail gate charges. A boost leg that mirrors four times the pin
+current carries the filter capacitor's charge until an early tap of the
+one-shot, and that tap kicks one tank node through a small MIM, so the
+oscillation builds up while the tail gate is still held and start-up never
+rests on an initial condition. A test
 mode divides the carrier by 16, counts it over 16 cycles of the 32 MHz
 reference and shifts the count and an oscillation flag out on a slow pin.
 
 ```
-              ibias    en ----------> control: one-shot, kick, bank drive --> kick --> tank_p
-                |         band[1:0] ->        | fast, boost | bank, bank_off
+              ibias -+ en ----------> control: one-shot, kick, bank drive --> kick --> tank_p
+                |    +--- ibias ---->         | fast, boost | bank, bank_off
+                |         band[1:0] ->        |             |
         +-------+--------+                    v             v
         | bias: mirror   | pgate   +-----------------------------------+ tank_p  +---------+
         | diode, boost,  +-------->| core (drawn): PMOS tail, Cf,      +--+----->| buffer  +--> lo_p (50 fF)
