@@ -74,8 +74,8 @@ xdone_p done trip_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * compare the timer with the early tap
-* At 0.3 of the one-shot, so the kick still comes within 60 ns of en at ss_cold, where the
-* ibias node reaches the diode's voltage some 19 ns after en inside the macro.
+* At 0.3 of the one-shot, so the boost ends early enough for pgate to settle within 80 ns
+* of en and the kick comes at least 30 ns before the one-shot ends.
 xearly_tail early_tail mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1.73 nf=1
 + ad=0.502 as=0.502 pd=4.62 ps=4.62
 xearly_in_timer early_mirror timer early_tail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1
