@@ -711,8 +711,16 @@ reltol 1e-5 against 1e-4. The band margin is read at Vtune 0.2 and 1.6 V,
 where the runs agree, so this error does not reach it. Note that the bench's
 raw frequencies still carry the (w h)^2 / 12 bias, 0.046 % at 2.37 GHz and
 5 ps, so the low end of code 0 at tt reads 2369.8 MHz where the corrected
-value is 2370.8 MHz, and its 30.2 MHz margin is 29.2 MHz. The check stands as
-``tune_timestep`` on the pending list.
+value is 2370.8 MHz, and its 30.2 MHz margin is 29.2 MHz.
+
+The tune bench now runs at reltol 1e-4, and ``make timestep`` compares it
+with a tenth of that, 1e-5. Its second run (2026-12-25 from 10:34, tt,
+extracted core, other blocks schematic, with the bias block's new start and
+the RC one-shot) passed every comparison. The tune bench at 2.5 ps reads at
+most +0.0033 % from 5 ps (code 0, Vtune 1.2 V, raw +0.0413 %), reltol 1e-5
+reads at most +0.0064 % from 1e-4 (code 0, Vtune 1.2 V), the wake-up time
+agrees within 0.0091 % (48.26 ns) and the settled carrier within 0.0002 %.
+The tune bench took 832 CPU s at reltol 1e-4 in that run.
 
 CPU time
 --------

@@ -314,14 +314,15 @@ core.
        trapezoidal error alone, and did not cover start-up.
      - medium
      - ``make timestep`` removes the (w h)^2 / 12 error from every frequency
-       before it compares two runs. It reruns the tune bench at half its
+       before it compares two runs, and the tune bench runs at reltol 1e-4. It reruns the tune bench at half its
        step and at a tenth of its reltol, and the wake bench at half its
        3.5 ps step, where it compares the wake-up time and the settled
        carrier.
-     - ``make timestep`` at tt, outside CI, recorded in the design notes. The
-       wake and reltol comparisons are met. The tune bench at 2.5 ps reads
-       0.0122 % above 5 ps at code 0 and Vtune 1.2 V against 0.01 %, so the
-       item stands on the pending list.
+     - ``make timestep`` at tt, outside CI, recorded in the design notes.
+       Its first run missed by 0.0122 % against 0.01 % on the steep part of
+       the C-V curve, so the tune bench now runs at reltol 1e-4. The second
+       run met every comparison (0.0033 % at two steps, 0.0064 % at a tenth
+       of the reltol).
    * - D10
      - Phase noise was estimated at one point of one code.
      - medium
