@@ -227,8 +227,15 @@ Terminal voltage of the varactors on the extracted core
    0.69 V with the larger tank amplitude (``signoff sim`` tune, extracted
    core). Raising vgate by the 0.2 V that ff_hot needs would move the C-V
    transition out of the range, and at ss_cold the band margin is only
-   16.8 MHz. The row stays open on the pending list, and the next step is a
-   smaller coupling ratio or a limit on the amplitude at ff_hot.
+   16.8 MHz. After the tune bench moved to reltol 1e-4 (see "Time step") and
+   the detector, bias and one-shot changes of this step, the same pair reads
+   1.97 V at tt and 2.03 V at ff_hot (1.91 V at ss_cold), a gate swing of
+   0.57 to 0.58 V (clean-clone ``.ci/run`` at the commit "make timestep
+   passes with the tune bench at reltol 1e-4"). No run separated the
+   causes. The row stays open on the pending list.
+   Meeting it at ff_hot needs the swing at 0.49 V, a coupling ratio near
+   0.63 against 0.73, and the range then holds only with about 1.35 times
+   the varactor in a redrawn core.
 
 Tune bench read ripple as rising steps
    The detector's comparator, clocked by ref, pulls the carrier by 0.3 to
@@ -522,6 +529,28 @@ One-shot of the macro follows the ibias node
    the noosc bench reads count 0 and flag 0. ``oneshot_length`` still reads
    the control bench, whose ibias node settles within a nanosecond, and the
    wake bench prints the macro's one-shot as ``oneshot_ns``.
+
+Long wake-up run at ss_cold
+   The wake deck at ss_cold was run once to 3 us with plain ngspice, on a
+   copy of the deck that ``signoff sim`` prepared (en and the pin current
+   held high for the whole run, extracted core, other blocks schematic,
+   commit "Merge branch 'oneshot'"). Against the carrier at 3 us, wake-up
+   is 46.0 ns, beside 43.1 ns in the 250 ns run of the same corner. The
+   carrier moves 0.9 MHz (0.038 %) from 150 ns to 3 us, inside the 0.1 %
+   band. The post script's steady-state check fails on this run, because
+   pgate drifts away from the diode node at a steady 0.78 mV/us, -1.95 mV
+   at 3 us, which would be a false 4.7 nA out of pgate. The drift is an
+   integration error and not a current of the circuit. Over 1.2 us the same
+   deck drifts 7.1 mV/us at a 7 ps maximum step, nine times as much for
+   twice the step, and at 1.75 ps it drifts the other way, +0.36 mV/us. An
+   operating point of the same deck, enabled, puts pgate 11 uV above the
+   diode node, so the circuit's own DC paths carry about 2 pA through Rf.
+   At -40 C no junction or gate leaks nanoamperes, and a charge-conserving
+   capacitance passes no DC current under a periodic voltage, so the drift
+   is taken to be the integration error of the tail's charge under the
+   2 f0 ripple. No run has shown it vanish at a small step. Over the 200 ns of the wake bench the drift
+   at 3.5 ps adds about 0.15 mV, against the 1 mV that its steady-state
+   check allows.
 
 Crossings
 ---------

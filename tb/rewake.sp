@@ -22,7 +22,7 @@ save v(vdd) v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 * A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
 * its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-tran 3.5p 500n 0 3.5p
+tran 3.5p 460n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)
@@ -33,7 +33,7 @@ let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 wrdata rewake vdiff v(en) fast pgate vgate vwell gate_p gate_n
-meas tran supply_end avg v(vdd) from=480n to=500n
+meas tran supply_end avg v(vdd) from=440n to=460n
 let const.supply_end = supply_end
 destroy all
 

@@ -11,13 +11,13 @@ ven en_source 0 pulse(0 {vdd} 10n 100p 100p 2u 4u)
 vtest test_source 0 0
 vband0 band0_source 0 {band0*vdd}
 vband1 band1_source 0 {band1*vdd}
-* Vtune at 0.2 V through wake-up, then steps of 0.2 V to 1.6 V, each one 31.25 ns period of ref
+* Vtune at 0.2 V through wake-up (96 ns), then steps of 0.2 V to 1.6 V, each one 31.25 ns period of ref
 * Each plateau is exactly one ref period because the detector's comparator, clocked by ref,
 * pulls the carrier by a few tenths of a megahertz. The last 12 ns of every plateau then sit at
 * the same ref phase, so that ripple cannot make a flat part of the curve read as rising.
 vvtune vtune_source 0 pwl(
-+ 0 0.2 137.5n 0.2 138.5n 0.4 168.75n 0.4 169.75n 0.6 200n 0.6 201n 0.8 231.25n 0.8
-+ 232.25n 1.0 262.5n 1.0 263.5n 1.2 293.75n 1.2 294.75n 1.4 325n 1.4 326n 1.6 356.25n 1.6)
++ 0 0.2 106.25n 0.2 107.25n 0.4 137.5n 0.4 138.5n 0.6 168.75n 0.6 169.75n 0.8 200n 0.8
++ 201n 1.0 231.25n 1.0 232.25n 1.2 262.5n 1.2 263.5n 1.4 293.75n 1.4 294.75n 1.6 325n 1.6)
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
@@ -35,7 +35,7 @@ while code < 4
   save v(tank_p) v(tank_n) v(vtune_source) v(vtune) v(xdut.vwell)
   + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.bank0) v(xdut.bank1)
   + v(xdut.xcore.bit0_p) v(xdut.xcore.bit0_n) v(xdut.xcore.bit1_p) v(xdut.xcore.bit1_n)
-  tran 5p 356.25n 0 5p
+  tran 5p 325n 0 5p
 
   * record the carrier for the post script
   let vdiff = v(tank_p) - v(tank_n)
