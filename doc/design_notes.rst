@@ -755,27 +755,31 @@ CPU time
 --------
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
-mismatch samples, on the extracted core. The figures are user CPU times from
-its run of 2026-12-25 (build/cpu.txt), made while a clean-clone ``.ci/run``
-shared the machine. The wake run was 280 ns long then and is 250 ns now.
-``make cpu`` marks tune and noosc as failed because each misses a row on the
-pending list, and their times are still recorded.
+mismatch samples, on the extracted core. Its table from the last step is
+kept below, because this step's ``make cpu`` was stopped after four benches
+to leave the machine to the final ``.ci/run``. Those four read, on a machine
+shared with other runs: tune 907 s (before its first plateau was shortened),
+wake 133 s (200 ns), rewake 341 s (500 ns) and pnoise 402 s. Side by side at
+tt, the wake deck of the last step took 184 s for 250 ns and this step's
+181 s for 200 ns, so the new bias and control logic costs 1.23 times as much
+per simulated nanosecond. The tune bench now runs at reltol 1e-4 (see "Time
+step").
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time
-     - CPU time, s
+     - Simulated time now
+     - CPU time in the last step, s
    * - tune
-     - 4 x 356 ns at 5 ps
-     - 539
+     - 4 x 325 ns at 5 ps, reltol 1e-4
+     - 539 (4 x 356 ns, reltol 1e-3)
    * - wake
-     - 280 ns at 3.5 ps
-     - 131
+     - 200 ns at 3.5 ps
+     - 131 (280 ns)
    * - rewake
-     - 500 ns at 3.5 ps
-     - 242
+     - 460 ns at 3.5 ps
+     - 242 (500 ns)
    * - pnoise
      - band scan, 2 x 250 ns, two band edges
      - 252
@@ -792,7 +796,7 @@ pending list, and their times are still recorded.
      - 300 ns at 5 ps
      - 136
    * - hd2
-     - 300 ns at 5 ps (200 ns now)
+     - 200 ns at 5 ps
      - 84
    * - buffer
      - block
@@ -810,13 +814,14 @@ pending list, and their times are still recorded.
      - 4 codes x 180 ns
      - 224
 
-One corner of ``signoff/duftank.toml`` is 2388 s. Three corners, the 20 wake
-samples (2620 s) and the 20 detector samples (820 s) come to about 10600 s,
-and the core's configuration to about 700 s, so ``make test`` takes about
-190 core-minutes, within the 200 core-minute budget. The last clean-clone
-``.ci/run`` of this step, at commit "Pending: the noosc flag with the boost
-leg", took 25.7 minutes on 8 cores and 176.8 core-minutes in all (both
-configurations, the unit, Icarus and d_cosim tests and the build). On a
-2-core machine that is about 90 minutes. An earlier clean-clone run stopped
-after the macro's sign-off on ``noosc_flag``, which was not yet on the
-pending list.
+The final clean-clone ``.ci/run`` of this step, at commit "Shorter tune and
+rewake runs behind the faster wake-up", passed in 32.3 minutes on 8 cores,
+over the 30-minute budget. Its macro runs add up to 203 run-minutes (wake 52,
+tune 36, whole 35, detector 20, pnoise 17, rewake 14, noosc 9, the rest 19),
+each run's time taken from its deck to its last log line while eight ran at
+once, and the core's configuration and the tests bring the total to about
+215. The budget of 200 core-minutes is missed, and the item stands on the
+pending list as ``ci_time`` with the cuts that are not made yet. The
+clean-clone run before it, at commit "make timestep passes with the tune
+bench at reltol 1e-4", shared the machine with other runs for its first
+11 minutes and took 47.9 minutes.

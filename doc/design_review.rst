@@ -370,4 +370,7 @@ core.
      - serious
      - The benches simulate Magic's extraction with parallel fingers merged
        back into the schematic's devices, and every run was shortened.
-     - ``make cpu`` and the CPU table in the design notes.
+     - ``make cpu`` and the CPU table in the design notes. The final
+       clean-clone ``.ci/run`` of this step took 32.3 minutes on 8 cores and
+       about 215 core-minutes, over both budgets, and stands on the pending
+       list as ``ci_time``.

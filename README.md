@@ -51,8 +51,8 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 ## Results
 
 Every figure below comes from the ``signoff run`` of ``signoff/duftank.toml``
-inside ``.ci/run`` on a clean clone of main at commit "Pending: the noosc flag
-with the boost leg" (2026-12-25, 8 cores). The view is the extracted core
+inside ``.ci/run`` on a clean clone of main at commit "Shorter tune and rewake
+runs behind the faster wake-up" (2026-12-25, 8 cores). The view is the extracted core
 (Magic's extraction, parallel fingers merged back into the schematic's
 devices) with the other blocks as schematics. The worst corner is given, and
 the phase-noise figure is an estimate: Leeson's term from the loaded Q and the
@@ -62,17 +62,17 @@ band edges of the code that covers the band.
 
 | Figure | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
-| tuning: best code's margin beyond the band edges | at least 0 MHz | 16.8 MHz | ss_cold (30.2 tt, 49.4 ff_hot) | extracted core | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 72.8 ns | ff_hot (70.3 tt, 64.3 ss_cold) | extracted core | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 77.4 ns | tt | extracted core | met |
-| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | met |
-| test count error | at most 1 count | 0.68 | ss_cold | extracted core | met |
+| tuning: best code's margin beyond the band edges | at least 0 MHz | 16.9 MHz | ss_cold (30.2 tt, 49.1 ff_hot) | extracted core | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 55.0 ns | ff_hot (46.7 tt, 43.1 ss_cold) | extracted core | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 56.3 ns | tt | extracted core | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.6 ff_hot) | extracted core | met |
+| test count error | at most 1 count | 0.59 | tt (0.32 ss_cold, 0.19 ff_hot) | extracted core | met |
 | carrier at typical | 2400 to 2483.5 MHz | 2450.9 MHz | tt | extracted core | met |
 | oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | met |
-| power-down current | at most 2 uA | 0.29 uA | ff_hot | extracted core | met |
+| power-down current | at most 2 uA | 0.41 uA | ff_hot | extracted core | met |
 | enabled power, test mode on | at most 14 mW | 10.1 mW | tt | extracted core | met |
 | model agreement | at most 0.5 % | not built | | model | pending |
-| HD2 at the buffer output (stretch) | at most -35 dBc | -55.4 dBc | ss_cold | extracted core | met |
+| HD2 at the buffer output (stretch) | at most -35 dBc | -55.3 dBc | ss_cold | extracted core | met |
 | phase noise at typical (stretch) | at most -116 dBc/Hz | -115.6 dBc/Hz | tt | extracted core | missed |
 
 The drawn core itself is signed off by ``signoff run signoff/duftank_core.toml``
@@ -99,7 +99,7 @@ tclsh with tcllib, and make. The SKY130 PDK must be installed under
 | `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
 | `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` |
 | `make cpu` | records the CPU time of every bench at typical |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
 | `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
 | `make layout-png` | redraws `doc/duftank_core_layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 
