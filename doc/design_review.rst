@@ -267,7 +267,7 @@ core.
        the tail drain reached pgate through Cgd, which Rf took microseconds
        to remove.
      - serious
-     - A boost leg pulls pgate to the diode's voltage in some 20 ns. It is a
+     - A boost leg pulls pgate to the diode's voltage in 20 to 30 ns. It is a
        mirror of the pin current that runs four more diode units at the
        unit's own current density, and it starts only once the pin current
        is seen. An early tap of the one-shot (about 40 ns after en) ends it

@@ -74,7 +74,7 @@ xfast_dummy pgate fast_b pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
 * boost leg for the first part of the one-shot
 * The pin is parted from the filter side while the leg runs, and a mirror of its unit diode
 * sets the leg to four times the pin current. Four more diode units then hold pgate at the
-* unit diode's own current density, so the 5 pC on pgate moves in some 15 ns and the
+* unit diode's own current density, so the 5 pC on pgate moves in 20 to 30 ns and the
 * early tap leaves only a few millivolts to settle. A resistor leg missed the density by
 * 30 to 40 mV over corners, because its current followed pgate's voltage.
 xboost_nand1 boost_b boost boost_nand vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
