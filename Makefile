@@ -7,7 +7,8 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png extract crossings FORCE whole unit logic-test cosim-test signoff test cpu timestep pending clean
+.PHONY: all rtl layout layout-png extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
+	signoff-core test cpu timestep pending clean
 
 all: whole
 
@@ -58,9 +59,16 @@ $(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl spice/du
 	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
 
-# Sign off every configuration, then print what is still open
+# Sign off both configurations side by side: the core's three long runs take cores that
+# the macro's many runs leave idle near their end. make prints each one's output whole
+# when it ends, and fails if either fails.
 signoff: rtl extract
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-macro signoff-core
+
+signoff-macro:
 	$(SIGNOFF) run $(CONFIG)
+
+signoff-core:
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 pending:

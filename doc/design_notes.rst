@@ -548,9 +548,30 @@ Long wake-up run at ss_cold
    At -40 C no junction or gate leaks nanoamperes, and a charge-conserving
    capacitance passes no DC current under a periodic voltage, so the drift
    is taken to be the integration error of the tail's charge under the
-   2 f0 ripple. No run has shown it vanish at a small step. Over the 200 ns of the wake bench the drift
-   at 3.5 ps adds about 0.15 mV, against the 1 mV that its steady-state
+   2 f0 ripple. No run has shown it vanish at a small step. Over the 170 ns of the wake bench the drift
+   at 3.5 ps adds about 0.13 mV, against the 1 mV that its steady-state
    check allows.
+
+Benches started at the enabled operating point
+   To cut CPU time, the tune, pnoise, hd2 and power decks were tried with en
+   and the pin current high from the start, so that each run begins at the
+   enabled operating point with every slow node at its DC target, and a
+   75 fC differential kick into the tank starts the oscillation (``signoff
+   sim`` at tt, extracted core, other blocks schematic, not committed). The
+   carrier reached full amplitude within a few nanoseconds, but in the
+   pnoise bench's centre run the tail current settled 1.1 % above that of
+   the run with a wake-up (2.387 mA against 2.361 mA), the carrier 0.7 MHz
+   lower, so the bench chose another code; and the tune bench's terminal
+   voltage at tt read 2.009 V against 1.97 V. A 400 ns copy of the wake deck
+   started the same way (plain ngspice, tt) shows the cause: as the
+   oscillation builds up, the tail's drain falls by about 0.1 V and pulls
+   pgate through the tail's gate-drain capacitance to 1.7 mV below the
+   diode node, and pgate comes back only through Rf and Cf, about 0.02 mV
+   in 350 ns. In the macro the one-shot holds pgate to the diode node while
+   the oscillation builds up, which is why it is there. A start from the
+   operating point is therefore further from steady state than the end of
+   a wake-up, and these decks keep the real wake-up. The cuts that were made
+   are listed under "CPU time".
 
 Crossings
 ---------

@@ -89,7 +89,8 @@ while trial lt 9
   end
   alterparam amplitude = $&level
   reset
-  tran 5p 98.5n 0 5p
+* 10 ps maximum step: at tt the trip level moved from 194.936 mV at 5 ps to 194.93 mV
+  tran 10p 98.5n 0 10p
 
   let flag_end = -1
   let flag_early = -1

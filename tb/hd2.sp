@@ -16,7 +16,8 @@ ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
 save v(lo_p) v(lo_n) v(tank_p) v(tank_n)
-tran 5p 200n 0 5p
+* The one-shot ends by 131 ns at every corner; the analysis takes the last 100 ns
+tran 5p 170n 0 5p
 set wr_singlescale
 set wr_vecnames
 let output = v(lo_p) - v(lo_n)

@@ -21,7 +21,9 @@ csout sout 0 1p
 
 .control
 save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
-tran 20p 1.56u 0 20p
+* 50 ps maximum step: nothing oscillates, and the 0.5 ns edges of ref take ten points.
+* The run ends at 1.46 us, 18 ns after the last bit of the frame on sout.
+tran 50p 1.46u 0 50p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)

@@ -114,17 +114,17 @@ while pass < 2
     alter vvtune dc = $&tune_centre
     alter @iac[acmag] = 0
     save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
-    tran 5p 250n 0 5p
+    tran 5p 200n 0 5p
     let vdiff = v(tank_p) - v(tank_n)
     let tail_id = @r.xdut.xwires.rcore_supply[i]
     wrdata pnoise_nominal vdiff tail_id
-    meas tran first when vdiff=0 rise=1 td=150n
-    meas tran last when vdiff=0 rise=201 td=150n
+    meas tran first when vdiff=0 rise=1 td=100n
+    meas tran last when vdiff=0 rise=201 td=100n
     let const.carrier = 200 / (last - first)
     destroy all
     alter @ibias[pulse] = [ 0 110u 10n 1n 1n 2u 4u ]
     save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
-    tran 5p 250n 0 5p
+    tran 5p 200n 0 5p
     let vdiff = v(tank_p) - v(tank_n)
     let tail_id = @r.xdut.xwires.rcore_supply[i]
     wrdata pnoise_pushed vdiff tail_id

@@ -16,11 +16,12 @@ ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
 save i(vdd)
-tran 5p 300n 0 5p
+tran 5p 237.5n 0 5p
 
-* average over three reference periods once settled; the bias current is drawn from vdd too
+* average over three reference periods after the one-shot, which ends by 131 ns at every
+* corner; the bias current is drawn from vdd too
 let supply = @vdd[dc]
-meas tran idd avg i(vdd) from=206.25n to=300n
+meas tran idd avg i(vdd) from=143.75n to=237.5n
 let enabled = -idd * supply * 1e3
 echo "enabled_mw = $&enabled"
 .endc

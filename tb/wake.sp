@@ -22,7 +22,7 @@ save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v
 + @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm]
 * A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
 * its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-tran 3.5p 200n 0 3.5p
+tran 3.5p 170n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.
@@ -39,7 +39,7 @@ let vwell = v(xdut.vwell)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 let supply = v(vdd)
-meas tran supply_end avg v(vdd) from=180n to=200n
+meas tran supply_end avg v(vdd) from=150n to=170n
 wrdata wake.txt v(tank_p) v(tank_n) v(en) fast boost pgate diode source_p tail_id gm_over_id
 + vgate vwell gate_p gate_n supply
 let const.supply_end = supply_end

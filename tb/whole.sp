@@ -21,9 +21,11 @@ csout sout 0 1p
 
 .control
 save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
-* 7 ps maximum step: trapezoidal integration then reads the carrier about 0.09 % low,
-* far below one count of the test counter
-tran 7p 1.56u 0 7p
+* 10 ps maximum step: trapezoidal integration then reads the carrier about 0.2 % low
+* (2449.0 MHz against 2450.9 MHz at 7 ps, tt), 0.15 of a count of the test counter. The count
+* rows compare the count with clk_div and with the tank's own zero crossings in the same run.
+* The run ends at 1.46 us, 18 ns after the last bit of the frame on sout.
+tran 10p 1.46u 0 10p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)

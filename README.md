@@ -97,7 +97,7 @@ tclsh with tcllib, and make. The SKY130 PDK must be installed under
 | `make` | runs the whole circuit (every block as transistors, the counter in d_cosim) at typical |
 | `make layout` | draws the core with the kit's Magic generators into `build/layout/duftank_core.gds` |
 | `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
-| `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` |
+| `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, printing each one's output whole when it ends |
 | `make cpu` | records the CPU time of every bench at typical |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
 | `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
