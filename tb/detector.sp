@@ -89,8 +89,9 @@ while trial lt 9
   end
   alterparam amplitude = $&level
   reset
-* 10 ps maximum step: at tt the trip level moved from 194.936 mV at 5 ps to 194.93 mV
-  tran 10p 98.5n 0 10p
+* 20 ps maximum step: at tt the trip level reads 194.929 mV against 194.936 mV at 5 ps,
+* and the offset sigma 28.222 mV at both
+  tran 20p 98.5n 0 20p
 
   let flag_end = -1
   let flag_early = -1
