@@ -20,10 +20,9 @@ ibias ibias 0 dc 100u pwl(0 0 10n 0 11n 100u 70n 100u 71n 0 130n 0 131n 100u
 let supply_end = 0
 save v(vdd) v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut.vgate) v(xdut.vwell)
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
-* A 4 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
+* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
 * its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-* At 4 ps the ss_cold run ends with pgate 0.24 mV from the diode node (0.28 mV at 3.5 ps).
-tran 4p 460n 0 4p
+tran 3.5p 460n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)

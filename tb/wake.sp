@@ -20,10 +20,9 @@ save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v
 + v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 + @r.xdut.xwires.rcore_supply[i] @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm]
-* A 4 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
+* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
 * its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-* At 4 ps the ss_cold run ends with pgate 0.22 mV from the diode node (0.25 mV at 3.5 ps).
-tran 4p 170n 0 4p
+tran 3.5p 170n 0 3.5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.
