@@ -573,6 +573,25 @@ Benches started at the enabled operating point
    a wake-up, and these decks keep the real wake-up. The cuts that were made
    are listed under "CPU time".
 
+Wake bench at a 4 ps step
+   To save CPU time the wake and rewake benches were moved from a 3.5 ps to a
+   4 ps maximum step. Every row held at tt, ss_cold and ff_hot (``signoff
+   sim``, extracted core, other blocks schematic), but ``make timestep``
+   (2026-12-25 from 16:14) failed: its half-step wake run at 2 ps aborted
+   with "Timestep too small" at 18.6 ns, at node xdut.xcontrol.fast_b, the
+   instant at which ref's first falling edge starts (a breakpoint). The
+   first 40 ns of the same deck ran at 1.75, 1.9, 2.1, 2.5, 3 and 4.5 ps,
+   and full copies at 2.1 ps and 1.75 ps read the wake-up within -0.009 %
+   and -0.010 % and the corrected carrier within +0.0005 % and +0.0003 % of
+   the 4 ps run, inside the 1 % and 0.01 % limits. Side by side, copies of
+   the deck at 3.5, 4 and 4.2 ps took 102, 95 and 90 CPU s, so 4 ps saves
+   only 8 % of a wake run, which is not worth a time-step check that does
+   not run. The benches went back to 3.5 ps. On the way, plain ngspice
+   copies made without signoff's ``.spiceinit`` ran without the hsa
+   compatibility mode and read the carrier 0.1 % high, which looked like a
+   step error. ``make timestep`` copies that file, and a copy made by hand
+   must too.
+
 Crossings
 ---------
 
@@ -772,77 +791,137 @@ reads at most +0.0064 % from 1e-4 (code 0, Vtune 1.2 V), the wake-up time
 agrees within 0.0091 % (48.26 ns) and the settled carrier within 0.0002 %.
 The tune bench took 832 CPU s at reltol 1e-4 in that run.
 
+A run with the wake bench at 4 ps failed, because its half-step wake run
+aborted (see "Wake bench at a 4 ps step"). With the wake bench back at 3.5 ps
+and 170 ns long, the run of 2026-12-25 from 17:21 (tt, extracted core, other
+blocks schematic) passed every comparison: tune at 2.5 ps within +0.0032 %
+of 5 ps (code 0, Vtune 1.2 V, raw +0.0412 %), reltol 1e-5 within +0.0064 % of
+1e-4 (code 0, Vtune 1.2 V), the wake-up within -0.0078 % (45.88 ns) and the
+settled carrier within +0.0002 % (raw +0.0181 %).
+
 CPU time
 --------
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
-mismatch samples, on the extracted core. Its table from the last step is
-kept below, because this step's ``make cpu`` was stopped after four benches
-to leave the machine to the final ``.ci/run``. Those four read, on a machine
-shared with other runs: tune 907 s (before its first plateau was shortened),
-wake 133 s (200 ns), rewake 341 s (500 ns) and pnoise 402 s. Side by side at
-tt, the wake deck of the last step took 184 s for 250 ns and this step's
-181 s for 200 ns, so the new bias and control logic costs 1.23 times as much
-per simulated nanosecond. The tune bench now runs at reltol 1e-4 (see "Time
-step").
+mismatch samples, on the extracted core. The table is from its run of
+2026-12-25 from 17:22 on commit "Wake and rewake back at 3.5 ps", which ran
+beside ``make timestep`` (two simulations at a time) on an 8-core machine.
+The tune bench's run exits 1 in that log because its ``terminal_voltage``
+row is missed, not because the run failed. The same bench timed on this
+machine an hour apart differs by up to 30 % (tune 735 s and 628 s, whole
+622 s and 466 s, the same decks), so each figure carries that much spread.
+The runs column counts what ``make test`` runs: three corners, 20 mismatch
+samples more for wake and detector, one corner for pd and power, and the
+planted fault's three control runs. The core's planted fault is caught by
+LVS and runs no bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time now
-     - CPU time in the last step, s
+     - CPU time, s
+     - Runs in ``make test``
+     - CPU minutes in ``make test``
    * - tune
      - 4 x 325 ns at 5 ps, reltol 1e-4
-     - 539 (4 x 356 ns, reltol 1e-3)
+     - 629
+     - 3
+     - 31.4
    * - wake
-     - 200 ns at 3.5 ps
-     - 131 (280 ns)
+     - 170 ns at 3.5 ps
+     - 108
+     - 23
+     - 41.3
    * - rewake
      - 460 ns at 3.5 ps
-     - 242 (500 ns)
+     - 276
+     - 3
+     - 13.8
    * - pnoise
-     - band scan, 2 x 250 ns, two band edges
-     - 252
+     - band scan, 2 x 200 ns at 5 ps, two band edges
+     - 249
+     - 3
+     - 12.4
    * - whole
-     - 1.56 us at 7 ps
-     - 537
+     - 1.46 us at 10 ps
+     - 466
+     - 3
+     - 23.3
    * - noosc
-     - 1.56 us at 20 ps
-     - 151
+     - 1.46 us at 50 ps
+     - 75
+     - 3
+     - 3.7
    * - pd
-     - 1.11 us at 20 ps
-     - 98
+     - 960 ns at 20 ps
+     - 90
+     - 1
+     - 1.5
    * - power
-     - 300 ns at 5 ps
-     - 136
+     - 237.5 ns at 5 ps
+     - 115
+     - 1
+     - 1.9
    * - hd2
-     - 200 ns at 5 ps
-     - 84
+     - 170 ns at 5 ps
+     - 75
+     - 3
+     - 3.8
    * - buffer
      - block
-     - 48
+     - 45
+     - 3
+     - 2.2
    * - divider
-     - block, 2.7 and 3.3 GHz, two stopped-clock cases
-     - 126
+     - block, 2.7 and 3.3 GHz at 2 ps, two stopped-clock cases
+     - 115
+     - 3
+     - 5.8
    * - detector
-     - block, 9 trials
-     - 41
+     - block, 9 trials of 98.5 ns at 20 ps
+     - 14
+     - 23
+     - 5.4
    * - control
      - block
-     - 3
+     - 3.5
+     - 6
+     - 0.4
    * - core (``signoff/duftank_core.toml``)
-     - 4 codes x 180 ns
-     - 224
+     - 4 codes x 180 ns at 5 ps
+     - 231
+     - 3
+     - 11.6
 
-The final clean-clone ``.ci/run`` of this step, at commit "Shorter tune and
-rewake runs behind the faster wake-up", passed in 32.3 minutes on 8 cores,
-over the 30-minute budget. Its macro runs add up to 203 run-minutes (wake 52,
-tune 36, whole 35, detector 20, pnoise 17, rewake 14, noosc 9, the rest 19),
-each run's time taken from its deck to its last log line while eight ran at
-once, and the core's configuration and the tests bring the total to about
-215. The budget of 200 core-minutes is missed, and the item stands on the
-pending list as ``ci_time`` with the cuts that are not made yet. The
-clean-clone run before it, at commit "make timestep passes with the tune
-bench at reltol 1e-4", shared the machine with other runs for its first
-11 minutes and took 47.9 minutes.
+The benches add up to 158.5 CPU minutes, and the unit, Icarus and d_cosim
+tests, the extraction, DRC and LVS add about 2.5 more, some 161 against the
+budget of 200. The cuts of this step, each checked against the last CI run
+at the corner named (``signoff sim``, extracted core, other blocks
+schematic):
+
+- detector at 20 ps instead of 5 ps: the trip level moves by at most
+  0.013 mV and the offset sigma by at most 0.0006 mV (tt, ss_cold);
+- whole at 10 ps instead of 7 ps and 1.46 us instead of 1.56 us, 18 ns after
+  the frame's last bit: the carrier reads up to 0.08 % lower, as the
+  trapezoidal error predicts, the count errors stay below 0.6 and every row
+  is met (tt, ss_cold);
+- noosc at 50 ps and 1.46 us: count and flag 0 (tt, ff_hot);
+- wake at 170 ns instead of 200 ns: wake-up within 2 ns, every row met (tt,
+  ss_cold, ff_hot);
+- pnoise transients of 200 ns with the carrier read from 100 ns instead of
+  150 ns: the estimate moves by 0.01 dB (tt, ss_cold);
+- hd2 at 170 ns, power at 237.5 ns averaged after the one-shot, pd enabled
+  for 150 ns instead of 300 ns: HD2 within 0.05 dB (ss_cold), power 10.14 mW
+  against 10.11 mW (tt), power-down current 0.420 uA against 0.406 uA
+  (ff_hot).
+
+Two further cuts were tried and dropped: benches started at the enabled
+operating point (see "Benches started at the enabled operating point") and
+the wake bench at 4 ps (see "Wake bench at a 4 ps step").
+
+``make test`` also runs the two sign-off configurations side by side, so the
+core's three 4-minute runs take cores that the macro's runs leave idle near
+their end. The last clean-clone ``.ci/run`` before these cuts, at commit
+"Shorter tune and rewake runs behind the faster wake-up", took 32.3 minutes
+on 8 cores against the budget of 30.

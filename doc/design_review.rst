@@ -323,7 +323,10 @@ core.
        Its first run missed by 0.0122 % against 0.01 % on the steep part of
        the C-V curve, so the tune bench now runs at reltol 1e-4. The second
        run met every comparison (0.0033 % at two steps, 0.0064 % at a tenth
-       of the reltol).
+       of the reltol). A third, with the wake bench at 4 ps, failed because
+       its 2 ps wake run aborted, and the bench went back to 3.5 ps. The
+       fourth, on the 170 ns wake deck, met every comparison again (tune
+       0.0032 % and 0.0064 %, wake-up -0.0078 %, carrier +0.0002 %).
    * - D10
      - Phase noise was estimated at one point of one code.
      - medium
@@ -370,7 +373,8 @@ core.
      - serious
      - The benches simulate Magic's extraction with parallel fingers merged
        back into the schematic's devices, and every run was shortened.
-     - ``make cpu`` and the CPU table in the design notes. The final
-       clean-clone ``.ci/run`` of this step took 32.3 minutes on 8 cores and
-       about 215 core-minutes, over both budgets, and stands on the pending
-       list as ``ci_time``.
+     - ``make cpu`` and the CPU table in the design notes. A clean-clone
+       ``.ci/run`` took 32.3 minutes on 8 cores and about 215 core-minutes,
+       over both budgets. Shorter runs (detector, whole, noosc, wake, pnoise,
+       hd2, power and pd) and the two sign-off configurations side by side
+       bring ``make cpu``'s sum to about 161 core-minutes.
