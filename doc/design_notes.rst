@@ -924,4 +924,10 @@ the wake bench at 4 ps (see "Wake bench at a 4 ps step").
 core's three 4-minute runs take cores that the macro's runs leave idle near
 their end. The last clean-clone ``.ci/run`` before these cuts, at commit
 "Shorter tune and rewake runs behind the faster wake-up", took 32.3 minutes
-on 8 cores against the budget of 30.
+on 8 cores against the budget of 30. The clean-clone ``.ci/run`` at commit
+"CPU table from make cpu on the shorter runs, time-step record, ci_time off
+the pending list" (empty HOME, 8 cores) passed in 20.6 minutes. Its macro
+runs add up to 152.5 run-minutes (wake 46.6, tune 35.9, whole 23.1, rewake
+12.6, pnoise 11.6, the rest 22.7), each taken from its deck to its last log
+line while up to eleven ran at once, and the core's three runs to 16.4, so
+with the tests the run used about 171 core-minutes.

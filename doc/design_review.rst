@@ -377,4 +377,7 @@ core.
        ``.ci/run`` took 32.3 minutes on 8 cores and about 215 core-minutes,
        over both budgets. Shorter runs (detector, whole, noosc, wake, pnoise,
        hd2, power and pd) and the two sign-off configurations side by side
-       bring ``make cpu``'s sum to about 161 core-minutes.
+       bring ``make cpu``'s sum to about 161 core-minutes. The clean-clone
+       ``.ci/run`` at commit "CPU table from make cpu on the shorter runs,
+       time-step record, ci_time off the pending list" passed in 20.6
+       minutes on 8 cores, its runs adding up to about 171 run-minutes.

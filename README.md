@@ -51,8 +51,9 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 ## Results
 
 Every figure below comes from the ``signoff run`` of ``signoff/duftank.toml``
-inside ``.ci/run`` on a clean clone of main at commit "Shorter tune and rewake
-runs behind the faster wake-up" (2026-12-25, 8 cores). The view is the extracted core
+inside ``.ci/run`` on a clean clone of main at commit "CPU table from make cpu
+on the shorter runs, time-step record, ci_time off the pending list"
+(2026-12-25, 8 cores, 20.6 minutes). The view is the extracted core
 (Magic's extraction, parallel fingers merged back into the schematic's
 devices) with the other blocks as schematics. The worst corner is given, and
 the phase-noise figure is an estimate: Leeson's term from the loaded Q and the
@@ -63,13 +64,13 @@ band edges of the code that covers the band.
 | Figure | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
 | tuning: best code's margin beyond the band edges | at least 0 MHz | 16.9 MHz | ss_cold (30.2 tt, 49.1 ff_hot) | extracted core | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 55.0 ns | ff_hot (46.7 tt, 43.1 ss_cold) | extracted core | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 56.3 ns | tt | extracted core | met |
-| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.6 ff_hot) | extracted core | met |
-| test count error | at most 1 count | 0.59 | tt (0.32 ss_cold, 0.19 ff_hot) | extracted core | met |
-| carrier at typical | 2400 to 2483.5 MHz | 2450.9 MHz | tt | extracted core | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 53.0 ns | ff_hot (45.9 tt, 43.1 ss_cold) | extracted core | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 55.1 ns | tt | extracted core | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | met |
+| test count error | at most 1 count | 0.53 | tt (0.30 ss_cold, 0.11 ff_hot) | extracted core | met |
+| carrier at typical | 2400 to 2483.5 MHz | 2449.0 MHz | tt | extracted core | met |
 | oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | met |
-| power-down current | at most 2 uA | 0.41 uA | ff_hot | extracted core | met |
+| power-down current | at most 2 uA | 0.42 uA | ff_hot | extracted core | met |
 | enabled power, test mode on | at most 14 mW | 10.1 mW | tt | extracted core | met |
 | model agreement | at most 0.5 % | not built | | model | pending |
 | HD2 at the buffer output (stretch) | at most -35 dBc | -55.3 dBc | ss_cold | extracted core | met |
@@ -80,10 +81,9 @@ in the same ``.ci/run``: zero DRC errors, an LVS match, and its own tuning row
 on the extracted core with the coil and its real loads.
 
 Rows of the project's own, from the design review, are met at every corner
-except two, which stand on the pending list with the crossing runs that missed
-a row: the largest terminal voltage of the varactors (2.15 V at ff_hot against
-1.95 V) and the flag with the bias current off (1, because the boost leg runs
-the core without it). The design notes give their causes.
+except one, which stands on the pending list after three recorded attempts:
+the largest terminal voltage of the varactors, 2.03 V at ff_hot and 1.97 V at
+tt (1.91 V at ss_cold) against 1.95 V. The design notes give its cause.
 
 ## Using it
 
