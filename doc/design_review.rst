@@ -380,4 +380,6 @@ core.
        bring ``make cpu``'s sum to about 161 core-minutes. The clean-clone
        ``.ci/run`` at commit "CPU table from make cpu on the shorter runs,
        time-step record, ci_time off the pending list" passed in 20.6
-       minutes on 8 cores, its runs adding up to about 171 run-minutes.
+       minutes on 8 cores. Its runs add up to about 169 run-minutes
+       (152.5 for the macro, 16.4 for the core), about 171 core-minutes with
+       the tests.
