@@ -592,6 +592,19 @@ Wake bench at a 4 ps step
    step error. ``make timestep`` copies that file, and a copy made by hand
    must too.
 
+Phase noise short of the stretch at typical
+   The estimate at tt reads -115.6 dBc/Hz against the stretch row's -116
+   (clean-clone CI at commit "CPU table from make cpu on the shorter runs,
+   time-step record, ci_time off the pending list", extracted core). Its
+   terms, from a ``signoff sim pnoise`` run at tt of the same deck
+   (extracted core, other blocks schematic): the varactor gates' FM term
+   -117.9 dBc/Hz at the worse band edge (the bench reports Kvco 497 MHz/V), Leeson's
+   term -124.1, vgate -124.3, the tail -124.4 and the well -137.6. The
+   varactor gates' term sets the total, so the way to the stretch is less
+   noise at the gates (the noise of Rb and of vgate's source, through the
+   full Kvco) or a lower Kvco at the band edges (a finer bank). Neither has
+   been tried; the item stands on the pending list.
+
 Crossings
 ---------
 
