@@ -7,6 +7,7 @@ module duftank_model (
     input  logic band0,
     input  logic band1,
     input  real  vtune,
+    input  real  ibias,
     input  logic ref_clk,
     output logic run,
     output logic ref_gated,
@@ -21,6 +22,10 @@ module duftank_model (
 
     localparam real PI     = 3.141592653589793;
     localparam int  DIVIDE = 16;
+
+    // Pin current of the fit's runs, and the level below which it counts as off
+    localparam real IBIAS_NOMINAL_A = 100.0e-6;
+    localparam real IBIAS_OFF_A     = 1.0e-6;
 
     // Tank: C = C0 + code Cstep + Cvar (1 + tanh((Vtune - V0) / Vw)) / 2
     function automatic real tank_capacitance(input real tune, input int code);
@@ -48,9 +53,14 @@ module duftank_model (
     assign ref_gated = ref_clk & run;
 
     // Track the enable
-    always @(en) begin
-        if (en === 1'b1) begin
-            en_rise = $realtime;
+    // The fit holds only at the nominal pin current, so anything between off and
+    // nominal is reported rather than modelled.
+    always @(en or ibias) begin
+        if (ibias > IBIAS_OFF_A && $abs(ibias - IBIAS_NOMINAL_A) > 0.01 * IBIAS_NOMINAL_A)
+            $error("duftank_model: pin current %g A is neither off nor the fitted %g A",
+                   ibias, IBIAS_NOMINAL_A);
+        if (en === 1'b1 && ibias > IBIAS_OFF_A) begin
+            if (!enabled) en_rise = $realtime;
             enabled = 1'b1;
         end else begin
             enabled = 1'b0;
