@@ -44,8 +44,11 @@ whole: rtl extract
 unit:
 	tclsh tests/run_tests.tcl
 
+# Run the logic bench alone, failing on any failed case or unknown output
+LOGIC_PARAMS ?= model/params/tt
+
 logic-test:
-	tclsh tests/rtl/run.tcl $(BUILD)/rtl-test
+	tclsh tb/logic.tcl -check $(LOGIC_PARAMS) $(BUILD)/logic-test
 
 cosim-test: rtl
 	tclsh tests/cosim/run.tcl $(BUILD)/cosim-build $(BUILD)/cosim-run
@@ -75,7 +78,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit logic-test cosim-test pending signoff
+test: unit cosim-test pending signoff
 
 # Record the CPU time of every bench at typical
 cpu: rtl extract

@@ -79,8 +79,9 @@ Limits, errors and mode changes
      - serious
      - The reference domain loads the shifter three reference cycles after
        its own window closes.
-     - Icarus test ``tests/rtl/run.tcl`` (clk_div running, held low, starting
-       late, any unknown output fails) and the noosc bench (rows
+     - logic bench around the model, once (rows ``logic_bench`` and
+       ``logic_reset``: clk_div running, held low, starting and stopping in
+       the window, any unknown output fails), and the noosc bench (rows
        ``noosc_count`` and ``noosc_flag``) at every corner, in CI.
    * - L3
      - The tank common mode sits below a DC-coupled inverter's trip point, so
