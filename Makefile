@@ -7,7 +7,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
+.PHONY: all rtl layout layout-png datasheet-plots extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
 	signoff-core test cpu timestep pending clean
 
 all: whole
@@ -35,6 +35,10 @@ $(BUILD)/layout/duftank_core.gds: layout/duftank_core.tcl
 # Plot the core for the datasheet
 layout-png: $(BUILD)/layout/duftank_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/duftank_core_layout.png
+
+# Plot the datasheet's curves from the last signoff run of the macro
+datasheet-plots:
+	tclsh doc/plot_datasheet.tcl $(BUILD)/signoff/duftank doc
 
 # Run the whole circuit at typical
 whole: rtl extract
