@@ -5,7 +5,7 @@ CONFIG := signoff/duftank.toml
 CORE_CONFIG := signoff/duftank_core.toml
 BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
-BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
+BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control logic
 
 .PHONY: all rtl layout layout-png datasheet-plots extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
 	signoff-core test cpu timestep pending clean
@@ -85,18 +85,24 @@ pending:
 test: unit cosim-test pending signoff
 
 # Record the CPU time of every bench at typical
-cpu: rtl extract
-	@mkdir -p $(BUILD)
-	@rm -f $(BUILD)/cpu.txt
-	@for bench in $(BENCHES); do \
-		/usr/bin/time -f "$$bench: %U s user, %e s wall" -a -o $(BUILD)/cpu.txt \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/cpu_$$bench.log 2>&1 \
-			|| echo "$$bench: failed, see $(BUILD)/cpu_$$bench.log" >> $(BUILD)/cpu.txt; \
-	done
-	@/usr/bin/time -f "core: %U s user, %e s wall" -a -o $(BUILD)/cpu.txt \
-		$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt > $(BUILD)/cpu_core.log 2>&1 \
-		|| echo "core: failed, see $(BUILD)/cpu_core.log" >> $(BUILD)/cpu.txt
-	@cat $(BUILD)/cpu.txt
+# Each bench is its own target, so make -j runs them side by side; user time is what
+# the budget counts, and it grows a little when the runs share the machine.
+CPU_LOGS := $(foreach bench,$(BENCHES),$(BUILD)/cpu/$(bench).txt) $(BUILD)/cpu/core.txt
+
+cpu: $(CPU_LOGS)
+	@cat $(CPU_LOGS) | tee $(BUILD)/cpu.txt
+
+$(BUILD)/cpu/core.txt: FORCE | rtl extract
+	@mkdir -p $(dir $@)
+	@/usr/bin/time -f "core: %U s user, %e s wall" -o $@ \
+		$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt --samples 0 --out $(BUILD)/cpu/core \
+		> $(BUILD)/cpu/core.log 2>&1 || echo "core: failed, see $(BUILD)/cpu/core.log" >> $@
+
+$(BUILD)/cpu/%.txt: FORCE | rtl extract
+	@mkdir -p $(dir $@)
+	@/usr/bin/time -f "$*: %U s user, %e s wall" -o $@ \
+		$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/cpu/$* \
+		> $(BUILD)/cpu/$*.log 2>&1 || echo "$*: failed, see $(BUILD)/cpu/$*.log" >> $@
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 # Each run is its own target, so make -j runs them side by side.
