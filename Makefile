@@ -7,7 +7,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control
 
-.PHONY: all rtl layout layout-png extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
+.PHONY: all rtl layout layout-png extract flow crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
 	signoff-core test cpu timestep pending clean
 
 all: whole
@@ -59,10 +59,18 @@ $(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl spice/du
 	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
 
+# Take the counter through the stock OpenROAD flow and write its supply currents
+FLOW_SPICE := $(BUILD)/flow/duftank_counter_power.spice
+
+flow: $(FLOW_SPICE)
+
+$(FLOW_SPICE): rtl/duftank_counter.sv $(wildcard flow/*)
+	flow/run_flow.sh
+
 # Sign off both configurations side by side: the core's three long runs take cores that
 # the macro's many runs leave idle near their end. make prints each one's output whole
 # when it ends, and fails if either fails.
-signoff: rtl extract
+signoff: rtl extract flow
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-macro signoff-core
 
 signoff-macro:
@@ -78,7 +86,7 @@ pending:
 test: unit logic-test cosim-test pending signoff
 
 # Record the CPU time of every bench at typical
-cpu: rtl extract
+cpu: rtl extract flow
 	@mkdir -p $(BUILD)
 	@rm -f $(BUILD)/cpu.txt
 	@for bench in $(BENCHES); do \

@@ -1,6 +1,7 @@
 * Duftank power-down current bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/tb/harness.spice
+.include $ROOT/build/flow/duftank_counter_power.spice
 .param vdd=1.8 band0=0 band1=0 vthr=0.15
 .options num_threads=1 klu
 
@@ -17,6 +18,10 @@ vband1 band1_source 0 pwl(0 0 560n 0 561n {vdd})
 
 * bias current drawn from the pin, off in power-down
 ibias ibias 0 pwl(0 0 10n 0 11n 100u 160n 100u 161n 0)
+
+* counter leakage from its routed netlist at the fast hot Liberty corner (1.95 V, 100 C), the
+* same at every corner of this bench
+xcounter vdd 0 duftank_counter_leakage
 
 .control
 save i(vdd)

@@ -1,6 +1,7 @@
 * Duftank enabled power bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/tb/harness.spice
+.include $ROOT/build/flow/duftank_counter_power.spice
 .param vdd=1.8 vtune=0.9 band0=0 band1=1 vthr=0.15
 .options num_threads=1 klu
 
@@ -13,6 +14,10 @@ vvtune vtune_source 0 {vtune}
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
+
+* counter power from its routed netlist at the typical Liberty corner, the clocks at their
+* highest rates, the same at every corner of this bench
+xcounter vdd 0 duftank_counter_enabled
 
 .control
 save i(vdd)
