@@ -5,9 +5,10 @@ CONFIG := signoff/duftank.toml
 CORE_CONFIG := signoff/duftank_core.toml
 BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
-BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control logic
+BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control logic flow
 
-.PHONY: all rtl layout layout-png datasheet-plots extract crossings FORCE whole unit logic-test cosim-test signoff signoff-macro \
+.PHONY: all rtl layout layout-png datasheet-plots extract flow crossings FORCE whole unit logic-test cosim-test \
+	signoff signoff-macro \
 	signoff-core test cpu timestep pending clean
 
 all: whole
@@ -66,10 +67,18 @@ $(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl spice/du
 	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
 
+# Take the counter through the stock OpenROAD flow and write its supply currents
+FLOW_SPICE := $(BUILD)/flow/duftank_counter_power.spice
+
+flow: $(FLOW_SPICE)
+
+$(FLOW_SPICE): rtl/duftank_counter.sv $(wildcard flow/*)
+	flow/run_flow.sh
+
 # Sign off both configurations side by side: the core's three long runs take cores that
 # the macro's many runs leave idle near their end. make prints each one's output whole
 # when it ends, and fails if either fails.
-signoff: rtl extract
+signoff: rtl extract flow
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-macro signoff-core
 
 signoff-macro:
@@ -90,15 +99,16 @@ test: unit cosim-test pending signoff
 CPU_LOGS := $(foreach bench,$(BENCHES),$(BUILD)/cpu/$(bench).txt) $(BUILD)/cpu/core.txt
 
 cpu: $(CPU_LOGS)
-	@cat $(CPU_LOGS) | tee $(BUILD)/cpu.txt
+	@{ cat $(CPU_LOGS); awk '{ print "flow build: " $$1 " s user, " $$2 " s system, " $$3 " s wall" }' \
+		$(BUILD)/flow/cpu.txt; } | tee $(BUILD)/cpu.txt
 
-$(BUILD)/cpu/core.txt: FORCE | rtl extract
+$(BUILD)/cpu/core.txt: FORCE | rtl extract flow
 	@mkdir -p $(dir $@)
 	@/usr/bin/time -f "core: %U s user, %e s wall" -o $@ \
 		$(SIGNOFF) sim $(CORE_CONFIG) core --corner tt --samples 0 --out $(BUILD)/cpu/core \
 		> $(BUILD)/cpu/core.log 2>&1 || echo "core: failed, see $(BUILD)/cpu/core.log" >> $@
 
-$(BUILD)/cpu/%.txt: FORCE | rtl extract
+$(BUILD)/cpu/%.txt: FORCE | rtl extract flow
 	@mkdir -p $(dir $@)
 	@/usr/bin/time -f "$*: %U s user, %e s wall" -o $@ \
 		$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/cpu/$* \
