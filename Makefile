@@ -122,5 +122,24 @@ FORCE:
 timestep: extract
 	tclsh tests/timestep.tcl $(CONFIG) $(SIGNOFF)
 
+# Fit the model at its corners and keep each corner's parameter file
+.PHONY: model-params model-curves model-count
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params: extract
+	@for corner in $(MODEL_CORNERS); do \
+		echo "model-params: fitting at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/model-$$corner || exit 1; \
+		mkdir -p model/params/$$corner; \
+		cp $(BUILD)/model-$$corner/spec/model/$$corner/duftank_params.svh model/params/$$corner/ || exit 1; \
+	done
+
+# Run the model's tuning curves and test counts from the committed parameter files
+model-curves:
+	tclsh model/records.tcl curves $(BUILD)/model-curves
+
+model-count:
+	tclsh model/records.tcl count $(BUILD)/model-count
+
 clean:
 	rm -rf $(BUILD)

@@ -27,6 +27,9 @@ module duftank_model (
     localparam real IBIAS_NOMINAL_A = 100.0e-6;
     localparam real IBIAS_OFF_A     = 1.0e-6;
 
+    // Steps of the amplitude ramp between START_NS and WAKE_NS
+    localparam int RAMP_STEPS = 16;
+
     // Tank: C = C0 + code Cstep + Cvar (1 + tanh((Vtune - V0) / Vw)) / 2
     function automatic real tank_capacitance(input real tune, input int code);
         return C_FIXED_F + code * C_STEP_F
@@ -43,10 +46,11 @@ module duftank_model (
         return AMPLITUDE_V + AMPLITUDE_SLOPE_V_PER_HZ * (frequency - AMPLITUDE_REF_HZ);
     endfunction
 
-    int      code;
-    realtime en_rise;
-    bit      enabled;
-    real     since_en_ns;
+    int  code;
+    bit  enabled;
+    bit  oscillating;
+    real growth;
+    int  wake_count;
 
     assign code      = 2 * int'(band1) + int'(band0);
     assign run       = en & test;
@@ -59,38 +63,44 @@ module duftank_model (
         if (ibias > IBIAS_OFF_A && $abs(ibias - IBIAS_NOMINAL_A) > 0.01 * IBIAS_NOMINAL_A)
             $error("duftank_model: pin current %g A is neither off nor the fitted %g A",
                    ibias, IBIAS_NOMINAL_A);
-        if (en === 1'b1 && ibias > IBIAS_OFF_A) begin
-            if (!enabled) en_rise = $realtime;
-            enabled = 1'b1;
-        end else begin
-            enabled = 1'b0;
-        end
+        enabled = en === 1'b1 && ibias > IBIAS_OFF_A;
     end
 
-    // Frequency and amplitude after wake-up
-    // The carrier appears at START_NS and its amplitude ramps to the settled value at WAKE_NS.
-    always @(*) frequency_hz = carrier_hz(vtune, code);
-
+    // Wake-up
+    // Every rising edge of enabled starts a new sequence, and wake_count tells a
+    // sequence that a later edge or a power-down has overtaken it.
     initial begin
-        amplitude_v = 0.0;
-        forever begin
-            #0.1;
-            if (!enabled) begin
-                amplitude_v = 0.0;
-            end else begin
-                since_en_ns = $realtime - en_rise;
-                if (since_en_ns < START_NS)
-                    amplitude_v = 0.0;
-                else if (since_en_ns >= WAKE_NS)
-                    amplitude_v = settled_amplitude(frequency_hz);
-                else
-                    amplitude_v = settled_amplitude(frequency_hz)
-                                * (since_en_ns - START_NS) / (WAKE_NS - START_NS);
+        oscillating = 1'b0;
+        growth      = 0.0;
+        wake_count  = 0;
+    end
+
+    always @(posedge enabled) begin : wake_up
+        int own;
+        wake_count++;
+        own = wake_count;
+        #(START_NS);
+        if (own == wake_count && enabled) begin
+            oscillating = 1'b1;
+            for (int step = 1; step <= RAMP_STEPS; step++) begin
+                #((WAKE_NS - START_NS) / RAMP_STEPS);
+                if (own != wake_count || !enabled) break;
+                growth = real'(step) / RAMP_STEPS;
             end
         end
     end
 
-    // Divided clock
+    always @(negedge enabled) begin
+        wake_count++;
+        oscillating = 1'b0;
+        growth      = 0.0;
+    end
+
+    // Frequency and amplitude
+    always @(*) frequency_hz = carrier_hz(vtune, code);
+    always @(*) amplitude_v  = oscillating ? growth * settled_amplitude(frequency_hz) : 0.0;
+
+    // Divided clock, clamped low unless en and test are high
     // Each edge is scheduled from the exact time of the last one, so rounding to the
     // time precision never adds up over a window.
     realtime next_edge;
@@ -98,12 +108,12 @@ module duftank_model (
     initial begin
         clk_div = 1'b0;
         forever begin
-            wait (enabled && amplitude_v > 0.0);
+            wait (oscillating && run);
             next_edge = $realtime;
-            while (enabled) begin
+            while (oscillating && run) begin
                 next_edge = next_edge + DIVIDE * 1.0e9 / (2.0 * frequency_hz);
                 #(next_edge - $realtime);
-                if (enabled) clk_div = ~clk_div;
+                if (oscillating && run) clk_div = ~clk_div;
             end
             clk_div = 1'b0;
         end

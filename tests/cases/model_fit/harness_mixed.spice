@@ -1,0 +1,3 @@
+* Test harness with a file of two cells
+
+.include $ROOT/tests/cases/model_fit/mixed.spice

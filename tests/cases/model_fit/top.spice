@@ -1,0 +1,5 @@
+* Test top cell
+
+.subckt top vdd vss
+xleaf vdd vss leaf
+.ends top
