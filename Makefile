@@ -122,16 +122,23 @@ FORCE:
 timestep: extract
 	tclsh tests/timestep.tcl $(CONFIG) $(SIGNOFF)
 
-# Fit the model at its corners and keep each corner's parameter file
-.PHONY: model-params model-curves model-count
+# Fit the model at its corners, then keep each corner's parameter file
+.PHONY: model-fit model-params model-curves model-count
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model-params: extract
+model-fit: extract
 	@for corner in $(MODEL_CORNERS); do \
-		echo "model-params: fitting at $$corner"; \
+		echo "model-fit: fitting at $$corner"; \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/model-$$corner || exit 1; \
+	done
+
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+		run=$(BUILD)/model-$$corner/spec/model/$$corner/duftank_params.svh; \
+		test -f $$run || { echo "model-params: no $$run, run make model-fit first"; exit 1; }; \
 		mkdir -p model/params/$$corner; \
-		cp $(BUILD)/model-$$corner/spec/model/$$corner/duftank_params.svh model/params/$$corner/ || exit 1; \
+		cp $$run model/params/$$corner/duftank_params.svh || exit 1; \
+		echo "model-params: $$run"; \
 	done
 
 # Run the model's tuning curves and test counts from the committed parameter files

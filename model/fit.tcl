@@ -11,11 +11,13 @@ set vdd [vco::environment SIGNOFF_VDD]
 cd $folder
 
 # Run plan
-# A 10 ps maximum step keeps the four runs inside the bench's CPU budget. Its
+# A maximum step near 10 ps keeps the four runs inside the bench's CPU budget. Its
 # trapezoidal bias, about 0.2 %, is removed from every plateau's frequency, which
-# then agrees with a 5 ps run within 10 ppm. The print step of 1 ps matters: with
-# both at 10 ps, ngspice stopped with "Timestep too small" at a ref edge.
-set step 10e-12
+# then agrees with a 5 ps run within 10 ppm. At exactly 10 ps ngspice stopped with
+# "Timestep too small" on a ref edge and on a corner of a PWL Vtune source, so the
+# step is 9.7 ps, the print step 1 ps, and Vtune comes from a B source, which sets
+# no breakpoints.
+set step 9.7e-12
 set en_at 5e-9
 set wake_level 0.9
 set wake_end 70e-9
@@ -61,7 +63,7 @@ ven en_source 0 pulse(0 {vdd} @EN@n 100p 100p 2u 4u)
 vtest test_source 0 0
 vband0 band0_source 0 {band0*vdd}
 vband1 band1_source 0 {band1*vdd}
-vvtune vtune_source 0 pwl(@PWL@)
+bvtune vtune_source 0 v = pwl(time, @PWL@)
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u @EN@n 1n 1n 2u 4u)

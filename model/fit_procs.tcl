@@ -109,12 +109,13 @@ proc fit::schedule {wake_level wake_end sequence plateau ramp} {
     return [dict create pwl $pwl plateaus $plateaus end $start]
 }
 
+# Give the points as arguments of the pwl function of a B source
 proc fit::pwl_text {points} {
     set words {}
     foreach {t v} $points {
-        lappend words [format %.6gn [expr {$t * 1e9}]] [format %.6g $v]
+        lappend words [format %.6g $t] [format %.6g $v]
     }
-    return [join $words " "]
+    return [join $words ", "]
 }
 
 # Frequency

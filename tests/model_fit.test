@@ -101,7 +101,7 @@ test harness-5 {a netlist without subcircuits fails} -body {
 test schedule-1 {wake level, then ramped plateaus} -body {
     set plan [fit::schedule 0.9 70e-9 {0.2 fit 0.5 check} 10e-9 0.5e-9]
     list [fit::pwl_text [dict get $plan pwl]] [dict get $plan plateaus] [dict get $plan end]
-} -result {{0n 0.9 70n 0.9 70.5n 0.2 80n 0.2 80.5n 0.5 90n 0.5} {{wake 0.9 0.0 7e-8} {fit 0.2 7.05e-8 8e-8} {check 0.5 8.05e-8 9e-8}} 9e-8}
+} -result {{0, 0.9, 7e-08, 0.9, 7.05e-08, 0.2, 8e-08, 0.2, 8.05e-08, 0.5, 9e-08, 0.5} {{wake 0.9 0.0 7e-8} {fit 0.2 7.05e-8 8e-8} {check 0.5 8.05e-8 9e-8}} 9e-8}
 
 test schedule-2 {a ramp of half the plateau fails} -body {
     fit::schedule 0.9 70e-9 {0.2 fit} 10e-9 5e-9
