@@ -67,7 +67,7 @@ module duftank_model (
     end
 
     // Wake-up
-    // Every rising edge of enabled starts a new sequence, and wake_count tells a
+    // Every rising edge of enabled starts its own sequence, and wake_count tells a
     // sequence that a later edge or a power-down has overtaken it.
     initial begin
         oscillating = 1'b0;
@@ -75,19 +75,22 @@ module duftank_model (
         wake_count  = 0;
     end
 
-    always @(posedge enabled) begin : wake_up
-        int own;
-        wake_count++;
-        own = wake_count;
+    task automatic wake_up(input int own);
         #(START_NS);
-        if (own == wake_count && enabled) begin
-            oscillating = 1'b1;
-            for (int step = 1; step <= RAMP_STEPS; step++) begin
-                #((WAKE_NS - START_NS) / RAMP_STEPS);
-                if (own != wake_count || !enabled) break;
-                growth = real'(step) / RAMP_STEPS;
-            end
+        if (own != wake_count) return;
+        oscillating = 1'b1;
+        for (int step = 1; step <= RAMP_STEPS; step++) begin
+            #((WAKE_NS - START_NS) / RAMP_STEPS);
+            if (own != wake_count) return;
+            growth = real'(step) / RAMP_STEPS;
         end
+    endtask
+
+    always @(posedge enabled) begin
+        wake_count++;
+        fork
+            wake_up(wake_count);
+        join_none
     end
 
     always @(negedge enabled) begin
