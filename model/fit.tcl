@@ -369,13 +369,11 @@ puts "model: largest error at code $worst_code, $worst_level V"
 
 # Count at the wake level for every code
 set count_error 0.0
-foreach code $codes {
-    foreach point $check_points result [lrange $model_points 0 [expr {$check_count - 1}]] {
-        lassign $point point_code level
-        if {$point_code == $code && $level == $wake_level} {
-            set expected [expr {[dict get $reference($code) frequency] * $window_ns * 1e-9 / 16.0}]
-            set count_error [expr {max($count_error, abs([dict get $result count] - $expected))}]
-        }
+foreach point $check_points result [lrange $model_points 0 [expr {$check_count - 1}]] {
+    lassign $point code level
+    if {$level == $wake_level} {
+        set expected [expr {[dict get $reference($code) frequency] * $window_ns * 1e-9 / 16.0}]
+        set count_error [expr {max($count_error, abs([dict get $result count] - $expected))}]
     }
 }
 
