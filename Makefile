@@ -145,5 +145,31 @@ FORCE:
 timestep: extract
 	tclsh tests/timestep.tcl $(CONFIG) $(SIGNOFF)
 
+# Fit the model at its corners, then keep each corner's parameter file
+.PHONY: model-fit model-params model-curves model-count
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-fit: extract
+	@for corner in $(MODEL_CORNERS); do \
+		echo "model-fit: fitting at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/model-$$corner || exit 1; \
+	done
+
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+		run=$(BUILD)/model-$$corner/spec/model/$$corner/duftank_params.svh; \
+		test -f $$run || { echo "model-params: no $$run, run make model-fit first"; exit 1; }; \
+		mkdir -p model/params/$$corner; \
+		cp $$run model/params/$$corner/duftank_params.svh || exit 1; \
+		echo "model-params: $$run"; \
+	done
+
+# Run the model's tuning curves and test counts from the committed parameter files
+model-curves:
+	tclsh model/records.tcl curves $(BUILD)/model-curves
+
+model-count:
+	tclsh model/records.tcl count $(BUILD)/model-count
+
 clean:
 	rm -rf $(BUILD)
