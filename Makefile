@@ -5,7 +5,7 @@ CONFIG := signoff/duftank.toml
 CORE_CONFIG := signoff/duftank_core.toml
 BUILD := build
 COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
-BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control logic flow
+BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control model logic flow
 
 .PHONY: all rtl layout layout-png datasheet-plots extract flow crossings FORCE whole unit logic-test cosim-test \
 	signoff signoff-macro \

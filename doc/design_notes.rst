@@ -605,6 +605,76 @@ Phase noise short of the stretch at typical
    full Kvco) or a lower Kvco at the band edges (a finer bank). Neither has
    been tried; the item stands on the pending list.
 
+Model fit stopped with "Timestep too small"
+   At a 10 ps maximum step and a 10 ps print step, the ``model`` bench's
+   ngspice runs stopped with "Timestep too small" at a ref edge (96.75 ns).
+   With a 1 ps print step they passed there, but a run with the planted bank
+   fault stopped the same way at a corner of the PWL Vtune source (90 ns) for
+   two codes. The runs now use a 9.7 ps maximum step, a 1 ps print step and a
+   B source for Vtune, which sets no breakpoints. The trapezoidal frequency
+   error is removed from every plateau with the run's own step, and the
+   corrected carrier agrees with a 5 ps run within 10 ppm.
+
+Model missed a second enable
+   The model's wake-up waited START_NS inside the block that watched for the
+   rising edge of en, so an en low pulse shorter than START_NS left the model
+   without a carrier. Each rising edge now starts its own sequence, and a
+   falling edge cancels it.
+
+Model ran the divided clock with test low
+   The first model toggled clk_div whenever it was enabled. It now runs only
+   while en and test are high, as the divider does with its header and clamp.
+
+Counter stayed unknown in the model bench
+   With run low from time 0, the counter's asynchronous reset saw no falling
+   edge, so its registers stayed unknown. The model bench raises run for 1 ns
+   with the pin current off before its first point.
+
+Window synchroniser slip not visible on sout
+   Enabling the count from the first window synchroniser stage instead of
+   the second only moves the counted edges by one at each end of the window.
+   The logic bench passed all 30 cases with that slip, so it cannot serve as
+   the planted logic fault. The planted fault leaves the frame shifter out of
+   reset instead, which the reset test and three of the bench's cases catch.
+
+Routed counter at transistor level too slow for the power benches
+   The routed counter as the kit's standard cells (97 cells) raised the pd
+   bench from 110 s to 1106 s of CPU at ff_hot, and the power bench was
+   stopped after 830 s against 132 s. The pd and power benches now take the
+   counter's currents from OpenSTA's power analysis of the routed netlist, as
+   a DC supply current. The transistor netlist is still written by ``make
+   flow`` for checks by hand.
+
+OpenSTA reported zero power after its first report
+   With ``set_power_activity -global`` set, every ``report_power`` after the
+   first in one OpenROAD session reported zero. The flow runs one session a
+   Liberty corner, and its reader fails on a report with no power.
+
+Counter leakage from Liberty against the cell netlists
+   The counter's leakage is 1.00 uA from the ff_100C_1v95 Liberty, the one
+   nearest to 1.89 V and 85 C, but only 0.018 uA more than without the
+   counter when its cell netlists run in the pd bench at ff_hot (the
+   Liberty's dfrtp_1 leaks 35 nW, and the cell netlists carry no junction
+   areas). The pd bench keeps the Liberty figure at every corner as a bound,
+   which leaves 0.58 uA to the 2 uA limit at ff_hot.
+
+Hold repair on the divided clock's reset
+   Hold repair placed a delay cell (dlygate4sd3_1) on the clk_div domain's
+   reset, which fans out to 10 flip-flops. The routed counter keeps 0.11 ns
+   of hold slack against the flow's 0.1 ns margin, and 0.30 ns of setup slack
+   at the slow Liberty (100 C, 1.6 V) with the 5 % derate (``signoff sim``
+   flow bench on ``make flow``).
+
+Tuning range per code and peak Kvco over their budgets
+   Fitting the model showed that the Vtune range of one code falls short of
+   the 200 MHz budget: 200.4, 186.9, 174.8 and 164.0 MHz for codes 0 to 3 at
+   tt, 178.5 to 143.8 MHz at ss_cold and 219.3 to 182.3 MHz at ff_hot
+   (``make model-curves`` on the fitted parameters). The peak Kvco of
+   497 MHz/V at the covering code's band edge (pnoise bench, tt) is also over
+   its 350 MHz/V budget. The tuning row is met at every corner, because
+   neighbouring codes still overlap, but both budgets stand on the pending
+   list until the varactor and the bank are redesigned.
+
 Crossings
 ---------
 
@@ -811,6 +881,55 @@ blocks schematic) passed every comparison: tune at 2.5 ps within +0.0032 %
 of 5 ps (code 0, Vtune 1.2 V, raw +0.0412 %), reltol 1e-5 within +0.0064 % of
 1e-4 (code 0, Vtune 1.2 V), the wake-up within -0.0078 % (45.88 ns) and the
 settled carrier within +0.0002 % (raw +0.0181 %).
+
+Model records
+-------------
+
+The ``model`` bench fits the real-number model at each corner from four
+transistor runs of the whole macro, one a bank code, from power-down to
+170 ns: Vtune at 0.9 V through wake-up, then ten plateaus of 10 ns. The fit
+takes Vtune 0.2, 1.0, 1.2, 1.4 and 1.6 V, and the model is checked in Icarus
+at 0.5, 0.9, 1.1, 1.3 and 1.5 V for every code. The committed parameter
+files in ``model/params`` come from its runs at tt, ss_cold and ff_hot
+(``make model-fit`` and ``make model-params``, extracted core, other blocks
+schematic), whose largest check errors were 0.127, 0.150 and 0.113 %.
+
+The records too long for CI run the model from those files in Icarus. Both
+were run on 2026-12-25 at commit "Merge the model fit bench, the fitted
+parameters of each corner and the planted bank fault".
+
+``make model-curves`` writes the tuning curve of every code at every corner
+at a 10 mV step. The divided clock agrees with the model's frequency within
+2.5e-9 at every corner. The range of each code, codes 0 to 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, MHz
+     - Budget
+   * - tt
+     - 200.4, 186.9, 174.8, 164.0
+     - missed for codes 1 to 3
+   * - ss_cold
+     - 178.5, 165.5, 154.0, 143.8
+     - missed for every code
+   * - ff_hot
+     - 219.3, 205.7, 193.4, 182.3
+     - missed for codes 2 and 3
+
+``make model-count`` drives the counter RTL with the model's clk_div at
+every code and at Vtune from 0.2 to 1.6 V in 50 mV steps (116 points a
+corner) and compares the count with f x 500 ns / 16. The worst errors are
++0.974 at tt (code 1, 0.80 V), +0.794 at ss_cold (code 3, 0.85 V) and +0.946
+at ff_hot (code 2, 0.55 V), each within one count.
+
+The planted fault ``bank_bit1_at_bit0_size`` draws the bank's bit-1
+capacitors at bit 0's size in both the schematic and the layout script, so
+LVS still matches. In a patched copy the ``model`` bench read 0.877 % at tt,
+0.945 % at ss_cold and 0.800 % at ff_hot, each over the 0.5 % limit, because
+the fit's linear bank term cannot follow codes whose steps are no longer
+binary.
 
 CPU time
 --------

@@ -89,16 +89,26 @@ tt (1.91 V at ss_cold) against 1.95 V. The design notes give its cause.
 
 You need these tools on the PATH: `signoff` (the project's sign-off command),
 ngspice with XSPICE and d_cosim, Icarus Verilog (`iverilog`, `vvp`), Magic,
-tclsh with tcllib, and make. The SKY130 PDK must be installed under
-`PDK_ROOT`.
+OpenROAD, Yosys (with its built-in slang front end), KLayout, tclsh with
+tcllib, and make. The SKY130 PDK must be installed under `PDK_ROOT`, and
+OpenROAD-flow-scripts with the sky130hd platform under `FLOW_HOME`
+(`.ci/run` defaults them to `/opt/pdk` and `/opt/orfs/flow`). `make
+datasheet-plots` also needs gnuplot.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit (every block as transistors, the counter in d_cosim) at typical |
 | `make layout` | draws the core with the kit's Magic generators into `build/layout/duftank_core.gds` |
 | `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
-| `make test` | runs the unit tests, the Icarus and d_cosim tests of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, printing each one's output whole when it ends |
-| `make cpu` | records the CPU time of every bench at typical |
+| `make flow` | takes the counter through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) into `build/flow`, and writes its supply currents from OpenSTA for the pd and power benches and a transistor netlist of the routed counter |
+| `make test` | runs the unit tests and the d_cosim test of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, printing each one's output whole when it ends |
+| `make logic-test` | runs the counter's logic bench around the real-number model in Icarus alone, failing on any failed case or unknown output |
+| `make cpu` | records the CPU time of every bench at typical, one target a bench (`make -j6 cpu` runs them side by side) |
+| `make model-fit` | runs the model bench at tt, ss_cold and ff_hot into `build/model-CORNER` |
+| `make model-params` | copies each corner's fitted `duftank_params.svh` into `model/params/CORNER` |
+| `make model-curves` | writes the model's tuning curve of every code at every corner at a 10 mV step under `build/model-curves` |
+| `make model-count` | drives the counter RTL with the model's clk_div across the band and prints the worst count error against f x 500 ns / 16 |
+| `make datasheet-plots` | redraws the datasheet's curves from the last `signoff run` of the macro |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
 | `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
 | `make layout-png` | redraws `doc/duftank_core_layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
@@ -117,8 +127,10 @@ best figure and corner.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `duftank` |
 | `layout/` | the Magic script of the drawn core, the finger merge and the layout plot |
-| `tb/` | ngspice benches, the bench harness and the Tcl measurement scripts |
+| `tb/` | ngspice benches, the bench harness, the Tcl measurement scripts and the counter's logic bench |
 | `rtl/` | the test counter and its d_cosim wrapper |
+| `model/` | the real-number model, its fit bench, the fitted parameters of each corner and the long model records |
+| `flow/` | the counter's OpenROAD flow script, its configuration and SDC, and the readers of its reports |
 | `signoff/` | the configurations of the macro, the drawn core and the crossings, the specification's limits and the pending list |
-| `tests/` | unit tests of the measurement scripts and the finger merge, the counter's Icarus test and its d_cosim test, and the planted faults |
-| `doc/` | design review table and design notes |
+| `tests/` | unit tests of the measurement, fit and report scripts and the finger merge, the counter's d_cosim test, and the planted faults |
+| `doc/` | datasheet and its plot script, design review table and design notes |
