@@ -8,7 +8,7 @@ COSIM := $(BUILD)/rtl/duftank_counter_cosim.vvp
 BENCHES := tune wake rewake pnoise whole noosc pd power hd2 buffer divider detector control model logic flow
 
 .PHONY: all rtl layout layout-png datasheet-plots extract flow crossings FORCE whole unit logic-test cosim-test \
-	signoff signoff-macro \
+	signoff signoff-macro release \
 	signoff-core test cpu timestep pending clean
 
 all: whole
@@ -82,10 +82,14 @@ signoff: rtl extract flow
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-macro signoff-core
 
 signoff-macro:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 signoff-core:
-	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG) $(SIGNOFF_FLAGS)
+
+# Run both configurations with the release bars, which also plant the release-only faults
+release: rtl extract flow
+	$(MAKE) --no-print-directory -j2 --output-sync=target SIGNOFF_FLAGS=--release signoff-macro signoff-core
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -120,44 +120,6 @@ proc fit::pwl_text {points} {
 
 # Frequency
 
-# Give the effective step of the time points between t0 and t1
-# Trapezoidal integration loses (w h)^3 / 12 of phase a step, so uneven steps act as
-# one step h with h^2 = sum(h^3) / sum(h).
-proc fit::effective_step {times t0 t1} {
-    set sum 0.0
-    set cubes 0.0
-    set count 0
-    set previous ""
-    foreach t $times {
-        if {$previous ne "" && $previous >= $t0 && $t <= $t1} {
-            set h [expr {$t - $previous}]
-            if {$h <= 0} {
-                fail "time does not increase at $t"
-            }
-            set sum [expr {$sum + $h}]
-            set cubes [expr {$cubes + $h * $h * $h}]
-            incr count
-        }
-        set previous $t
-    }
-    if {$count < 10} {
-        fail "$count time steps between $t0 and $t1, need 10"
-    }
-    return [expr {sqrt($cubes / $sum)}]
-}
-
-# Remove the trapezoidal bias, (w h)^2 / 12, from a frequency measured at step h
-proc fit::corrected {frequency step} {
-    variable pi
-    measure::need_positive frequency $frequency
-    measure::need_positive step $step
-    set wh [expr {2.0 * $pi * $frequency * $step}]
-    if {$wh > 0.5} {
-        fail [format "w h is %.3g, too coarse for the correction" $wh]
-    }
-    return [expr {$frequency / (1.0 - $wh * $wh / 12.0)}]
-}
-
 # Keep the samples from t0 to t1
 proc fit::slice {times values t0 t1} {
     set first [lsearch -sorted -real -bisect $times $t0]
@@ -173,7 +135,7 @@ proc fit::window_figures {times vdiff t0 t1} {
     measure::need_interval $times $t0 $t1
     lassign [slice $times $vdiff $t0 $t1] times vdiff
     set raw [vco::mean_frequency $times $vdiff $t0 $t1]
-    set step [effective_step $times $t0 $t1]
+    set step [vco::effective_step $times $t0 $t1]
     set amplitudes {}
     foreach cycle [measure::cycle_amplitude $times $vdiff] {
         lassign $cycle t amplitude
@@ -185,7 +147,7 @@ proc fit::window_figures {times vdiff t0 t1} {
         fail "[llength $amplitudes] carrier cycles between $t0 and $t1, need 2"
     }
     set amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
-    return [dict create raw $raw frequency [corrected $raw $step] amplitude $amplitude step $step]
+    return [dict create raw $raw frequency [vco::trapezoid_corrected $raw $step] amplitude $amplitude step $step]
 }
 
 # Wake-up

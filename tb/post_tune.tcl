@@ -6,9 +6,14 @@ set folder [vco::environment SIGNOFF_DIR]
 set band_low 2400.0
 set band_high 2483.5
 set csv [open [file join $folder tune.csv] w]
+set raw_csv [open [file join $folder tune_raw.csv] w]
 puts $csv "code,vtune_v,frequency_mhz"
+puts $raw_csv "code,vtune_v,frequency_mhz"
 
 # Measure the last 12 ns of each plateau, after the varactor gates have settled
+# The run's step is coarse enough for trapezoidal integration to pull the carrier down by
+# about 0.2 %, so each plateau's frequency is corrected with the effective step of its own
+# window. tune_raw.csv keeps the raw figures for make timestep, which corrects them itself.
 foreach code {0 1 2 3} {
     puts "post_tune: reading $folder/tune$code"
     set data [measure::read_wrdata [file join $folder tune$code]]
@@ -20,14 +25,18 @@ foreach code {0 1 2 3} {
     set curve {}
     foreach step $steps {
         lassign $step start end level
-        set f [expr {[vco::mean_frequency $times [dict get $data vdiff] \
-            [expr {$end - 12.5e-9}] [expr {$end - 0.5e-9}]] / 1e6}]
+        set t0 [expr {$end - 12.5e-9}]
+        set t1 [expr {$end - 0.5e-9}]
+        set raw [vco::mean_frequency $times [dict get $data vdiff] $t0 $t1]
+        set f [expr {[vco::trapezoid_corrected $raw [vco::effective_step $times $t0 $t1]] / 1e6}]
         lappend curve $level $f
         puts $csv [format "%d,%.2f,%.3f" $code $level $f]
+        puts $raw_csv [format "%d,%.2f,%.3f" $code $level [expr {$raw / 1e6}]]
     }
     set curves($code) $curve
 }
 close $csv
+close $raw_csv
 
 # Range, monotonic fall and peak Kvco of each code
 set rising 0

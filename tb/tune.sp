@@ -15,9 +15,12 @@ vband1 band1_source 0 {band1*vdd}
 * Each plateau is exactly one ref period because the detector's comparator, clocked by ref,
 * pulls the carrier by a few tenths of a megahertz. The last 12 ns of every plateau then sit at
 * the same ref phase, so that ripple cannot make a flat part of the curve read as rising.
-vvtune vtune_source 0 pwl(
-+ 0 0.2 106.25n 0.2 107.25n 0.4 137.5n 0.4 138.5n 0.6 168.75n 0.6 169.75n 0.8 200n 0.8
-+ 201n 1.0 231.25n 1.0 232.25n 1.2 262.5n 1.2 263.5n 1.4 293.75n 1.4 294.75n 1.6 325n 1.6)
+* A B source sets no breakpoints at the corners, where a PWL source stopped the 9.7 ps
+* run with "Timestep too small".
+bvtune vtune_source 0 v = pwl(time,
++ 0, 0.2, 106.25n, 0.2, 107.25n, 0.4, 137.5n, 0.4, 138.5n, 0.6, 168.75n, 0.6, 169.75n, 0.8,
++ 200n, 0.8, 201n, 1.0, 231.25n, 1.0, 232.25n, 1.2, 262.5n, 1.2, 263.5n, 1.4, 293.75n, 1.4,
++ 294.75n, 1.6, 325n, 1.6)
 
 * bias current drawn from the pin, started with en
 ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
@@ -35,7 +38,9 @@ while code < 4
   save v(tank_p) v(tank_n) v(vtune_source) v(vtune) v(xdut.vwell)
   + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.bank0) v(xdut.bank1)
   + v(xdut.xcore.bit0_p) v(xdut.xcore.bit0_n) v(xdut.xcore.bit1_p) v(xdut.xcore.bit1_n)
-  tran 5p 325n 0 5p
+  * 9.7 ps halves the CPU time of 5 ps. The post script removes the trapezoidal bias,
+  * about 0.2 % at this step, from every plateau.
+  tran 1p 325n 0 9.7p
 
   * record the carrier for the post script
   let vdiff = v(tank_p) - v(tank_n)

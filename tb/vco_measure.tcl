@@ -75,6 +75,53 @@ proc vco::mean_frequency {times values t0 t1 {level 0.0}} {
     return [expr {($count - 1) / ([lindex $rises end] - [lindex $rises 0])}]
 }
 
+# Give the effective step of the time points between t0 and t1
+# Trapezoidal integration loses (w h)^3 / 12 of phase a step, so uneven steps act as one
+# step h with h^2 = sum(h^3) / sum(h).
+proc vco::effective_step {times t0 t1} {
+    set sum 0.0
+    set cubes 0.0
+    set count 0
+    set previous ""
+    foreach t $times {
+        if {![measure::is_number $t]} {
+            error "vco::effective_step: time '$t' is not a number"
+        }
+        if {$previous ne ""} {
+            if {$t <= $previous} {
+                error "vco::effective_step: time does not increase at $t"
+            }
+            if {$previous >= $t0 && $t <= $t1} {
+                set h [expr {$t - $previous}]
+                set sum [expr {$sum + $h}]
+                set cubes [expr {$cubes + $h * $h * $h}]
+                incr count
+            }
+        }
+        set previous $t
+    }
+    if {$count < 10} {
+        error "vco::effective_step: $count time steps between $t0 and $t1, need 10"
+    }
+    return [expr {sqrt($cubes / $sum)}]
+}
+
+# Remove the trapezoidal bias, (w h)^2 / 12, from a frequency in Hz measured at step h
+proc vco::trapezoid_corrected {frequency step} {
+    if {![measure::is_number $frequency] || $frequency <= 0} {
+        error "vco::trapezoid_corrected: frequency '$frequency' is not a positive number"
+    }
+    if {![measure::is_number $step] || $step <= 0} {
+        error "vco::trapezoid_corrected: step '$step' is not a positive number"
+    }
+    set wh [expr {2.0 * acos(-1.0) * $frequency * $step}]
+    if {$wh > 0.5} {
+        error [format "vco::trapezoid_corrected: w h is %.3g at %s Hz and a %s s step, too coarse for the correction" \
+            $wh $frequency $step]
+    }
+    return [expr {$frequency / (1.0 - $wh * $wh / 12.0)}]
+}
+
 # Settling of frequency (0.1 %) and amplitude (10 %) after t_ref, finals over the last span
 proc vco::settling {times vdiff t_ref final_span} {
     set t_end [lindex $times end]

@@ -115,11 +115,11 @@ test schedule-4 {odd sequence fails} -body {
     fit::schedule 0.9 70e-9 {0.2 fit 0.5} 10e-9 0.5e-9
 } -returnCodes error -match glob -result {*not pairs*}
 
-# effective_step and corrected
+# effective step and trapezoidal correction
 
 test effective_step-1 {uniform 8 ps} -body {
     lassign [sine 1.0 2.44e9 8e-12 0.0 10e-9] times values
-    near [fit::effective_step $times 1e-9 9e-9] 8e-12 1e-18
+    near [vco::effective_step $times 1e-9 9e-9] 8e-12 1e-18
 } -result 1
 
 test effective_step-2 {half the steps at 4 ps, half at 12 ps} -body {
@@ -127,30 +127,30 @@ test effective_step-2 {half the steps at 4 ps, half at 12 ps} -body {
     for {set i 0} {$i < 100} {incr i} {
         lappend times [expr {[lindex $times end] + ($i % 2 ? 12e-12 : 4e-12)}]
     }
-    near [fit::effective_step $times 0.0 1e-6] [expr {sqrt((4.0**3 + 12.0**3) / 16.0) * 1e-12}] 1e-18
+    near [vco::effective_step $times 0.0 1e-6] [expr {sqrt((4.0**3 + 12.0**3) / 16.0) * 1e-12}] 1e-18
 } -result 1
 
 test effective_step-3 {too few steps in the window} -body {
-    fit::effective_step {0 1e-12 2e-12 3e-12} 0 3e-12
+    vco::effective_step {0 1e-12 2e-12 3e-12} 0 3e-12
 } -returnCodes error -match glob -result {*3 time steps*need 10*}
 
 test corrected-1 {2.44 GHz at 5 ps rises by 0.049 %} -body {
-    set f [fit::corrected 2.44e9 5e-12]
+    set f [vco::trapezoid_corrected 2.44e9 5e-12]
     near [expr {($f / 2.44e9 - 1.0) * 100.0}] 0.04896 0.00005
 } -result 1
 
 test corrected-2 {the bias grows as the square of the step} -body {
-    set fine [expr {[fit::corrected 2.44e9 4e-12] / 2.44e9 - 1.0}]
-    set coarse [expr {[fit::corrected 2.44e9 8e-12] / 2.44e9 - 1.0}]
+    set fine [expr {[vco::trapezoid_corrected 2.44e9 4e-12] / 2.44e9 - 1.0}]
+    set coarse [expr {[vco::trapezoid_corrected 2.44e9 8e-12] / 2.44e9 - 1.0}]
     near [expr {$coarse / $fine}] 4.0 0.01
 } -result 1
 
 test corrected-3 {a step too coarse for the correction fails} -body {
-    fit::corrected 2.44e9 50e-12
+    vco::trapezoid_corrected 2.44e9 50e-12
 } -returnCodes error -match glob -result {*too coarse*}
 
 test corrected-4 {garbled frequency fails} -body {
-    fit::corrected 2.44GHz 5e-12
+    vco::trapezoid_corrected 2.44GHz 5e-12
 } -returnCodes error -match glob -result {*frequency*}
 
 # window_figures
@@ -159,7 +159,7 @@ test window_figures-1 {frequency, differential peak and step of a sine} -body {
     lassign [sine 0.55 2.4e9 5e-12 0.0 20e-9] times values
     set figures [fit::window_figures $times $values 5e-9 15e-9]
     list [relative [dict get $figures raw] 2.4e9 2e-5] \
-        [relative [dict get $figures frequency] [fit::corrected [dict get $figures raw] 5e-12] 1e-12] \
+        [relative [dict get $figures frequency] [vco::trapezoid_corrected [dict get $figures raw] 5e-12] 1e-12] \
         [near [dict get $figures amplitude] 0.55 0.002] [near [dict get $figures step] 5e-12 1e-18]
 } -result {1 1 1 1}
 

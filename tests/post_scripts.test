@@ -505,9 +505,21 @@ test post_rewake-7 {file cut short after the last edge} -body {
 
 # post_tune
 
+# Give the frequency that trapezoidal integration at step h would show for a true one,
+# so that the post script's correction must give the true frequency back
+proc trapezoid_biased {frequency step} {
+    set shown $frequency
+    for {set i 0} {$i < 20} {incr i} {
+        set wh [expr {2.0 * $::pi * $shown * $step}]
+        set shown [expr {$frequency * (1.0 - $wh * $wh / 12.0)}]
+    }
+    return $shown
+}
+
 # Eight Vtune plateaus from 0.2 V to 1.6 V in steps of 0.2 V: the first to
 # 45 ns, then 1 ns ramps and plateaus that end every 31.25 ns, to 263.75 ns, on
-# a 25 ps grid. The carrier frequency follows the same corners.
+# a 25 ps grid. The carrier frequency follows the same corners, as a run at a 25 ps
+# step would show it.
 proc write_tune {folder table log} {
     set times [grid 25e-12 263.75e-9]
     for {set code 0} {$code < 4} {incr code} {
@@ -515,7 +527,7 @@ proc write_tune {folder table log} {
         set frequency_corners {}
         for {set k 0} {$k < 8} {incr k} {
             set level [expr {0.2 + 0.2 * $k}]
-            set f [expr {[lindex $table $code $k] * 1e6}]
+            set f [trapezoid_biased [expr {[lindex $table $code $k] * 1e6}] 25e-12]
             set start [expr {$k == 0 ? 0.0 : (46 + 31.25 * ($k - 1)) * 1e-9}]
             set end [expr {(45 + 31.25 * $k) * 1e-9}]
             lappend vtune_corners $start $level $end $level
@@ -637,6 +649,14 @@ test post_tune-3 {curve written for plotting} -body {
     list [llength $lines] [lindex $lines 0] [lrange $first 0 1] [near [lindex $first 2] 2600 0.1] \
         [lrange $last 0 1] [near [lindex $last 2] 2303 0.1]
 } -result {33 code,vtune_v,frequency_mhz {0 0.20} 1 {3 1.60} 1}
+
+test post_tune-3b {raw curve kept for the time-step check, before the correction} -body {
+    set lines [split [string trim [read_text [file join $tune_a tune_raw.csv]]] \n]
+    set first [split [lindex $lines 1] ,]
+    list [llength $lines] [lindex $lines 0] \
+        [near [lindex $first 2] [expr {[trapezoid_biased 2600e6 25e-12] / 1e6}] 0.1] \
+        [expr {[lindex $first 2] < 2600 - 30}]
+} -result {33 code,vtune_v,frequency_mhz 1 1}
 
 test post_tune-4 {missing file} -body {
     set folder [new_folder tune_no_code2]

@@ -7,7 +7,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tb vco_measure.tcl]
 
 namespace eval timestep {
-    variable pi [expr {acos(-1.0)}]
     variable frequency_limit 0.01
     # The wake-up time is read from a frequency taken cycle by cycle over four carrier
     # periods, so it cannot be resolved much finer than a period (0.41 ns). 1 % of the
@@ -56,50 +55,10 @@ proc timestep::spice_number {text} {
 
 # Remove the trapezoidal bias from a frequency in MHz measured at a step in seconds
 proc timestep::corrected {frequency step} {
-    variable pi
     if {![measure::is_number $frequency] || $frequency <= 0} {
         error "timestep: frequency '$frequency' is not a positive number"
     }
-    if {![measure::is_number $step] || $step <= 0} {
-        error "timestep: step '$step' is not a positive number"
-    }
-    set wh [expr {2.0 * $pi * $frequency * 1e6 * $step}]
-    if {$wh > 0.5} {
-        error [format "timestep: w h is %.3g at %s MHz and a %s s step, too coarse for the correction" \
-            $wh $frequency $step]
-    }
-    return [expr {$frequency / (1.0 - $wh * $wh / 12.0)}]
-}
-
-# Give the effective step of the time points between t0 and t1
-# Trapezoidal integration loses (w h)^3 / 12 of phase a step, so uneven steps act as one
-# step h with h^2 = sum(h^3) / sum(h).
-proc timestep::effective_step {times t0 t1} {
-    set sum 0.0
-    set cubes 0.0
-    set count 0
-    set previous ""
-    foreach t $times {
-        if {![measure::is_number $t]} {
-            error "timestep: time '$t' is not a number"
-        }
-        if {$previous ne ""} {
-            if {$t <= $previous} {
-                error "timestep: time does not increase at $t"
-            }
-            if {$previous >= $t0 && $t <= $t1} {
-                set h [expr {$t - $previous}]
-                set sum [expr {$sum + $h}]
-                set cubes [expr {$cubes + $h * $h * $h}]
-                incr count
-            }
-        }
-        set previous $t
-    }
-    if {$count < 10} {
-        error "timestep: $count time steps between $t0 and $t1, need 10"
-    }
-    return [expr {sqrt($cubes / $sum)}]
+    return [expr {[vco::trapezoid_corrected [expr {$frequency * 1e6}] $step] / 1e6}]
 }
 
 proc timestep::within {value limit} {
@@ -108,7 +67,7 @@ proc timestep::within {value limit} {
 
 # Tune runs
 
-# Read a tune.csv into a list of {code vtune frequency} rows
+# Read a tune_raw.csv into a list of {code vtune frequency} rows
 proc timestep::read_tune {path} {
     set lines {}
     foreach line [split [read_text $path] \n] {
@@ -159,7 +118,7 @@ proc timestep::plateau_steps {path} {
     set result {}
     foreach plateau [vco::plateaus $times [dict get $data vtune_step] 25e-9] {
         lassign $plateau start end level
-        lappend result $level [effective_step $times [expr {$end - 12.5e-9}] [expr {$end - 0.5e-9}]]
+        lappend result $level [vco::effective_step $times [expr {$end - 12.5e-9}] [expr {$end - 0.5e-9}]]
     }
     if {[llength $result] == 0} {
         error "timestep: $path has no Vtune plateau of 25 ns"
@@ -171,7 +130,7 @@ proc timestep::plateau_steps {path} {
 proc timestep::tune_run {folder} {
     set steps [dict create]
     set rows {}
-    foreach row [read_tune [file join $folder tune.csv]] {
+    foreach row [read_tune [file join $folder tune_raw.csv]] {
         lassign $row code vtune frequency
         if {![dict exists $steps $code]} {
             dict set steps $code [plateau_steps [file join $folder tune$code]]
@@ -259,7 +218,7 @@ proc timestep::wake_run {folder} {
     set data [measure::read_wrdata [file join $folder wake.txt]]
     set times [dict get $data time]
     set end [lindex $times end]
-    dict set result step [effective_step $times [expr {$end - 100e-9}] $end]
+    dict set result step [vco::effective_step $times [expr {$end - 100e-9}] $end]
     return $result
 }
 

@@ -72,7 +72,7 @@ proc tune_case {name step {factor 1.0} {middle_step ""}} {
         write_axis [file join $folder tune$code] {time vtune_step} \
             [list 30e-9 $step 30e-9 $middle_step 30e-9 $step] vtune_at
     }
-    timestep::write_text [file join $folder tune.csv] $csv
+    timestep::write_text [file join $folder tune_raw.csv] $csv
     return $folder
 }
 
@@ -133,7 +133,7 @@ test step-1 {uniform axis} -body {
     for {set i 0} {$i <= 100} {incr i} {
         lappend times [expr {$i * 5e-12}]
     }
-    near [timestep::effective_step $times 0.0 5e-10] 5e-12 1e-18
+    near [vco::effective_step $times 0.0 5e-10] 5e-12 1e-18
 } -result 1
 
 test step-2 {equal times at 5 and 2.5 ps weigh as h^3} -body {
@@ -145,7 +145,7 @@ test step-2 {equal times at 5 and 2.5 ps weigh as h^3} -body {
         lappend times [expr {25e-12 + $i * 2.5e-12}]
     }
     # sqrt((5 x 125 + 10 x 15.625) / 50) ps
-    near [timestep::effective_step $times 0.0 50e-12] 3.9528e-12 0.0001e-12
+    near [vco::effective_step $times 0.0 50e-12] 3.9528e-12 0.0001e-12
 } -result 1
 
 test step-3 {only the steps inside the window count} -body {
@@ -156,19 +156,19 @@ test step-3 {only the steps inside the window count} -body {
     for {set i 1} {$i <= 20} {incr i} {
         lappend times [expr {50e-12 + $i * 5e-12}]
     }
-    near [timestep::effective_step $times 50e-12 150e-12] 5e-12 1e-18
+    near [vco::effective_step $times 50e-12 150e-12] 5e-12 1e-18
 } -result 1
 
 test step-4 {time that falls} -body {
-    timestep::effective_step {0.0 1e-12 3e-12 2e-12 4e-12} 0.0 4e-12
+    vco::effective_step {0.0 1e-12 3e-12 2e-12 4e-12} 0.0 4e-12
 } -returnCodes error -match glob -result {*does not increase*}
 
 test step-5 {too few steps in the window} -body {
-    timestep::effective_step {0.0 1e-12 2e-12 3e-12} 0.0 3e-12
+    vco::effective_step {0.0 1e-12 2e-12 3e-12} 0.0 3e-12
 } -returnCodes error -match glob -result {*need 10*}
 
 test step-6 {garbled time} -body {
-    timestep::effective_step {0.0 1e-12 2e-I2 3e-12} 0.0 3e-12
+    vco::effective_step {0.0 1e-12 2e-I2 3e-12} 0.0 3e-12
 } -returnCodes error -match glob -result {*not a number*}
 
 # Tune runs
@@ -235,23 +235,23 @@ test tune-11 {missing wrdata file of one code} -body {
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*no file*tune1*}
 
-test tune-12 {Vtune in tune.csv with no plateau} -body {
+test tune-12 {Vtune in tune_raw.csv with no plateau} -body {
     set folder [tune_case stray_vtune 5e-12]
-    set path [file join $folder tune.csv]
+    set path [file join $folder tune_raw.csv]
     timestep::write_text $path [string map {0,0.60, 0,0.80,} [timestep::read_text $path]]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*no plateau at Vtune 0.80*}
 
 test tune-13 {garbled frequency} -body {
     set folder [tune_case garbled_csv 5e-12]
-    set path [file join $folder tune.csv]
+    set path [file join $folder tune_raw.csv]
     timestep::write_text $path [regsub {1,0.60,[0-9.]+} [timestep::read_text $path] {1,0.60,2430,5}]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*fields*}
 
 test tune-14 {frequency that is not a number} -body {
     set folder [tune_case nan_csv 5e-12]
-    set path [file join $folder tune.csv]
+    set path [file join $folder tune_raw.csv]
     timestep::write_text $path [regsub {1,0.60,[0-9.]+} [timestep::read_text $path] {1,0.60,nan}]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*not a positive number*}
@@ -264,9 +264,9 @@ test tune-16 {wrong header} -body {
     timestep::read_tune [makeFile "code,vtune,f\n0,0.20,2500.000\n" wrong_header.csv]
 } -returnCodes error -match glob -result {*header*}
 
-test tune-17 {missing tune.csv} -body {
+test tune-17 {missing tune_raw.csv} -body {
     timestep::tune_run [new_folder no_csv]
-} -returnCodes error -match glob -result {*no file*tune.csv*}
+} -returnCodes error -match glob -result {*no file*tune_raw.csv*}
 
 test tune-18 {wrdata file without the Vtune column} -body {
     set folder [tune_case no_vtune 5e-12]

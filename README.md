@@ -102,6 +102,7 @@ datasheet-plots` also needs gnuplot.
 | `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
 | `make flow` | takes the counter through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) into `build/flow`, and writes its supply currents from OpenSTA for the pd and power benches and a transistor netlist of the routed counter |
 | `make test` | runs the unit tests and the d_cosim test of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, printing each one's output whole when it ends |
+| `make release` | runs both configurations with `signoff run --release`, the release bars, which also plant the bank fault that `make test` leaves out for its CPU budget |
 | `make logic-test` | runs the counter's logic bench around the real-number model in Icarus alone, failing on any failed case or unknown output |
 | `make cpu` | records the CPU time of every bench at typical, one target a bench (`make -j6 cpu` runs them side by side) |
 | `make model-fit` | runs the model bench at tt, ss_cold and ff_hot into `build/model-CORNER` |
@@ -116,10 +117,13 @@ datasheet-plots` also needs gnuplot.
 `signoff` is the sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
 stands on the pending list, `signoff/pending`, which CI prints, so an open run
-is not a sign-off. The rows that are not met yet, and the parts that are not
-built yet (the real-number model, the logic flow, the drawn and extracted
-core, the planted faults and the crossing runs), are listed there with their
-best figure and corner.
+is not a sign-off. The rows that are not met yet are listed there with their
+best figure and corner, with the budgets of the plan that are missed and the
+faults found in the design but not mended yet.
+
+The user's document is the datasheet, `doc/datasheet.rst`: pins, operating
+conditions, the enable sequence, the test-mode frame, the results and the
+main curves.
 
 ## Layout of the repository
 
