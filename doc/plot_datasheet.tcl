@@ -10,34 +10,6 @@ namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
 }
 
-# Read named figures, "name = value", from a bench's log
-proc datasheet::figures {path names} {
-    if {![file readable $path]} {
-        error "datasheet::figures: $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "datasheet::figures: $path has no figure $name"
-        }
-        set value [dict get $found $name]
-        if {![measure::is_number $value]} {
-            error "datasheet::figures: $name in $path is not a number: $value"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # Read a row's value at one corner from signoff's values.csv
 proc datasheet::row_value {path row corner} {
     if {![file readable $path]} {
@@ -140,7 +112,7 @@ proc datasheet::wakeup {runs output work} {
         }
     }
     set folder [run_folder $runs wake $worst]
-    set figures [figures [file join $folder post.log] {settle_ns carrier_mhz}]
+    set figures [vco::figures_in [file join $folder post.log] {settle_ns carrier_mhz}]
     puts "plot: reading $folder/wake.txt, wake-up [dict get $figures settle_ns] ns at $worst"
     set data [measure::read_wrdata [file join $folder wake.txt]]
     set times [dict get $data time]
@@ -197,7 +169,7 @@ proc datasheet::phase_noise {runs output work} {
     foreach corner $corners {
         set log [file join [run_folder $runs pnoise $corner] post.log]
         puts "plot: reading $log"
-        set terms($corner) [figures $log $names]
+        set terms($corner) [vco::figures_in $log $names]
     }
     set labels {leeson_dbc Leeson fm_varactor_dbc "varactor gates" fm_vgate_dbc vgate \
         fm_well_dbc "varactor well" fm_tail_dbc tail pn_1mhz_dbc total}

@@ -1,5 +1,7 @@
 # Flow figures of the routed counter
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb measure.tcl]
+
 namespace eval flowfig {
     variable corners {slow fast}
     variable stage reports/sky130hd/duftank_counter/base
@@ -8,16 +10,6 @@ namespace eval flowfig {
 
 proc flowfig::fail {message} {
     return -code error -errorcode FLOWFIG "flow_figures: $message"
-}
-
-proc flowfig::read_file {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Split an ORFS report into its sections by their titles
@@ -138,9 +130,9 @@ proc flowfig::route_violations {log drc} {
 proc flowfig::figures {work} {
     variable stage
     variable log_stage
-    set report [read_file [file join $work $stage 6_finish.rpt]]
-    set log [read_file [file join $work $log_stage 5_2_route.log]]
-    set drc [read_file [file join $work $stage 5_route_drc.rpt]]
+    set report [measure::read_text [file join $work $stage 6_finish.rpt]]
+    set log [measure::read_text [file join $work $log_stage 5_2_route.log]]
+    set drc [measure::read_text [file join $work $stage 5_route_drc.rpt]]
     return [list \
         setup_slack_ns [setup_slack $report] \
         hold_slack_ns [hold_slack $report] \

@@ -1,5 +1,7 @@
 # Routed counter to SPICE
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb measure.tcl]
+
 namespace eval netspice {
     variable subckt duftank_counter_routed
     variable ports {ref_clk clk_div rst_n flag sout}
@@ -8,16 +10,6 @@ namespace eval netspice {
 
 proc netspice::fail {message} {
     return -code error -errorcode NETSPICE "netlist_to_spice: $message"
-}
-
-proc netspice::read_file {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Escaped Verilog and SPEF names lose their escapes; the rest of a name is kept
@@ -239,8 +231,8 @@ proc netspice::convert {verilog cells caps} {
 }
 
 proc netspice::write_file {verilog_path cells_path spef_path target} {
-    set result [convert [read_file $verilog_path] \
-        [cell_ports [read_file $cells_path]] [spef_caps [read_file $spef_path]]]
+    set result [convert [measure::read_text $verilog_path] \
+        [cell_ports [measure::read_text $cells_path]] [spef_caps [measure::read_text $spef_path]]]
     set channel [open $target w]
     puts $channel "* Routed duftank_counter, written by flow/netlist_to_spice.tcl from $verilog_path"
     puts $channel "* and $spef_path"

@@ -1,19 +1,11 @@
 # Counter power as supply currents
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb measure.tcl]
+
 namespace eval powerspice {}
 
 proc powerspice::fail {message} {
     return -code error -errorcode POWERSPICE "power_spice: $message"
-}
-
-proc powerspice::read_file {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Internal, switching, leakage and total power of the Total row of report_power, in watts
@@ -66,8 +58,8 @@ proc powerspice::netlist {currents} {
 }
 
 proc powerspice::write_file {typical_path typical_volts leakage_path leakage_volts target} {
-    set currents [currents [read_file $typical_path] $typical_volts \
-        [read_file $leakage_path] $leakage_volts]
+    set currents [currents [measure::read_text $typical_path] $typical_volts \
+        [measure::read_text $leakage_path] $leakage_volts]
     set channel [open $target w]
     puts $channel "* Counter supply currents, written by flow/power_spice.tcl from OpenSTA's report_power"
     puts $channel "* in $typical_path ($typical_volts V) and $leakage_path ($leakage_volts V)"

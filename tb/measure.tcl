@@ -13,6 +13,17 @@ namespace eval measure {
     variable public [namespace export]
 }
 
+# Read a whole text file
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Input checks
 
 # Raise an error named after the outermost measure proc in the call

@@ -227,33 +227,37 @@ proc vco::steady_error {times values target t0 t1} {
     return [expr {[measure::mean_between $times $values $t0 $t1] - $target}]
 }
 
-# Read the figures that a deck echoed into run.log, each of the names given
-proc vco::logged {folder names} {
-    set path [file join $folder run.log]
+# Read named figures, printed as "name = value", from a log
+proc vco::figures_in {path names} {
     if {![file isfile $path]} {
-        error "vco::logged: no file $path"
+        error "vco::figures_in: no file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set values [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_0-9]+) = (\S+)\s*$} $line -> name value]} {
             dict set values $name $value
         }
     }
     set result [dict create]
     foreach name $names {
         if {![dict exists $values $name]} {
-            error "vco::logged: the deck did not report $name"
+            error "vco::figures_in: $path did not report $name"
         }
         set value [dict get $values $name]
         if {![measure::is_number $value]} {
-            error "vco::logged: $name is not a number: $value"
+            error "vco::figures_in: $name is not a number: $value, in $path"
         }
         dict set result $name $value
     }
     return $result
+}
+
+# Read named figures from a run folder's deck log
+proc vco::logged {folder names} {
+    return [figures_in [file join $folder run.log] $names]
 }
 
 # Judge every slow node against its DC target over whole carrier periods in the last

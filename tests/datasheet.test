@@ -21,20 +21,20 @@ proc write_case {name text} {
 }
 
 test figures-known "reads the named figures and no others" -body {
-    datasheet::figures [file join $cases pnoise_post.log] {fm_varactor_dbc leeson_dbc}
+    vco::figures_in [file join $cases pnoise_post.log] {fm_varactor_dbc leeson_dbc}
 } -result {fm_varactor_dbc -117.9 leeson_dbc -124.1}
 
 test figures-missing-name "a figure that the log lacks fails" -body {
-    datasheet::figures [file join $cases pnoise_post.log] {fm_tail_dbc}
-} -returnCodes error -match glob -result {*has no figure fm_tail_dbc}
+    vco::figures_in [file join $cases pnoise_post.log] {fm_tail_dbc}
+} -returnCodes error -match glob -result {*did not report fm_tail_dbc}
 
 test figures-garbled "a figure that is not a number fails" -body {
-    datasheet::figures [write_case garbled.log "leeson_dbc = -12x4\n"] {leeson_dbc}
+    vco::figures_in [write_case garbled.log "leeson_dbc = -12x4\n"] {leeson_dbc}
 } -returnCodes error -match glob -result {*is not a number*}
 
 test figures-missing-file "a missing log fails" -body {
-    datasheet::figures [file join $scratch none.log] {leeson_dbc}
-} -returnCodes error -match glob -result {*is missing}
+    vco::figures_in [file join $scratch none.log] {leeson_dbc}
+} -returnCodes error -match glob -result {*no file*}
 
 test row-value-corner "reads the row at the asked corner" -body {
     list [datasheet::row_value [file join $cases values.csv] wakeup ff_hot] \

@@ -12,9 +12,9 @@ set scratch [file join $root build tests flow_figures_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-set report [flowfig::read_file [file join $cases finish.rpt]]
-set log [flowfig::read_file [file join $cases route.log]]
-set drc [flowfig::read_file [file join $cases route_drc.rpt]]
+set report [measure::read_text [file join $cases finish.rpt]]
+set log [measure::read_text [file join $cases route.log]]
+set drc [measure::read_text [file join $cases route_drc.rpt]]
 
 # Exchange two strings, so the worst path moves to the other place
 proc exchange {text first second} {

@@ -12,9 +12,9 @@ set scratch [file join $root build tests netlist_to_spice_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-set verilog [netspice::read_file [file join $cases counter.v]]
-set cells [netspice::cell_ports [netspice::read_file [file join $cases cells.spice]]]
-set spef [netspice::read_file [file join $cases counter.spef]]
+set verilog [measure::read_text [file join $cases counter.v]]
+set cells [netspice::cell_ports [measure::read_text [file join $cases cells.spice]]]
+set spef [measure::read_text [file join $cases counter.spef]]
 set caps [netspice::spef_caps $spef]
 
 proc spice_lines {result pattern} {
@@ -83,7 +83,7 @@ test spice-14 {written file and a missing SPEF} -body {
     set target [file join $scratch counter.spice]
     set result [netspice::write_file [file join $cases counter.v] [file join $cases cells.spice] \
         [file join $cases counter.spef] $target]
-    set text [netspice::read_file $target]
+    set text [measure::read_text $target]
     list [string match "* Routed duftank_counter, written by flow/netlist_to_spice.tcl*" $text] \
         [catch {netspice::write_file [file join $cases counter.v] [file join $cases cells.spice] \
             [file join $scratch none.spef] $target} message] [string match "*no file*none.spef*" $message]

@@ -12,8 +12,8 @@ set scratch [file join $root build tests power_spice_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-set typical [powerspice::read_file [file join $cases power_typical.rpt]]
-set leakage [powerspice::read_file [file join $cases power_leakage.rpt]]
+set typical [measure::read_text [file join $cases power_typical.rpt]]
+set leakage [measure::read_text [file join $cases power_leakage.rpt]]
 
 proc rounded {currents} {
     set result {}
@@ -75,7 +75,7 @@ test power-11 {written file and a missing report} -body {
     set target [file join $scratch power.spice]
     powerspice::write_file [file join $cases power_typical.rpt] 1.8 \
         [file join $cases power_leakage.rpt] 1.95 $target
-    set text [powerspice::read_file $target]
+    set text [measure::read_text $target]
     list [string match "* Counter supply currents, written by flow/power_spice.tcl*" $text] \
         [regexp -line {^icounter vdd vss dc 1e-06$} $text] \
         [catch {powerspice::write_file [file join $scratch none.rpt] 1.8 \

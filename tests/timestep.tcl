@@ -20,16 +20,6 @@ namespace eval timestep {
     variable environment {SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27}
 }
 
-proc timestep::read_text {path} {
-    if {![file isfile $path]} {
-        error "timestep: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc timestep::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -70,7 +60,7 @@ proc timestep::within {value limit} {
 # Read a tune_raw.csv into a list of {code vtune frequency} rows
 proc timestep::read_tune {path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[string trim $line] ne ""} {
             lappend lines [string trim $line]
         }
@@ -189,32 +179,10 @@ proc timestep::compare_tune {reference fine} {
 
 # Wake runs
 
-# Read the figures that a post script printed as "name = value"
-proc timestep::figures {path names} {
-    set values [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set values $name $value
-        }
-    }
-    set result [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "timestep: $path does not report $name"
-        }
-        set value [dict get $values $name]
-        if {![measure::is_number $value]} {
-            error "timestep: $name in $path is not a number: $value"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # Read a wake run folder: wake-up time, settled carrier, and the effective step over the
 # last 100 ns, where the wake post script takes its final frequency
 proc timestep::wake_run {folder} {
-    set result [figures [file join $folder post.log] {settle_ns carrier_mhz}]
+    set result [vco::figures_in [file join $folder post.log] {settle_ns carrier_mhz}]
     set data [measure::read_wrdata [file join $folder wake.txt]]
     set times [dict get $data time]
     set end [lindex $times end]
@@ -301,7 +269,7 @@ proc timestep::set_reltol {text value} {
 
 # Write a copy of a prepared run folder, its deck at the given step and reltol
 proc timestep::copy_run {source spiceinit target step reltol} {
-    set deck [set_tran [read_text [file join $source run.sp]] $step]
+    set deck [set_tran [measure::read_text [file join $source run.sp]] $step]
     if {$reltol ne ""} {
         set deck [set_reltol $deck $reltol]
     }
@@ -332,7 +300,7 @@ proc timestep::copy_run {source spiceinit target step reltol} {
 
 # Fail a run whose ngspice log holds an error
 proc timestep::check_log {path} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set found [regexp -all -inline -nocase -line \
         {^[ \t]*(?:error|fatal)\M.*$|^.*(?:simulation\(s\) aborted|timestep too small).*$} $text]
     if {[llength $found] > 0} {
@@ -344,7 +312,7 @@ proc timestep::check_log {path} {
 
 # Find the post command of a bench in the sign-off configuration
 proc timestep::bench_post {config name} {
-    set text [read_text $config]
+    set text [measure::read_text $config]
     set found {}
     foreach chunk [split [regsub -all -line {^[ \t]*\[\[} $text "\x01\[\["] \x01] {
         if {[regexp {^\[\[bench\]\]} $chunk]
@@ -402,7 +370,7 @@ proc timestep::start {name} {
             --corner $corner --samples 0 --out $out]
     } else {
         set folder [file join $base $name]
-        set deck [read_text [file join [job $source folder] run.sp]]
+        set deck [measure::read_text [file join [job $source folder] run.sp]]
         set step [tran_step $deck]
         if {[job $name step_rule] eq "half"} {
             set step [expr {$step / 2.0}]
@@ -535,7 +503,7 @@ proc timestep::unfinished {} {
 
 proc timestep::cpu_seconds {name} {
     variable base
-    set lines [split [string trim [read_text [file join $base $name.cpu]]] \n]
+    set lines [split [string trim [measure::read_text [file join $base $name.cpu]]] \n]
     if {![regexp {^([0-9.]+) ([0-9.]+)$} [lindex $lines end] -> user system]} {
         error "timestep: cannot read the CPU time of $name"
     }
@@ -604,7 +572,7 @@ proc timestep::measure_run {name post} {
     } elseif {[job $name exit] != 0} {
         say "$name: signoff sim exited with [job $name exit], see [file join $base $name.log]"
     }
-    set deck [read_text [file join $folder run.sp]]
+    set deck [measure::read_text [file join $folder run.sp]]
     set_job $name max_step [tran_step $deck]
     set_job $name deck_reltol [deck_reltol $deck]
     set_job $name cpu [cpu_seconds $name]

@@ -238,21 +238,21 @@ test tune-11 {missing wrdata file of one code} -body {
 test tune-12 {Vtune in tune_raw.csv with no plateau} -body {
     set folder [tune_case stray_vtune 5e-12]
     set path [file join $folder tune_raw.csv]
-    timestep::write_text $path [string map {0,0.60, 0,0.80,} [timestep::read_text $path]]
+    timestep::write_text $path [string map {0,0.60, 0,0.80,} [measure::read_text $path]]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*no plateau at Vtune 0.80*}
 
 test tune-13 {garbled frequency} -body {
     set folder [tune_case garbled_csv 5e-12]
     set path [file join $folder tune_raw.csv]
-    timestep::write_text $path [regsub {1,0.60,[0-9.]+} [timestep::read_text $path] {1,0.60,2430,5}]
+    timestep::write_text $path [regsub {1,0.60,[0-9.]+} [measure::read_text $path] {1,0.60,2430,5}]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*fields*}
 
 test tune-14 {frequency that is not a number} -body {
     set folder [tune_case nan_csv 5e-12]
     set path [file join $folder tune_raw.csv]
-    timestep::write_text $path [regsub {1,0.60,[0-9.]+} [timestep::read_text $path] {1,0.60,nan}]
+    timestep::write_text $path [regsub {1,0.60,[0-9.]+} [measure::read_text $path] {1,0.60,nan}]
     timestep::tune_run $folder
 } -returnCodes error -match glob -result {*not a positive number*}
 
@@ -293,7 +293,7 @@ test wake-2 {a shorter fine wake-up is negative} -body {
 
 test wake-3 {missing figure} -body {
     timestep::wake_run [wake_case wake_no_carrier 3.5e-12 70.0 2432.5 "settle_ns = 70.0\n"]
-} -returnCodes error -match glob -result {*does not report carrier_mhz*}
+} -returnCodes error -match glob -result {*did not report carrier_mhz*}
 
 test wake-4 {garbled figure} -body {
     timestep::wake_run [wake_case wake_garbled 3.5e-12 70.0 2432.5 "settle_ns = 70.0\ncarrier_mhz = 2432,5\n"]
@@ -370,10 +370,10 @@ test deck-10 {copy of a run folder} -body {
     timestep::write_text $spiceinit "set num_threads=1\n"
     set target [file join $cases copy_target]
     timestep::copy_run $source $spiceinit $target 1.75p 1e-4
-    set text [timestep::read_text [file join $target run.sp]]
+    set text [measure::read_text [file join $target run.sp]]
     set files [concat [glob -tails -directory $target -types {f hidden} *] [glob -tails -directory $target *]]
     list [lsort $files] [timestep::tran_step $text] \
-        [timestep::deck_reltol $text] [string equal [timestep::read_text [file join $source run.sp]] $deck_text]
+        [timestep::deck_reltol $text] [string equal [measure::read_text [file join $source run.sp]] $deck_text]
 } -result {{.spiceinit cells.spice run.sp} 1.75e-12 1e-4 1}
 
 test deck-11 {copy of a folder without its included file} -body {
