@@ -675,6 +675,26 @@ Tuning range per code and peak Kvco over their budgets
    neighbouring codes still overlap, but both budgets stand on the pending
    list until the varactor and the bank are redesigned.
 
+CPU budget exceeded once the model and the flow were added
+   ``make cpu`` on the benches with the model and the flow (2026-12-25 from
+   21:59, ``make -j6 cpu``) and the timed ``signoff run --release`` of both
+   configurations at commit "Pending list after the model, logic and flow,
+   with the tuning budgets and the detector clock found on the way" agree:
+   about 211 core-minutes for the two sign-off runs, 215 with the tests and
+   the build, against 200. The model bench costs 4.5 core-minutes a corner
+   and the planted bank fault re-runs it at the three corners. Two changes
+   bring ``make test`` back under the budget. The bank fault runs only with
+   ``signoff run --release`` (``make release``). The tune bench runs at a
+   9.7 ps maximum step instead of 5 ps, with its Vtune from a B source, which
+   sets no breakpoints, and its post script removes the trapezoidal bias,
+   about 0.2 % at that step, from every plateau with the effective step of
+   the plateau's own window. Against the 5 ps bench in the same run, the band
+   margin moved from 30.2 to 29.1 MHz at tt, 16.9 to 18.2 MHz at ss_cold and
+   49.1 to 50.4 MHz at ff_hot, which is the 0.05 % bias that the 5 ps bench
+   left in, the terminal voltage by at most 1 mV, and no step rises at any
+   corner (``signoff sim`` tune at each corner, extracted core). The tune
+   bench's CPU time fell from 727 s to 472 s at tt.
+
 Crossings
 ---------
 
@@ -935,17 +955,21 @@ CPU time
 --------
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
-mismatch samples, on the extracted core. The table is from its run of
-2026-12-25 from 17:22 on commit "Wake and rewake back at 3.5 ps", which ran
-beside ``make timestep`` (two simulations at a time) on an 8-core machine.
-The tune bench's run exits 1 in that log because its ``terminal_voltage``
-row is missed, not because the run failed. The same bench timed on this
-machine an hour apart differs by up to 30 % (tune 735 s and 628 s, whole
-622 s and 466 s, the same decks), so each figure carries that much spread.
-The runs column counts what ``make test`` runs: three corners, 20 mismatch
-samples more for wake and detector, one corner for pd and power, and the
-planted fault's three control runs. The core's planted fault is caught by
-LVS and runs no bench.
+mismatch samples, on the extracted core, one target a bench. The table is
+from ``make -j6 cpu`` on 2026-12-25 from 21:59, on the benches of commit
+"Merge the model fit bench, the fitted parameters of each corner and the
+planted bank fault", except the tune bench, which was timed by ``make
+build/cpu/tune.txt`` on its 9.7 ps deck beside ``make timestep``. The flow
+build's time is the one that ``make flow`` records, and the unit tests were
+timed on their own. The tune bench's log exits 1 because its
+``terminal_voltage`` row is missed, not because the run failed. Runs that
+share the machine take 10 to 20 % more CPU time than the same run alone (the
+tune bench took 629 s alone and 727 s under ``make -j6 cpu`` on the same
+deck), and the same deck timed an hour apart has differed by up to 30 %, so
+each figure carries that much spread. The runs column counts what ``make
+test`` runs: three corners, 20 mismatch samples more for wake and detector,
+one corner for pd and power, and the planted control fault's three runs. The
+bank fault's three model runs come only with ``make release``.
 
 .. list-table::
    :header-rows: 1
@@ -956,80 +980,110 @@ LVS and runs no bench.
      - Runs in ``make test``
      - CPU minutes in ``make test``
    * - tune
-     - 4 x 325 ns at 5 ps, reltol 1e-4
-     - 629
+     - 4 x 325 ns at 9.7 ps, reltol 1e-4
+     - 437
      - 3
-     - 31.4
+     - 21.9
    * - wake
      - 170 ns at 3.5 ps
-     - 108
+     - 120
      - 23
-     - 41.3
+     - 46.0
    * - rewake
      - 460 ns at 3.5 ps
-     - 276
+     - 308
      - 3
-     - 13.8
+     - 15.4
    * - pnoise
      - band scan, 2 x 200 ns at 5 ps, two band edges
-     - 249
+     - 288
      - 3
-     - 12.4
+     - 14.4
    * - whole
      - 1.46 us at 10 ps
-     - 466
+     - 575
      - 3
-     - 23.3
+     - 28.8
    * - noosc
      - 1.46 us at 50 ps
-     - 75
+     - 103
      - 3
-     - 3.7
+     - 5.1
    * - pd
      - 960 ns at 20 ps
-     - 90
+     - 110
      - 1
-     - 1.5
+     - 1.8
    * - power
      - 237.5 ns at 5 ps
-     - 115
+     - 129
      - 1
-     - 1.9
+     - 2.1
    * - hd2
      - 170 ns at 5 ps
-     - 75
+     - 80
      - 3
-     - 3.8
+     - 4.0
    * - buffer
      - block
-     - 45
+     - 49
      - 3
-     - 2.2
+     - 2.4
    * - divider
      - block, 2.7 and 3.3 GHz at 2 ps, two stopped-clock cases
-     - 115
+     - 139
      - 3
-     - 5.8
+     - 7.0
    * - detector
      - block, 9 trials of 98.5 ns at 20 ps
-     - 14
+     - 18
      - 23
-     - 5.4
+     - 6.8
    * - control
      - block
-     - 3.5
+     - 4
      - 6
      - 0.4
+   * - model
+     - 4 codes x 170 ns at 9.7 ps, side by side, and a detector search
+     - 268
+     - 3
+     - 13.4
+   * - logic
+     - Icarus, 30 cases
+     - 1.3
+     - 2
+     - 0.04
+   * - flow
+     - reads the flow's reports
+     - 1.2
+     - 1
+     - 0.02
    * - core (``signoff/duftank_core.toml``)
      - 4 codes x 180 ns at 5 ps
-     - 231
+     - 278
      - 3
-     - 11.6
+     - 13.9
+   * - flow build (``make flow``)
+     - OpenROAD flow and two OpenSTA power runs
+     - 80
+     - 1
+     - 1.3
+   * - unit tests
+     - ``tclsh tests/run_tests.tcl``
+     - 61
+     - 1
+     - 1.0
 
-The benches add up to 158.5 CPU minutes, and the unit, Icarus and d_cosim
-tests, the extraction, DRC and LVS add about 2.5 more, some 161 against the
-budget of 200. The cuts of this step, each checked against the last CI run
-at the corner named (``signoff sim``, extracted core, other blocks
+The runs add up to about 186 CPU minutes with the tests and the build,
+against the budget of 200. ``make release`` adds the bank fault's 13.4. A
+``signoff run --release`` of both configurations, timed whole with the
+5 ps tune bench and the bank fault, took 211 CPU minutes (12587 s user and
+74 s system, 27.6 minutes on 8 cores), which agrees with the table before
+the cut of the tune bench.
+
+The cuts of the step before, each checked against the CI run before it at
+the corner named (``signoff sim``, extracted core, other blocks
 schematic):
 
 - detector at 20 ps instead of 5 ps: the trip level moves by at most

@@ -1,0 +1,457 @@
+Duftank datasheet
+=================
+
+Duftank is a 2.4 GHz LC VCO hard macro in SKY130 (1.8 V devices) for the
+radio of a duty-cycled sensor chip. Its core is a complementary
+cross-coupled pair with one PMOS tail, tuned by inversion-mode PMOS
+varactors and a 2-bit switched MIM bank. It wakes from power-down to a
+settled carrier in about 50 ns, far inside the 500 ns that the radio allows,
+because a one-shot timed from a copy of the bias current holds the tail gate
+on its diode while an early tap kicks the tank. A test mode divides the
+carrier by 16, counts it over 16 reference cycles and sends the count and an
+oscillation flag on a slow pin, so a production tester can read the
+frequency with no RF equipment.
+
+Block diagram
+-------------
+
+::
+
+   ibias -+ en --------> control: one-shot, kick, bank drive ----> kick --> tank_p
+          |                 | fast, boost     | bank, bank_off
+          v                 v                 v
+   +--------------+ pgate +---------------------------------+  tank_p  +---------+
+   | bias: diode, |------>| core (drawn): PMOS tail, Cf,    |--+------>| buffer  |--> lo_p
+   | Rf, fast sw.,| vwell | NMOS and PMOS lvt pairs,        |  | +---->|         |--> lo_n
+   | vwell, vgate |------>| varactors, Cc, Rb, bank         |--+-+     +----+----+
+   +--------------+ vgate +---------------------------------+  tank_n       | lo_p
+   vtune ----------------> core                                       +------v-----+ clk_div
+   coil 3 nH, Q 10, outside the macro, between tank_p and tank_n      | TSPC / 16  |--------+
+                                                                      +------------+        v
+                     +----------+                                                    +-----------+
+   vthr ------------>| detector |------------------- flag -------------------------->|  counter  |--> sout
+   ref ------------->| peak, SA |                   ref_gated (ref and run) -------->| (routed)  |
+                     +----------+                                                    +-----------+
+
+The coil is not part of the macro. It connects between ``tank_p`` and
+``tank_n`` and must give 3 nH differential with a Q of about 10 at 2.4 GHz,
+as the lumped model that every result below was simulated with.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Kind
+     - Use
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V from the radio's LDO
+   * - ``en``
+     - digital in
+     - 1 runs the macro, 0 is power-down
+   * - ``test``
+     - digital in
+     - 1 with ``en`` runs the divider and the counter, which then sends one frame on ``sout``
+   * - ``band1``, ``band0``
+     - static digital
+     - bank code 0 to 3; a higher code adds capacitance and lowers the carrier
+   * - ``vtune``
+     - analog in
+     - 0.2 to 1.6 V; a higher voltage lowers the carrier
+   * - ``ibias``
+     - analog
+     - 100 uA drawn from the pin by the system while ``en`` is high, zero in power-down
+   * - ``vthr``
+     - analog in
+     - detector threshold, referred to the tank common mode (0.15 V in every result below)
+   * - ``ref``
+     - clock in
+     - 32 MHz reference
+   * - ``lo_p``, ``lo_n``
+     - out
+     - rail-to-rail carrier for a mixer, 50 fF of gate on each
+   * - ``sout``
+     - digital out
+     - test frame: start bit, count[7:0] MSB first, flag
+   * - ``tank_p``, ``tank_n``
+     - analog
+     - coil terminals
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Bias current at ``ibias``
+     - 100 uA, drawn from the pin from the ``en`` edge on
+   * - Reference
+     - 32 MHz, edges of 0.5 ns
+   * - Tuning voltage
+     - 0.2 to 1.6 V, source resistance 1 kohm or less
+   * - Loads
+     - 50 fF on ``lo_p`` and on ``lo_n``, one logic input on ``sout``
+
+Every result was simulated at three corners: tt (1.8 V, 27 C), ss_cold
+(slow devices, 1.71 V, -40 C, passives high) and ff_hot (fast devices,
+1.89 V, 85 C, passives low).
+
+Enable and power-down
+---------------------
+
+In power-down (``en`` low) no path is left from ``vdd``: the tail gate is
+pulled to ``vdd``, the bank and the varactor bias dividers are open, the
+buffer's outputs are held low, the divider's supply is cut and ``clk_div``
+is clamped low, and the counter is held in reset with its reference gated
+off. The system must also stop the 100 uA at ``ibias``.
+
+When ``en`` rises and the pin current starts, the one-shot holds the tail
+gate on its diode reference for 102 to 121 ns, and its early tap kicks the
+tank 34 to 40 ns after the edge (run A, over the three corners). The carrier
+is within 0.1 % of its settled frequency, and its amplitude within 10 % of
+its settled value, 43 to 53 ns after the ``en`` edge (see Results).
+
+Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
+whole wake-up. The shortest low time that has been simulated is 5 ns: after
+an ``en`` low pulse of 5 ns the one-shot runs its full length, and after low
+pulses of 60, 5 and 20 ns the carrier settles within 50 ns of the last
+rising edge at every corner. Keep ``en`` low for at least 5 ns.
+
+Test mode
+---------
+
+With ``en`` and ``test`` high, the counter leaves reset in the reference
+domain. It waits 16 reference cycles for wake-up, then opens a counting
+window of exactly 16 reference cycles (500 ns), during which it counts
+rising edges of ``clk_div`` (the carrier divided by 16). Three reference
+cycles after the window closes it sends a 10-bit frame on ``sout``, one bit
+per reference cycle, changing on the rising edge of ``ref``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Content
+   * - 0
+     - start bit, always 1
+   * - 1 to 8
+     - count[7:0], MSB first
+   * - 9
+     - flag: 1 if the detector saw oscillation
+   * - after
+     - ``sout`` idles low
+
+The start bit arrives about 37 reference cycles (1.16 us) after ``en`` and
+``test`` are both high. Sample ``sout`` on the falling edge of ``ref``.
+The carrier is then
+
+   f = count x 16 / 500 ns = count x 32 MHz
+
+within one count (32 MHz). For example, a carrier of 2442 MHz gives a
+count of 76. With no oscillation the frame still arrives, with count 0 and
+flag 0. A frame is sent once per rise of ``test`` (or of ``en`` with
+``test`` high).
+
+The detector compares the tank's peak, rectified against its common mode,
+with ``vthr``, on every rising edge of ``ref`` while ``en`` is high. Its
+offset is not trimmed, and is quoted as simulated (run A, see Results):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``vthr``
+     - Trip, differential peak
+     - Offset
+   * - 30 mV (detector testbench)
+     - 194.9 mV at tt, 195.0 mV at ss_cold, 210.5 mV at ff_hot
+     - sigma 29.1 mV over 20 mismatch samples at tt (mean 199.6 mV, 148 to 242 mV),
+       28.2 mV computed
+   * - 0.15 V (every macro result)
+     - 0.60 V at every corner, found in 22 mV steps by the model's fit
+     - not simulated
+
+At ``vthr`` of 30 mV the flag is 0 with no carrier and 1 for a differential
+peak of 0.5 V, in every mismatch sample and at every corner. At 0.15 V the
+trip lies well below the smallest settled tank amplitude, 1.08 V at ff_hot,
+so the frame's flag is 1 whenever the carrier runs.
+
+Results
+-------
+
+Every figure below is simulated. The view column says what ran: the
+extracted core is Magic's capacitance extraction of the drawn core, with its
+parallel fingers merged back into the schematic's devices and the other
+blocks as schematics and the coil as its lumped model. The model is the
+real-number model in Icarus, and the routed counter is the counter's netlist
+after the OpenROAD flow, timed and powered by OpenSTA. The figures come from
+two runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What ran
+   * - A
+     - ``signoff run --release`` of ``signoff/duftank.toml`` and
+       ``signoff/duftank_core.toml`` at commit "Pending list after the model,
+       logic and flow, with the tuning budgets and the detector clock found on
+       the way" (2026-12-25, 8 cores), every bench at tt, ss_cold and ff_hot
+   * - B
+     - ``signoff sim signoff/duftank.toml tune`` at tt, ss_cold and ff_hot on
+       the tune bench of commit "Tune bench at 9.7 ps with the trapezoidal bias
+       removed per plateau, the bank fault at release only, one shared step
+       correction" (2026-12-25), which replaced run A's tune bench
+
+The worst corner is given first, the other corners in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 16 16 16 6 6
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - View
+     - Run
+     - Status
+   * - tuning: best code's margin beyond 2400 and 2483.5 MHz, Vtune 0.2 to 1.6 V
+     - at least 0 MHz
+     - 18.2 MHz
+     - ss_cold (29.1 tt, 50.4 ff_hot)
+     - extracted core
+     - B
+     - met
+   * - wake-up from en to 0.1 % frequency and 10 % amplitude
+     - at most 500 ns
+     - 53.0 ns
+     - ff_hot (45.9 tt, 43.1 ss_cold)
+     - extracted core
+     - A
+     - met
+   * - wake-up, 20 mismatch samples
+     - at most 500 ns
+     - 55.1 ns
+     - tt, worst sample
+     - extracted core
+     - A
+     - met
+   * - phase noise at 1 MHz, estimate
+     - at most -110 dBc/Hz
+     - -115.0 dBc/Hz
+     - ss_cold (-115.6 tt, -116.7 ff_hot)
+     - extracted core
+     - A
+     - met
+   * - test count against carrier x 500 ns / 16
+     - at most 1 count
+     - 0.53
+     - tt (0.30 ss_cold, 0.11 ff_hot)
+     - extracted core
+     - A
+     - met
+   * - carrier at typical, code 0, Vtune 1.3 V
+     - 2400 to 2483.5 MHz
+     - 2449.0 MHz
+     - tt
+     - extracted core
+     - A
+     - met
+   * - oscillation flag in the frame
+     - 1
+     - 1
+     - every corner
+     - extracted core
+     - A
+     - met
+   * - power-down current, with the counter's leakage
+     - at most 2 uA
+     - 1.42 uA
+     - ff_hot
+     - extracted core, routed counter
+     - A
+     - met
+   * - enabled power, test mode on, with the counter
+     - at most 14 mW
+     - 10.38 mW
+     - tt
+     - extracted core, routed counter
+     - A
+     - met
+   * - model frequency error, Vtune points outside the fit
+     - at most 0.5 %
+     - 0.150 %
+     - ss_cold (0.127 tt, 0.113 ff_hot)
+     - model against extracted core
+     - A
+     - met
+   * - logic bench failures, reset unknowns
+     - 0, 0
+     - 0, 0
+     - no corner
+     - model and counter RTL
+     - A
+     - met
+   * - counter setup and hold slack, 5 % derate
+     - at least 0 ns
+     - 0.30 ns, 0.11 ns
+     - slow and fast Liberty
+     - routed counter
+     - A
+     - met
+   * - router violations
+     - 0
+     - 0
+     - no corner
+     - routed counter
+     - A
+     - met
+   * - largest voltage across a varactor or bank switch
+     - at most 1.95 V
+     - 2.03 V
+     - ff_hot (1.97 tt, 1.91 ss_cold)
+     - extracted core
+     - B
+     - missed
+   * - settling after en low pulses of 60, 5 and 20 ns
+     - at most 500 ns
+     - 49.8 ns
+     - ff_hot (37.9 tt, 33.7 ss_cold)
+     - extracted core
+     - A
+     - met
+   * - HD2 at the buffer output (stretch)
+     - at most -35 dBc
+     - -55.3 dBc
+     - ss_cold (-56.6 tt, -59.6 ff_hot)
+     - extracted core
+     - A
+     - met
+   * - phase noise at typical, estimate (stretch)
+     - at most -116 dBc/Hz
+     - -115.6 dBc/Hz
+     - tt
+     - extracted core
+     - A
+     - missed
+
+The largest voltage across the varactors exceeds the 1.95 V that the
+project holds its devices to at tt and ff_hot. It is the varactor well
+against a varactor gate at the peak of the coupled swing. Three changes
+have been tried without meeting it, and it stands as an open item.
+
+The phase noise is an estimate, because ngspice's devices make no noise in a
+transient: Leeson's term from the loaded Q and the noise factor of ``.noise``
+on the linearised core, plus the FM terms of the varactor gates, vgate, the
+varactor well and the tail bias, each a node's noise at 1 MHz times its own
+frequency sensitivity. It is taken at both band edges of the code that
+covers the band, and the worse edge is quoted. The terms at the worse edge
+(run A):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, dBc/Hz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Leeson
+     - -124.1
+     - -125.5
+     - -122.4
+   * - varactor gates
+     - -117.9
+     - -117.2
+     - -120.1
+   * - vgate
+     - -124.3
+     - -123.6
+     - -126.6
+   * - varactor well
+     - -137.6
+     - -137.2
+     - -139.8
+   * - tail bias
+     - -124.4
+     - -122.5
+     - -124.3
+   * - total
+     - -115.6
+     - -115.0
+     - -116.7
+   * - Kvco at that edge, MHz/V
+     - 497
+     - 579
+     - 374
+   * - loaded Q
+     - 8.20
+     - 8.44
+     - 8.13
+
+The model's own figures, printed by its fit bench beside the transistors'
+figures of the same runs (run A, code 2, Vtune 0.9 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - amplitude, differential peak, model / transistors
+     - 1.153 / 1.135 V
+     - 1.157 / 1.141 V
+     - 1.101 / 1.081 V
+   * - wake-up, model / transistors, worst code
+     - 49.5 / 49.5 ns
+     - 45.2 / 45.2 ns
+     - 58.6 / 58.6 ns
+   * - test count, model / carrier x 500 ns / 16
+     - 76 / 76.03
+     - 74 / 73.98
+     - 78 / 78.32
+
+The model's wake-up time is the transistors' figure by construction, because
+the fit sets it. The model bench's runs hold Vtune at 0.9 V during wake-up
+and step it in 10 ns plateaus afterwards, so its wake-up differs from the
+wake bench's.
+
+The Vtune range of one code is 200.9, 188.7, 177.5 and 167.6 MHz for codes
+0 to 3 at tt, 177.7 to 147.9 MHz at ss_cold and 220.2 to 185.2 MHz at ff_hot
+(run B). Neighbouring codes overlap by at least 99 MHz, so the band is
+covered at every corner with the margin above.
+
+Curves
+------
+
+.. figure:: datasheet_tuning.png
+
+   Carrier against ``vtune`` for bank codes 0 (top) to 3 at tt, ss_cold and
+   ff_hot, with the band edges dashed. Run B, extracted core.
+
+.. figure:: datasheet_wakeup.png
+
+   Differential tank voltage and frequency error after ``en`` at the corner
+   with the longest wake-up, with the 0.1 % band dotted and the wake-up time
+   dashed. Run A, extracted core.
+
+.. figure:: datasheet_phase_noise.png
+
+   Terms of the phase-noise estimate at 1 MHz offset, at the worse band edge
+   of the code that covers the band, at each corner. Run A, extracted core, estimate.
+
+.. figure:: duftank_core_layout.png
+
+   The drawn core: cross-coupled pairs in common centroid, varactors,
+   coupling capacitors, bank, tail device and filter capacitor.
