@@ -902,6 +902,18 @@ of 5 ps (code 0, Vtune 1.2 V, raw +0.0412 %), reltol 1e-5 within +0.0064 % of
 1e-4 (code 0, Vtune 1.2 V), the wake-up within -0.0078 % (45.88 ns) and the
 settled carrier within +0.0002 % (raw +0.0181 %).
 
+With the tune bench at 9.7 ps (see "CPU budget exceeded once the model and
+the flow were added"), the run of 2026-12-25 from 22:56 on commit "Tune
+bench at 9.7 ps with the trapezoidal bias removed per plateau, the bank
+fault at release only, one shared step correction" (tt, extracted core,
+other blocks schematic) passed every comparison: tune at 4.85 ps within
+-0.0093 % of 9.7 ps (code 0, Vtune 1.2 V, raw +0.1215 %), reltol 1e-5 within
+-0.0054 % of 1e-4 (code 0, Vtune 0.2 V), the wake-up within -0.0078 %
+(45.88 ns) and the settled carrier within +0.0002 %. The effective step of
+the 9.7 ps tune run is 8.5 to 9.4 ps, and the tune half-step comparison
+uses 93 % of its 0.01 % limit, so a coarser tune step would need a finer
+correction than (w h)^2 / 12.
+
 Model records
 -------------
 

@@ -126,7 +126,7 @@ datasheet-plots` also needs gnuplot.
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
 stands on the pending list, `signoff/pending`, which CI prints, so an open run
 is not a sign-off. The rows that are not met yet are listed there with their
-best figure and corner, with the budgets of the plan that are missed and the
+best figure and corner, with the budgets of the architecture that are missed and the
 faults found in the design but not mended yet.
 
 The user's document is the datasheet, `doc/datasheet.rst`: pins, operating
