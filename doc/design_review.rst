@@ -166,7 +166,10 @@ Budgets
      - minor
      - Each code must cover 200 MHz, and the peak Kvco budget is 350 MHz/V.
      - tune bench prints ``range_mhz_code0`` to ``3``, the code steps and
-       ``kvco_peak_mhz_per_v`` at every corner, in CI.
+       ``kvco_peak_mhz_per_v`` at every corner, in CI. Both budgets are
+       missed (codes 1 to 3 below 200 MHz at tt, every code at ss_cold, and
+       497 MHz/V at the covering code's band edge in the pnoise bench at tt),
+       and stand on the pending list.
    * - B6
      - A generated varactor bias and the tail bias reach the carrier as FM
        noise.
