@@ -102,9 +102,10 @@ Operating conditions
    * - Loads
      - 50 fF on ``lo_p`` and on ``lo_n``, one logic input on ``sout``
 
-Every result was simulated at three corners: tt (1.8 V, 27 C), ss_cold
+The results were simulated at three corners: tt (1.8 V, 27 C), ss_cold
 (slow devices, 1.71 V, -40 C, passives high) and ff_hot (fast devices,
-1.89 V, 85 C, passives low).
+1.89 V, 85 C, passives low). The power-down current is simulated at ff_hot
+only and the enabled power at tt only.
 
 Enable and power-down
 ---------------------
