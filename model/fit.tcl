@@ -39,7 +39,7 @@ set plan [fit::schedule $wake_level $wake_end $sequence $plateau $ramp]
 set stop [dict get $plan end]
 
 # Write the harness without the cells that signoff supplies
-set harness [fit::harness [file join $root tb harness.spice] $root [fit::read_text $netlist]]
+set harness [fit::harness [file join $root tb harness.spice] $root [measure::read_text $netlist]]
 fit::write_text harness.spice "[join [dict get $harness lines] \n]\n"
 puts "model: cells from signoff: [join [dict get $harness dropped] {, }]"
 
@@ -161,7 +161,7 @@ proc pass_output {name channel} {
         lappend failures "$name: ngspice exited with an error"
     }
     close $logs($name)
-    set text [fit::read_text $name.log]
+    set text [measure::read_text $name.log]
     foreach pattern {{Timestep too small} {aborted} {^Error} {simulation interrupted}} {
         if {[regexp -line -nocase $pattern $text]} {
             lappend failures "$name: ngspice log matches '$pattern'"
@@ -267,7 +267,7 @@ fit::write_text detector.sp [detector_deck $common($reference_code) \
 run_decks detector
 set trials {}
 foreach {-> trial level flag} [regexp -all -inline -line \
-        {^trial (\d+) (\S+) (\S+)$} [fit::read_text detector.log]] {
+        {^trial (\d+) (\S+) (\S+)$} [measure::read_text detector.log]] {
     foreach value [list $level $flag] {
         if {![measure::is_number $value]} {
             error "model: detector trial $trial reads '$value'"

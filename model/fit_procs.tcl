@@ -13,18 +13,6 @@ proc fit::fail {message} {
     return -code error -errorcode FIT "fit::$caller: $message"
 }
 
-proc fit::read_text {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
 proc fit::write_text {path text} {
     set channel [open $path w]
     try {
@@ -54,13 +42,13 @@ proc fit::harness {harness_path root netlist_text} {
     }
     set lines {}
     set dropped {}
-    foreach line [split [read_text $harness_path] \n] {
+    foreach line [split [measure::read_text $harness_path] \n] {
         set line [string map [list {$ROOT} $root {${ROOT}} $root] $line]
         if {![regexp -nocase {^\s*\.include\s+['"]?([^'"\s]+)} $line -> path]} {
             lappend lines $line
             continue
         }
-        set defined [subcircuits [read_text $path]]
+        set defined [subcircuits [measure::read_text $path]]
         set held {}
         foreach name $defined {
             if {$name in $given} {

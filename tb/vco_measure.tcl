@@ -229,15 +229,9 @@ proc vco::steady_error {times values target t0 t1} {
 
 # Read named figures, printed as "name = value", from a log
 proc vco::figures_in {path names} {
-    if {![file isfile $path]} {
-        error "vco::figures_in: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_0-9]+) = (\S+)\s*$} $line -> name value]} {
+    foreach line [split [measure::read_text $path] \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
             dict set values $name $value
         }
     }

@@ -71,25 +71,25 @@ test subcircuits-1 {names in lower case, in order} -body {
 
 test harness-1 {drops the file of a cell that the netlist holds, keeps the rest} -body {
     set result [fit::harness [file join $cases harness.spice] $root \
-        [fit::read_text [file join $cases netlist.spice]]]
+        [measure::read_text [file join $cases netlist.spice]]]
     set includes [lsearch -all -inline [dict get $result lines] .include*]
     list [dict get $result dropped] $includes
 } -result [list leaf [list ".include $root/tests/cases/model_fit/top.spice"]]
 
 test harness-2 {keeps every line but the dropped include} -body {
     set result [fit::harness [file join $cases harness.spice] $root \
-        [fit::read_text [file join $cases netlist.spice]]]
+        [measure::read_text [file join $cases netlist.spice]]]
     lrange [dict get $result lines] end-2 end
 } -result {{vdd vdd 0 1.8} {xtop vdd 0 top} {}}
 
 test harness-3 {a file that mixes a netlist cell with another fails} -body {
     fit::harness [file join $cases harness_mixed.spice] $root \
-        [fit::read_text [file join $cases netlist.spice]]
+        [measure::read_text [file join $cases netlist.spice]]
 } -returnCodes error -match glob -result {*defines leaf of the netlist beside other subcircuits*}
 
 test harness-4 {missing included file fails} -body {
     fit::harness [file join $cases harness.spice] [file join $root nowhere] \
-        [fit::read_text [file join $cases netlist.spice]]
+        [measure::read_text [file join $cases netlist.spice]]
 } -returnCodes error -match glob -result {*no file*leaf.spice*}
 
 test harness-5 {a netlist without subcircuits fails} -body {
