@@ -32,15 +32,7 @@ proc netspice::node {name} {
 # Port order of every subcircuit in the kit's cell netlist
 proc netspice::cell_ports {text} {
     set result [dict create]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
+    foreach line [measure::spice_lines $text] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> cell rest]} {
             set ports {}
             foreach word [regexp -all -inline {\S+} $rest] {

@@ -5,23 +5,12 @@
 # into one device with nf fingers, summing w, ad, as, pd and ps, as the schematic writes
 # them. Every other line, the parasitic capacitors included, is kept as it is.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb measure.tcl]
+
 namespace eval merge {}
 
 proc merge::fail {message} {
     return -code error -errorcode MERGE "merge_fingers: $message"
-}
-
-# Join continuation lines
-proc merge::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
 }
 
 proc merge::is_mos {model} {
@@ -73,7 +62,7 @@ proc merge::netlist {text} {
     set groups [dict create]
     set order {}
     set devices 0
-    foreach line [logical_lines $text] {
+    foreach line [measure::spice_lines $text] {
         if {![string match -nocase x* $line]} {
             lappend output [list line $line]
             continue

@@ -24,6 +24,19 @@ proc measure::read_text {path} {
     return $text
 }
 
+# Split SPICE text into lines with every continuation line joined to the one before
+proc measure::spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Input checks
 
 # Raise an error named after the outermost measure proc in the call
