@@ -117,19 +117,20 @@ is clamped low, and the counter is held in reset with its reference gated
 off. The system must also stop the 100 uA at ``ibias``.
 
 When ``en`` rises and the pin current starts, the one-shot holds the tail
-gate on its diode reference for 102 to 121 ns (wake bench), and its early
-tap kicks the tank 34 to 40 ns after the edge (control bench), both from run
-A over the three corners on the extracted core. The carrier is within 0.1 %
+gate on its diode reference for 102 to 121 ns (wake bench, extracted core),
+and its early tap kicks the tank 34 to 40 ns after the edge (control bench,
+the control block's schematic), both from run A over the three corners. The
+carrier is within 0.1 %
 of its settled frequency, and its amplitude within 10 % of its settled
 value, 43 to 53 ns after the ``en`` edge (wake bench, see Results).
 
 Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
 whole wake-up. The shortest low time that has been simulated is 5 ns: after
 an ``en`` low pulse of 5 ns the one-shot runs its full length, 98.5 to
-116.0 ns (control bench), and after low pulses of 60, 5 and 20 ns the
-carrier settles within 50 ns of the last rising edge at every corner
-(rewake bench), both from run A on the extracted core. Keep ``en`` low for
-at least 5 ns.
+116.0 ns (control bench, the control block's schematic), and after low
+pulses of 60, 5 and 20 ns the carrier settles within 50 ns of the last
+rising edge at every corner (rewake bench, extracted core), both from run A.
+Keep ``en`` low for at least 5 ns.
 
 Test mode
 ---------
