@@ -23,6 +23,8 @@ csout sout 0 1p
 save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
 * 50 ps maximum step: nothing oscillates, and the 0.5 ns edges of ref take ten points.
 * The run ends at 1.46 us, 18 ns after the last bit of the frame on sout.
+* copy the counter's image next to the run, where its model line finds it
+shell cp $ROOT/build/rtl/duftank_counter_cosim.vvp duftank_counter_cosim.vvp
 tran 50p 1.46u 0 50p
 set wr_singlescale
 set wr_vecnames

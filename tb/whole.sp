@@ -25,6 +25,8 @@ save v(tank_p) v(tank_n) v(clk_div) v(ref_gated) v(sout)
 * (2449.0 MHz against 2450.9 MHz at 7 ps, tt), 0.15 of a count of the test counter. The count
 * rows compare the count with clk_div and with the tank's own zero crossings in the same run.
 * The run ends at 1.46 us, 18 ns after the last bit of the frame on sout.
+* copy the counter's image next to the run, where its model line finds it
+shell cp $ROOT/build/rtl/duftank_counter_cosim.vvp duftank_counter_cosim.vvp
 tran 10p 1.46u 0 10p
 set wr_singlescale
 set wr_vecnames

@@ -2,8 +2,8 @@
 *
 * Build the counter from the project root before the run:
 *   iverilog -g2012 -s duftank_counter_cosim -o build/rtl/duftank_counter_cosim.vvp rtl/duftank_counter_cosim.sv rtl/duftank_counter.sv
-* $ROOT is the project root. signoff substitutes it, and a plain ngspice run needs
-* it replaced by hand, because the deck runs in a folder of its own.
+* The model line names the image relative to the run folder, because ngspice lowers the
+* case of that line. Copy the image there before the run.
 
 .param vdd=1.8
 .csparam threshold={vdd/2}
@@ -35,7 +35,7 @@ abridge_in [rst_n flag clk_div ref] [rst_n_d flag_d clk_div_d ref_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 acounter [rst_n_d flag_d clk_div_d ref_d] [sout_d] counter_model
-.model counter_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/duftank_counter_cosim.vvp"]
+.model counter_model d_cosim simulation="ivlng" sim_args=["duftank_counter_cosim.vvp"]
 
 abridge_out [sout_d] [sout] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

@@ -57,14 +57,14 @@ if {[catch {exec iverilog -g2012 -Wall -s duftank_counter_cosim -o $image {*}$so
 set channel [open [file join $root tests cosim counter_cosim.sp] r]
 set deck [read $channel]
 close $channel
-set default_image {$ROOT/build/rtl/duftank_counter_cosim.vvp}
+set default_image {sim_args=["duftank_counter_cosim.vvp"]}
 if {[string first $default_image $deck] < 0} {
     stop "the deck does not name $default_image"
 }
-set deck [string map [list $default_image $image {$ROOT} $root] $deck]
 
 file delete -force $run
 file mkdir $run
+file copy $image [file join $run duftank_counter_cosim.vvp]
 set channel [open [file join $run counter_cosim.sp] w]
 puts -nonewline $channel $deck
 close $channel
