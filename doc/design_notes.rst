@@ -695,6 +695,18 @@ CPU budget exceeded once the model and the flow were added
    corner (``signoff sim`` tune at each corner, extracted core). The tune
    bench's CPU time fell from 727 s to 472 s at tt.
 
+Counter image not found under a folder with a capital letter
+   ``.ci/run`` on a clone under ``mktemp -d`` (a name with capital letters)
+   failed its d_cosim test with no start bit on sout. ngspice lowers the case
+   of the d_cosim model line, so the absolute path to the counter's .vvp
+   pointed at a folder that does not exist, and d_cosim ran with no counter
+   (only a warning of mismatched port counts in the log). Every earlier
+   clean clone lay under an all-lower-case path. The model line now names the
+   image relative to the run folder, and the whole and noosc decks copy it
+   there in their control section before the transient, which is when
+   d_cosim opens it. The d_cosim test copies it the same way. ``signoff sim``
+   noosc at tt under such a folder then met both of its rows.
+
 Crossings
 ---------
 
