@@ -18,9 +18,12 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Run the stock flow from the work folder, so that nothing is written under FLOW_HOME
+# The flow's make runs serially and without the jobserver of a make -j that called this
+# script: under make -j6 its stages raced and it stopped with no rule for 2_1_floorplan.sdc.
 echo "flow: running ORFS on rtl/duftank_counter.sv, log in $work/flow.log"
 if ! (cd "$work" && /usr/bin/time -f "%U %S %e" -o cpu.txt \
-        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" \
+        env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -j1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" \
         WORK_HOME="$project/$work" finish > flow.log 2>&1); then
     tail -n 40 "$work/flow.log"
     echo "flow: ORFS failed" >&2
