@@ -30,7 +30,9 @@ rgate_bottom vgate_divider 0 3k
 rgate vgate_divider vgate 100
 
 * Vtune at 0.2 V, then 1.6 V from 120 ns
-vvtune vtune_source 0 pwl(0 0.2 120n 0.2 121n 1.6)
+* A B source sets no breakpoint at the step, where a PWL source can stop a 9.7 ps run
+* with "Timestep too small".
+bvtune vtune_source 0 v = pwl(time, 0, 0.2, 120n, 0.2, 121n, 1.6, 180n, 1.6)
 rvtune vtune_source vtune 1k
 
 * bank code on two static nodes, set by the control script
@@ -77,10 +79,17 @@ while code < 4
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   save v(tank_p) v(tank_n)
-  tran 5p 180n 0 5p
+  * 9.7 ps takes about 0.6 times the CPU time of 5 ps. Trapezoidal integration then reads the
+  * carrier about 0.2 % low, (w h)^2 / 12, which is removed below with the effective
+  * step of each window, sqrt(sum h^3 / sum h), as the tune bench's post script does.
+  tran 1p 180n 0 9.7p
 
   * 30 carrier periods in the last 15 ns of each plateau
   let vdiff = v(tank_p) - v(tank_n)
+  let t = time
+  let last_index = length(t) - 1
+  let h = t[1,last_index] - t[0,last_index - 1]
+  let h_end = t[1,last_index]
   let low_first = 0
   let low_last = 0
   let high_first = 0
@@ -94,8 +103,16 @@ while code < 4
     set code_margin = -1e9
     set code_failed = 1
   else
-    let f_low = 30 / (low_last - low_first) / 1e6
-    let f_high = 30 / (high_last - high_first) / 1e6
+    let in_low = (h_end gt low_first) * (h_end le low_last)
+    let in_high = (h_end gt high_first) * (h_end le high_last)
+    let step_low = sqrt(mean(h * h * h * in_low) / mean(h * in_low))
+    let step_high = sqrt(mean(h * h * h * in_high) / mean(h * in_high))
+    let f_low_raw = 30 / (low_last - low_first)
+    let f_high_raw = 30 / (high_last - high_first)
+    let f_low = f_low_raw / (1 - (2 * pi * f_low_raw * step_low)^2 / 12) / 1e6
+    let f_high = f_high_raw / (1 - (2 * pi * f_high_raw * step_high)^2 / 12) / 1e6
+    let step_ps = step_low * 1e12
+    echo "step_low_ps_code$&code = $&step_ps"
     let margin = min(f_low - band_high, band_low - f_high)
     echo "f_low_mhz_code$&code = $&f_low"
     echo "f_high_mhz_code$&code = $&f_high"
