@@ -114,17 +114,27 @@ while pass < 2
     alter vvtune dc = $&tune_centre
     alter @iac[acmag] = 0
     save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
-    tran 5p 200n 0 5p
+    * 9.7 ps takes about 0.6 times the CPU time of 5 ps. Trapezoidal integration then reads the
+    * carrier about 0.2 % low, (w h)^2 / 12, which is removed here with the effective
+    * step of the window, sqrt(sum h^3 / sum h), and in the post script for both runs.
+    tran 1p 200n 0 9.7p
     let vdiff = v(tank_p) - v(tank_n)
     let tail_id = @r.xdut.xwires.rcore_supply[i]
     wrdata pnoise_nominal vdiff tail_id
     meas tran first when vdiff=0 rise=1 td=100n
     meas tran last when vdiff=0 rise=201 td=100n
-    let const.carrier = 200 / (last - first)
+    let t = time
+    let last_index = length(t) - 1
+    let h = t[1,last_index] - t[0,last_index - 1]
+    let h_end = t[1,last_index]
+    let in_window = (h_end gt first) * (h_end le last)
+    let step_window = sqrt(mean(h * h * h * in_window) / mean(h * in_window))
+    let carrier_raw = 200 / (last - first)
+    let const.carrier = carrier_raw / (1 - (2 * pi * carrier_raw * step_window)^2 / 12)
     destroy all
     alter @ibias[pulse] = [ 0 110u 10n 1n 1n 2u 4u ]
     save v(tank_p) v(tank_n) @r.xdut.xwires.rcore_supply[i]
-    tran 5p 200n 0 5p
+    tran 1p 200n 0 9.7p
     let vdiff = v(tank_p) - v(tank_n)
     let tail_id = @r.xdut.xwires.rcore_supply[i]
     wrdata pnoise_pushed vdiff tail_id

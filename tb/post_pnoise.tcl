@@ -47,12 +47,14 @@ foreach edge {0 1} {
 set values [vco::logged $folder $names]
 
 # Take amplitude, f0 and tail current from the settled carrier at the band centre
+# The runs' 9.7 ps step reads the carrier about 0.2 % low; each is corrected with its own step.
 foreach run {nominal pushed} {
     set data [measure::read_wrdata [file join $folder pnoise_$run]]
     set times [dict get $data time]
     set t_end [lindex $times end]
-    set frequency($run) [vco::mean_frequency $times [dict get $data vdiff] \
-        [expr {$t_end - 100e-9}] $t_end]
+    set t_start [expr {$t_end - 100e-9}]
+    set raw [vco::mean_frequency $times [dict get $data vdiff] $t_start $t_end]
+    set frequency($run) [vco::trapezoid_corrected $raw [vco::effective_step $times $t_start $t_end]]
     lassign [vco::columns [measure::cycle_amplitude $times [dict get $data vdiff]]] a_times a_values
     set amplitude($run) [measure::final_value $a_times $a_values [expr {$t_end - 50e-9}]]
     set tail($run) [expr {abs([measure::final_value $times [dict get $data tail_id] \
