@@ -9,11 +9,12 @@ set data [measure::read_wrdata [file join $folder rewake]]
 set times [dict get $data time]
 
 # Count the en edges at the pin and settle from the last rising one
+# The finals are those of the last ref period, as in the wake bench's post script.
 set rises [measure::crossings $times [dict get $data v(en)] [expr {$vdd / 2.0}] rise]
 if {[llength $rises] != 4} {
     error "post_rewake: [llength $rises] rising en edges, expected 4"
 }
-set result [vco::settling $times [dict get $data vdiff] [lindex $rises end] 100e-9]
+set result [vco::settling $times [dict get $data vdiff] [lindex $rises end] 31.25e-9]
 vco::check_steady $folder $times [dict get $data vdiff] $data
 vco::report settle_ns [expr {[dict get $result settle] * 1e9}]
 vco::report carrier_mhz [expr {[dict get $result frequency] / 1e6}]

@@ -10,8 +10,12 @@ set times [dict get $data time]
 set vdiff [vco::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]]
 
 # Take the en edge at the pin as the start
+# The final frequency and amplitude are those of the run's last ref period, 31.25 ns, which
+# averages the detector's pull at ref and lies after the one-shot has let pgate go; there
+# check_steady below holds every slow node at its DC target. A mean over the last 100 ns
+# took in part of the slow rise of the carrier, 0.06 % from 60 to 170 ns at tt.
 set en_edge [lindex [measure::crossings $times [dict get $data v(en)] [expr {$vdd / 2.0}] rise] 0]
-set result [vco::settling $times $vdiff $en_edge 100e-9]
+set result [vco::settling $times $vdiff $en_edge 31.25e-9]
 vco::report settle_ns [expr {[dict get $result settle] * 1e9}]
 vco::report frequency_settle_ns [expr {[dict get $result frequency_settle] * 1e9}]
 vco::report amplitude_settle_ns [expr {[dict get $result amplitude_settle] * 1e9}]

@@ -20,9 +20,11 @@ ibias ibias 0 dc 100u pwl(0 0 10n 0 11n 100u 70n 100u 71n 0 130n 0 131n 100u
 let supply_end = 0
 save v(vdd) v(tank_p) v(tank_n) v(en) v(xdut.fast) v(xdut.pgate) v(ibias) v(xdut.vgate) v(xdut.vwell)
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
-* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
-* its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-tran 3.5p 460n 0 3.5p
+* A 5 ps maximum step, which takes about 0.7 times the CPU of 3.5 ps. The tail's gate charge
+* under the 2 f0 ripple on its drain then integrates to a false current of some 40 nA out of
+* pgate at ss_cold, but only once the last one-shot has let pgate go: over the 40 ns left of
+* the run that moves pgate by about 0.15 mV, against the 1 mV of the steady-state check.
+tran 5p 460n 0 5p
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(tank_p) - v(tank_n)

@@ -20,9 +20,11 @@ save v(tank_p) v(tank_n) v(en) v(vdd) v(xdut.fast) v(xdut.boost) v(xdut.pgate) v
 + v(xdut.vgate) v(xdut.vwell) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 + @r.xdut.xwires.rcore_supply[i] @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm]
-* A 3.5 ps maximum step on purpose. At 5 ps the tail's gate charge under the 2 f0 ripple on
-* its drain integrates to a false current of some 40 nA out of pgate at ss_cold.
-tran 3.5p 170n 0 3.5p
+* A 5 ps maximum step, which takes about 0.7 times the CPU of 3.5 ps. The tail's gate charge
+* under the 2 f0 ripple on its drain then integrates to a false current of some 40 nA out of
+* pgate at ss_cold, but only once the one-shot has let pgate go: over the 40 to 60 ns left of
+* the run that moves pgate by about 0.12 mV, against the 1 mV of the steady-state check.
+tran 5p 170n 0 5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.

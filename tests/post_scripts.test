@@ -397,7 +397,8 @@ test post_wake-5 {missing column} -body {
 test post_wake-6 {file cut short} -body {
     set folder [new_folder wake_short]
     file copy [file join $wake_folder wake.txt] $folder
-    cut_rows [file join $folder wake.txt] 8000
+    # 37.5 ns of data: the last ref period, 31.25 ns, starts before en at 10.05 ns
+    cut_rows [file join $folder wake.txt] 3000
     failure [run_post post_wake.tcl $folder {SIGNOFF_VDD 1.8}] {*before the reference time*}
 } -result failed
 
@@ -499,7 +500,8 @@ test post_rewake-6 {missing column} -body {
 test post_rewake-7 {file cut short after the last edge} -body {
     set folder [new_folder rewake_short]
     file copy [file join $rewake_folder rewake] $folder
-    cut_rows [file join $folder rewake] 30000
+    # 325 ns of data: the last ref period starts before the last en edge at 300.05 ns
+    cut_rows [file join $folder rewake] 26000
     failure [run_post post_rewake.tcl $folder {SIGNOFF_VDD 1.8}] {*before the reference time*}
 } -result failed
 
@@ -1075,14 +1077,20 @@ proc susceptance {f_r} {
     list $frequencies $values
 }
 
-# Transients sample 64 points a cycle of 2.44 GHz, so the nominal peaks are exact
+# Transients sample 40 points a cycle of the nominal carrier as a trapezoidal run at that
+# step shows it, (w h)^2 / 12 = 0.206 % below 2440 MHz, so the nominal peaks are exact and
+# the script must remove the bias: without it the pushing would read -10.932 MHz/mA, with
+# the bias added instead of removed -10.865, and with twice the correction -11.068.
 proc write_pnoise {folder kvco_edge0 kvco_edge1} {
-    set step [expr {1.0 / (64 * 2.44e9)}]
+    set wh [expr {2.0 * $::pi / 40.0}]
+    set shown [expr {2.44e9 * (1.0 - $wh * $wh / 12.0)}]
+    set step [expr {1.0 / (40 * $shown)}]
     set times [grid $step 120e-9]
     write_wrdata [file join $folder pnoise_nominal] {time vdiff tail_id} \
-        [list $times [sine_wave $times 2.44e9 1.0] [constant $times 2.0e-3]]
+        [list $times [sine_wave $times $shown 1.0] [constant $times 2.0e-3]]
     write_wrdata [file join $folder pnoise_pushed] {time vdiff tail_id} \
-        [list $times [sine_wave $times 2.4378e9 1.05] [constant $times 2.2e-3]]
+        [list $times [sine_wave $times [trapezoid_biased 2.4378e9 $step] 1.05] \
+            [constant $times 2.2e-3]]
     lassign [susceptance 2.44e9] frequencies admittance
     foreach edge {0 1} kvco [list $kvco_edge0 $kvco_edge1] {
         write_wrdata [file join $folder pnoise_admittance$edge] \

@@ -180,13 +180,13 @@ proc timestep::compare_tune {reference fine} {
 # Wake runs
 
 # Read a wake run folder: wake-up time, settled carrier, and the effective step over the
-# last 100 ns, where the wake post script takes its final frequency
+# last ref period, 31.25 ns, where the wake post script takes its final frequency
 proc timestep::wake_run {folder} {
     set result [vco::figures_in [file join $folder post.log] {settle_ns carrier_mhz}]
     set data [measure::read_wrdata [file join $folder wake.txt]]
     set times [dict get $data time]
     set end [lindex $times end]
-    dict set result step [vco::effective_step $times [expr {$end - 100e-9}] $end]
+    dict set result step [vco::effective_step $times [expr {$end - 31.25e-9}] $end]
     return $result
 }
 
