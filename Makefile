@@ -95,7 +95,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit cosim-test pending signoff
+# The unit tests and the d_cosim test run beside both sign-off runs, on cores that their
+# first minutes leave free; each target's output is printed whole when it ends.
+test: rtl extract flow
+	$(MAKE) --no-print-directory -j6 --output-sync=target unit cosim-test pending signoff-macro signoff-core
 
 # Record the CPU time of every bench at typical
 # Each bench is its own target, so make -j runs them side by side; user time is what

@@ -109,7 +109,7 @@ datasheet-plots` also needs gnuplot.
 | `make layout` | draws the core with the kit's Magic generators into `build/layout/duftank_core.gds` |
 | `make extract` | extracts the drawn core and merges its parallel fingers into `build/extracted/duftank_core_merged.spice`, the netlist that every macro bench simulates |
 | `make flow` | takes the counter through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) into `build/flow`, and writes its supply currents from OpenSTA for the pd and power benches and a transistor netlist of the routed counter |
-| `make test` | runs the unit tests and the d_cosim test of the counter, prints `signoff/pending`, then runs `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, printing each one's output whole when it ends |
+| `make test` | runs the unit tests, the d_cosim test of the counter and `signoff run` on `signoff/duftank.toml` and `signoff/duftank_core.toml` side by side, prints `signoff/pending`, and prints each one's output whole when it ends |
 | `make release` | runs both configurations with `signoff run --release`, the release bars, which also plant the bank fault that `make test` leaves out for its CPU budget |
 | `make logic-test` | runs the counter's logic bench around the real-number model in Icarus alone, failing on any failed case or unknown output |
 | `make cpu` | records the CPU time of every bench at typical, one target a bench (`make -j6 cpu` runs them side by side) |
