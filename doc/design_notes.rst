@@ -170,8 +170,14 @@ False drift of the tail gate at 5 ps
    ss_cold wake deck (plain ngspice) gave 1.1 mV of drift from 175 to 400 ns
    at 5 ps, 0.8 mV with gear integration, 1.1 mV with trtol at 1, 0.25 mV at
    3.5 ps and none at 2.5 ps. It is integration error in the tail's gate
-   charge under the 2 f0 ripple on its drain. The wake and rewake benches run
-   at a 3.5 ps maximum step, which costs 1.3 times the CPU of 5 ps.
+   charge under the 2 f0 ripple on its drain. The wake and rewake benches ran
+   at a 3.5 ps maximum step, which costs 1.3 times the CPU of 5 ps, until the
+   CPU budget took them back to 5 ps (see "CI over its time budget on a
+   slower day"). The drift starts only when the one-shot lets pgate go, so
+   within the 40 to 60 ns that the benches run after that it moves pgate by
+   about 0.12 mV (wake) and 0.15 mV (rewake) at ss_cold (5 ps against
+   3.5 ps, ``signoff sim``, extracted core), against the 1 mV that the
+   steady-state check allows.
 
 Tail gate left short of the diode node
    At ff_hot, pgate stayed 1.5 mV below the diode node after the one-shot
@@ -707,6 +713,71 @@ Counter image not found under a folder with a capital letter
    d_cosim opens it. The d_cosim test copies it the same way. ``signoff sim``
    noosc at tt under such a folder then met both of its rows.
 
+CI over its time budget on a slower day
+   The clean-clone ``.ci/run`` at commit "Design note: the counter image
+   under a folder with a capital letter" (empty HOME, 8 cores) took 35.4
+   minutes and about 254 CPU minutes, against 30 and 200, on the same
+   benches that had passed in 26.3 minutes and about 190 CPU minutes the run
+   before. Its run folders show why: the runs took up to twice their ``make
+   cpu`` times (tune 874 s a run against 437, whole 877 s against 575, the
+   wake runs 184 s on average against 120) while eleven to sixteen
+   simulations shared the eight cores, and ``make -j6 cpu`` on the next day
+   timed the same decks 12 to 29 % slower than the day before (tune 562 s,
+   wake 144 s, rewake 348 s). The speed of this machine varies by a third
+   from day to day, and the budget had a margin of 7 %. The whole bench, the
+   longest run, starts only after the tune, wake and pnoise runs, in the
+   order of the specification's rows, so it ends the run. The cuts, each
+   checked against the runs of that CI at the three corners (``signoff
+   sim``, extracted core, other blocks schematic):
+
+   - the drawn core's own tuning bench at a 9.7 ps maximum step instead of
+     5 ps, with Vtune from a B source and each window's carrier corrected by
+     (w h)^2 / 12 at the window's effective step, as the tune bench's post
+     script does: the margin reads 50.8, 42.9 and 40.3 MHz at tt, ss_cold
+     and ff_hot against 49.4, 41.6 and 41.4 MHz, every frequency 0.04 to
+     0.06 % higher, which is the bias that the 5 ps bench left in; 173 s of
+     CPU against 278 s;
+   - the pnoise bench's two transients at 9.7 ps, the carrier corrected in
+     the deck, where it places the band edges, and in the post script, where
+     it gives the pushing: the estimate reads -115.63, -114.90 and
+     -116.72 dBc/Hz against -115.58, -114.97 and -116.67 at 5 ps; 187 s
+     against 288 s;
+   - the wake and rewake benches at 5 ps instead of 3.5 ps (see "False drift
+     of the tail gate at 5 ps"): every wake figure moved by at most 0.04 ns,
+     and pgate's error at the end of the run by -0.12 mV at ss_cold and at
+     most 0.005 mV at tt and ff_hot; the rewake's settling by at most
+     0.43 ns (ss_cold) and its pgate error by -0.15 mV at ss_cold; 78 to
+     82 s a wake run, three side by side, where the 160 ns runs at 3.5 ps
+     had taken 107 to 116 s;
+   - ``make test`` runs the unit tests and the d_cosim test beside the
+     sign-off, and ``.ci/run`` builds the extraction and the flow side by
+     side.
+
+   The first ``make -j6 cpu`` after these changes stopped in the flow: the
+   ORFS make inherited the jobserver of the calling make and stopped with
+   "No rule to make target ... 2_1_floorplan.sdc". ``flow/run_flow.sh`` now
+   runs it with ``-j1`` and without the caller's make flags.
+
+Wake-up judged against the mean of the last 100 ns
+   Cutting the wake run from 170 to 160 ns, to save CPU time, moved the
+   wake-up from 45.9 to 42.6 ns at tt, 43.1 to 42.9 ns at ss_cold and 53.0 to
+   51.8 ns at ff_hot, with every row met (``signoff sim`` wake at the three
+   corners, extracted core), though the circuit had not changed. The post
+   script took the final frequency as the mean over the run's last 100 ns,
+   and the carrier still rises slowly there: 2430.8 MHz from 60 to 70 ns,
+   2431.9 MHz from 90 to 100 ns and 2432.19 MHz from 160 to 170 ns (tt, the
+   CI run of the note above). A mean that starts at 60 or 70 ns lies 0.3 to
+   0.4 MHz below the carrier at the end, and it moved with the end of the
+   run. The wake and rewake post scripts now take the final frequency and
+   amplitude over the run's last ref period, 31.25 ns, which averages the
+   detector's pull at ref and lies after the one-shot has let pgate go,
+   where ``check_steady`` holds every slow node within 1 to 1.7 mV of its
+   DC target. On the run folders of that CI, without new simulations, the
+   wake-up then reads 47.1 ns at tt, 43.1 ns at ss_cold and 55.0 ns at
+   ff_hot, 56.7 ns at worst over the 20 samples, and the rewake's settling
+   41.6, 33.7 and 53.0 ns. The wake bench stays at 170 ns. ``make
+   timestep`` reads the effective step over the same last ref period.
+
 Crossings
 ---------
 
@@ -805,7 +876,7 @@ Time step
 ``make timestep`` checks that the tune and wake figures do not depend on the
 simulator's step or tolerance. It is not part of ``make test``. It runs each
 bench once at tt through ``signoff sim`` at the bench's own maximum step (tune
-5 ps, wake 3.5 ps), then runs plain ngspice on copies of the deck that signoff
+9.7 ps, wake 5 ps, which were 5 ps and 3.5 ps in the earlier runs below), then runs plain ngspice on copies of the deck that signoff
 prepared in that run's folder, changed only in the transient line or by one
 added ``.options reltol`` line. The copies rerun both benches at half the
 step, and the tune bench at its own step with a tenth of the deck's reltol
@@ -829,17 +900,17 @@ effective step is above its maximum step is refused. These limits apply:
    * - Comparison
      - Figure
      - Limit
-   * - tune, 5 ps against 2.5 ps
+   * - tune, its step against half of it
      - largest difference of the 32 corrected frequencies (four codes, eight
        Vtune plateaus)
      - 0.01 %
-   * - tune, reltol 1e-3 against 1e-4 at 5 ps
+   * - tune, its reltol against a tenth of it, at its step
      - the same
      - 0.01 %
-   * - wake, 3.5 ps against 1.75 ps
+   * - wake, its step against half of it
      - wake-up time
      - 1 %
-   * - wake, 3.5 ps against 1.75 ps
+   * - wake, its step against half of it
      - settled carrier, corrected
      - 0.01 %
 
@@ -926,6 +997,14 @@ the 9.7 ps tune run is 8.5 to 9.4 ps, and the tune half-step comparison
 uses 93 % of its 0.01 % limit, so a coarser tune step would need a finer
 correction than (w h)^2 / 12.
 
+With the wake bench at 5 ps and its final frequency taken over the last ref
+period (see "CI over its time budget on a slower day"), the run of
+2026-12-26 from 02:34 (tt, extracted core, other blocks schematic, the
+working tree of this change) passed every comparison: the wake-up at 2.5 ps
+within -0.017 % of 5 ps (47.11 ns against 47.12 ns), the settled carrier
+within +0.0006 % (raw +0.0370 %), and the tune bench as before, within
+-0.0093 % at half its step and -0.0054 % at a tenth of its reltol.
+
 Model records
 -------------
 
@@ -980,20 +1059,23 @@ CPU time
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
 mismatch samples, on the extracted core, one target a bench. The table is
-from ``make -j6 cpu`` on 2026-12-25 from 21:59, on the benches of commit
-"Merge the model fit bench, the fitted parameters of each corner and the
-planted bank fault", except the tune bench, which was timed by ``make
-build/cpu/tune.txt`` on its 9.7 ps deck beside ``make timestep``. The flow
-build's time is the one that ``make flow`` records, and the unit tests were
-timed on their own. The tune bench's log exits 1 because its
-``terminal_voltage`` row is missed, not because the run failed. Runs that
-share the machine take 10 to 20 % more CPU time than the same run alone (the
-tune bench took 629 s alone and 727 s under ``make -j6 cpu`` on the same
-deck), and the same deck timed an hour apart has differed by up to 30 %, so
-each figure carries that much spread. The runs column counts what ``make
-test`` runs: three corners, 20 mismatch samples more for wake and detector,
-one corner for pd and power, and the planted control fault's three runs. The
-bank fault's three model runs come only with ``make release``.
+from ``make -j6 cpu`` on 2026-12-26 from 02:49, on the benches of this
+step's CI cut (tune and pnoise at 9.7 ps with the trapezoid correction,
+wake and rewake at 5 ps, core at 9.7 ps); the tune runs of ``make
+timestep`` shared the machine for its first minutes. The flow build's time
+is the one that ``make flow`` records, and the unit and d_cosim tests were
+timed on their own (``make unit``, ``make cosim-test``, 2026-12-26 03:11).
+The tune bench's log exits 1 because its ``terminal_voltage`` row is
+missed, not because the run failed. Runs that share the machine take 10 to
+20 % more CPU time than the same run alone (the tune bench took 629 s alone
+and 727 s under ``make -j6 cpu`` on the same deck), and the same deck timed
+an hour apart has differed by up to 30 %, so each figure carries that much
+spread: on this day the benches left unchanged (whole, pd, power, hd2) took
+4 to 28 % more than in the table of 2026-12-25, and the unit tests 13 %
+more. The runs column counts what ``make test`` runs: three corners, 20
+mismatch samples more for wake and detector, one corner for pd and power,
+and the planted control fault's three runs. The bank fault's three model
+runs come only with ``make release``.
 
 .. list-table::
    :header-rows: 1
@@ -1005,29 +1087,29 @@ bank fault's three model runs come only with ``make release``.
      - CPU minutes in ``make test``
    * - tune
      - 4 x 325 ns at 9.7 ps, reltol 1e-4
-     - 437
+     - 550
      - 3
-     - 21.9
+     - 27.5
    * - wake
-     - 170 ns at 3.5 ps
-     - 120
+     - 170 ns at 5 ps
+     - 108
      - 23
-     - 46.0
+     - 41.5
    * - rewake
-     - 460 ns at 3.5 ps
-     - 308
+     - 460 ns at 5 ps
+     - 283
      - 3
-     - 15.4
+     - 14.2
    * - pnoise
-     - band scan, 2 x 200 ns at 5 ps, two band edges
-     - 288
+     - band scan, 2 x 200 ns at 9.7 ps, two band edges
+     - 224
      - 3
-     - 14.4
+     - 11.2
    * - whole
      - 1.46 us at 10 ps
-     - 575
+     - 601
      - 3
-     - 28.8
+     - 30.0
    * - noosc
      - 1.46 us at 50 ps
      - 103
@@ -1035,76 +1117,81 @@ bank fault's three model runs come only with ``make release``.
      - 5.1
    * - pd
      - 960 ns at 20 ps
-     - 110
+     - 136
      - 1
-     - 1.8
+     - 2.3
    * - power
      - 237.5 ns at 5 ps
-     - 129
+     - 143
      - 1
-     - 2.1
+     - 2.4
    * - hd2
      - 170 ns at 5 ps
-     - 80
+     - 102
      - 3
-     - 4.0
+     - 5.1
    * - buffer
      - block
-     - 49
+     - 54
      - 3
-     - 2.4
+     - 2.7
    * - divider
      - block, 2.7 and 3.3 GHz at 2 ps, two stopped-clock cases
-     - 139
+     - 132
      - 3
-     - 7.0
+     - 6.6
    * - detector
      - block, 9 trials of 98.5 ns at 20 ps
-     - 18
+     - 15
      - 23
-     - 6.8
+     - 5.6
    * - control
      - block
-     - 4
+     - 3
      - 6
-     - 0.4
+     - 0.3
    * - model
      - 4 codes x 170 ns at 9.7 ps, side by side, and a detector search
-     - 268
+     - 245
      - 3
-     - 13.4
+     - 12.2
    * - logic
      - Icarus, 30 cases
-     - 1.3
+     - 1.0
      - 2
-     - 0.04
+     - 0.03
    * - flow
      - reads the flow's reports
-     - 1.2
+     - 0.9
      - 1
      - 0.02
    * - core (``signoff/duftank_core.toml``)
-     - 4 codes x 180 ns at 5 ps
-     - 278
+     - 4 codes x 180 ns at 9.7 ps
+     - 160
      - 3
-     - 13.9
+     - 8.0
    * - flow build (``make flow``)
      - OpenROAD flow and two OpenSTA power runs
-     - 80
+     - 72
      - 1
-     - 1.3
+     - 1.2
    * - unit tests
      - ``tclsh tests/run_tests.tcl``
-     - 61
+     - 69
      - 1
-     - 1.0
+     - 1.2
+   * - d_cosim tests (``make cosim-test``)
+     - three co-simulations of the counter
+     - 3.7
+     - 1
+     - 0.1
 
-The runs add up to about 186 CPU minutes with the tests and the build,
-against the budget of 200. ``make release`` adds the bank fault's 13.4. A
+The runs add up to about 177 CPU minutes with the tests and the build,
+against the budget of 200. ``make release`` adds the bank fault's 12.2. A
 ``signoff run --release`` of both configurations, timed whole with the
-5 ps tune bench and the bank fault, took 211 CPU minutes (12587 s user and
-74 s system, 27.6 minutes on 8 cores), which agrees with the table before
-the cut of the tune bench.
+5 ps tune bench and the bank fault on 2026-12-25, took 211 CPU minutes
+(12587 s user and 74 s system, 27.6 minutes on 8 cores), which agreed with
+the table of that day before the cut of the tune bench.
 
 The cuts of the step before, each checked against the CI run before it at
 the corner named (``signoff sim``, extracted core, other blocks

@@ -301,9 +301,12 @@ core.
    * - D7
      - ``pgate_settle`` measured the run length rather than the settling.
      - serious
-     - pgate is judged against the diode node, and the wake benches run at
-       a 3.5 ps maximum step, which removes the false drift that the 5 ps
-       step gave pgate.
+     - pgate is judged against the diode node. The wake benches ran at a
+       3.5 ps maximum step to cut the false drift that the 5 ps step gives
+       pgate, and are back at 5 ps for the CPU budget: within the 40 to
+       60 ns that they run after the one-shot, the drift moves pgate by
+       0.12 to 0.15 mV at ss_cold, against the 1 mV of the steady-state
+       check (design notes, "False drift of the tail gate at 5 ps").
      - wake bench at every corner, in CI.
    * - D8
      - The divide-ratio rows counted the buffer's own edges, so a buffer
@@ -321,7 +324,7 @@ core.
      - ``make timestep`` removes the (w h)^2 / 12 error from every frequency
        before it compares two runs, and the tune bench runs at reltol 1e-4. It reruns the tune bench at half its
        step and at a tenth of its reltol, and the wake bench at half its
-       3.5 ps step, where it compares the wake-up time and the settled
+       step, where it compares the wake-up time and the settled
        carrier.
      - ``make timestep`` at tt, outside CI, recorded in the design notes.
        Its first run missed by 0.0122 % against 0.01 % on the steep part of
