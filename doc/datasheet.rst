@@ -119,17 +119,17 @@ off. The system must also stop the 100 uA at ``ibias``.
 When ``en`` rises and the pin current starts, the one-shot holds the tail
 gate on its diode reference for 102 to 121 ns (wake bench, extracted core),
 and its early tap kicks the tank 34 to 40 ns after the edge (control bench,
-the control block's schematic), both from run A over the three corners. The
-carrier is within 0.1 %
-of its settled frequency, and its amplitude within 10 % of its settled
-value, 43 to 53 ns after the ``en`` edge (wake bench, see Results).
+the control block's schematic), both from run C over the three corners. The
+carrier is within 0.1 % of its settled frequency, and its amplitude within
+10 % of its settled value, 43 to 55 ns after the ``en`` edge (wake bench,
+see Results).
 
 Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
 whole wake-up. The shortest low time that has been simulated is 5 ns: after
 an ``en`` low pulse of 5 ns the one-shot runs its full length, 98.5 to
 116.0 ns (control bench, the control block's schematic), and after low
-pulses of 60, 5 and 20 ns the carrier settles within 50 ns of the last
-rising edge at every corner (rewake bench, extracted core), both from run A.
+pulses of 60, 5 and 20 ns the carrier settles within 54 ns of the last
+rising edge at every corner (rewake bench, extracted core), both from run C.
 Keep ``en`` low for at least 5 ns.
 
 Test mode
@@ -169,7 +169,7 @@ flag 0. A frame is sent once per rise of ``test`` (or of ``en`` with
 
 The detector compares the tank's peak, rectified against its common mode,
 with ``vthr``, on every rising edge of ``ref`` while ``en`` is high. Its
-offset is not trimmed, and is quoted as simulated (run A, see Results):
+offset is not trimmed, and is quoted as simulated (run C, see Results):
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ parallel fingers merged back into the schematic's devices and the other
 blocks as schematics and the coil as its lumped model. The model is the
 real-number model in Icarus, and the routed counter is the counter's netlist
 after the OpenROAD flow, timed and powered by OpenSTA. The figures come from
-two runs:
+one run:
 
 .. list-table::
    :header-rows: 1
@@ -207,16 +207,12 @@ two runs:
 
    * - Run
      - What ran
-   * - A
-     - ``signoff run --release`` of ``signoff/duftank.toml`` and
-       ``signoff/duftank_core.toml`` at commit "Pending list after the model,
-       logic and flow, with the tuning budgets and the detector clock found on
-       the way" (2026-12-25, 8 cores), every bench at tt, ss_cold and ff_hot
-   * - B
-     - ``signoff sim signoff/duftank.toml tune`` at tt, ss_cold and ff_hot on
-       the tune bench of commit "Tune bench at 9.7 ps with the trapezoidal bias
-       removed per plateau, the bank fault at release only, one shared step
-       correction" (2026-12-25), which replaced run A's tune bench
+   * - C
+     - ``make test`` in the clean-clone ``.ci/run`` at commit "Design notes:
+       the CI time cuts, the wake-up's final span and the CPU table from make
+       cpu of 2026-12-26" (2026-12-26, 8 cores): ``signoff run`` of
+       ``signoff/duftank.toml`` and ``signoff/duftank_core.toml``, every
+       bench at tt, ss_cold and ff_hot
 
 The worst corner is given first, the other corners in parentheses.
 
@@ -236,119 +232,119 @@ The worst corner is given first, the other corners in parentheses.
      - 18.2 MHz
      - ss_cold (29.1 tt, 50.4 ff_hot)
      - extracted core
-     - B
+     - C
      - met
    * - wake-up from en to 0.1 % frequency and 10 % amplitude
      - at most 500 ns
-     - 53.0 ns
-     - ff_hot (45.9 tt, 43.1 ss_cold)
+     - 55.0 ns
+     - ff_hot (47.1 tt, 43.1 ss_cold)
      - extracted core
-     - A
+     - C
      - met
    * - wake-up, 20 mismatch samples
      - at most 500 ns
-     - 55.1 ns
+     - 56.7 ns
      - tt, worst sample
      - extracted core
-     - A
+     - C
      - met
    * - phase noise at 1 MHz, estimate
      - at most -110 dBc/Hz
-     - -115.0 dBc/Hz
+     - -114.9 dBc/Hz
      - ss_cold (-115.6 tt, -116.7 ff_hot)
      - extracted core
-     - A
+     - C
      - met
    * - test count against carrier x 500 ns / 16
      - at most 1 count
      - 0.53
      - tt (0.30 ss_cold, 0.11 ff_hot)
      - extracted core
-     - A
+     - C
      - met
    * - carrier at typical, code 0, Vtune 1.3 V
      - 2400 to 2483.5 MHz
      - 2449.0 MHz
      - tt
      - extracted core
-     - A
+     - C
      - met
    * - oscillation flag in the frame
      - 1
      - 1
      - every corner
      - extracted core
-     - A
+     - C
      - met
    * - power-down current, with the counter's leakage
      - at most 2 uA
      - 1.42 uA
      - ff_hot
      - extracted core, routed counter
-     - A
+     - C
      - met
    * - enabled power, test mode on, with the counter
      - at most 14 mW
      - 10.38 mW
      - tt
      - extracted core, routed counter
-     - A
+     - C
      - met
    * - model frequency error, Vtune points outside the fit
      - at most 0.5 %
      - 0.150 %
      - ss_cold (0.127 tt, 0.113 ff_hot)
      - model against extracted core
-     - A
+     - C
      - met
    * - logic bench failures, reset unknowns
      - 0, 0
      - 0, 0
      - no corner
      - model and counter RTL
-     - A
+     - C
      - met
    * - counter setup and hold slack, 5 % derate
      - at least 0 ns
      - 0.30 ns, 0.11 ns
      - slow and fast Liberty
      - routed counter
-     - A
+     - C
      - met
    * - router violations
      - 0
      - 0
      - no corner
      - routed counter
-     - A
+     - C
      - met
    * - largest voltage across a varactor or bank switch
      - at most 1.95 V
      - 2.03 V
      - ff_hot (1.97 tt, 1.91 ss_cold)
      - extracted core
-     - B
+     - C
      - missed
    * - settling after en low pulses of 60, 5 and 20 ns
      - at most 500 ns
-     - 49.8 ns
-     - ff_hot (37.9 tt, 33.7 ss_cold)
+     - 53.0 ns
+     - ff_hot (41.6 tt, 33.2 ss_cold)
      - extracted core
-     - A
+     - C
      - met
    * - HD2 at the buffer output (stretch)
      - at most -35 dBc
      - -55.3 dBc
      - ss_cold (-56.6 tt, -59.6 ff_hot)
      - extracted core
-     - A
+     - C
      - met
    * - phase noise at typical, estimate (stretch)
      - at most -116 dBc/Hz
      - -115.6 dBc/Hz
      - tt
      - extracted core
-     - A
+     - C
      - missed
 
 The largest voltage across the varactors exceeds the 1.95 V that the
@@ -362,7 +358,7 @@ on the linearised core, plus the FM terms of the varactor gates, vgate, the
 varactor well and the tail bias, each a node's noise at 1 MHz times its own
 frequency sensitivity. It is taken at both band edges of the code that
 covers the band, and the worse edge is quoted. The terms at the worse edge
-(run A):
+(run C):
 
 .. list-table::
    :header-rows: 1
@@ -377,35 +373,35 @@ covers the band, and the worse edge is quoted. The terms at the worse edge
      - -122.4
    * - varactor gates
      - -117.9
-     - -117.2
-     - -120.1
+     - -117.1
+     - -120.2
    * - vgate
      - -124.3
-     - -123.6
+     - -123.5
      - -126.6
    * - varactor well
-     - -137.6
-     - -137.2
-     - -139.8
+     - -137.7
+     - -137.1
+     - -139.9
    * - tail bias
-     - -124.4
-     - -122.5
+     - -124.5
+     - -122.6
      - -124.3
    * - total
      - -115.6
-     - -115.0
+     - -114.9
      - -116.7
    * - Kvco at that edge, MHz/V
-     - 497
-     - 579
-     - 374
+     - 494
+     - 587
+     - 370
    * - loaded Q
      - 8.20
      - 8.44
-     - 8.13
+     - 8.12
 
 The model's own figures, printed by its fit bench beside the transistors'
-figures of the same runs (run A, code 2, Vtune 0.9 V):
+figures of the same runs (run C, code 2, Vtune 0.9 V):
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +430,7 @@ wake bench's.
 
 The Vtune range of one code is 200.9, 188.7, 177.5 and 167.6 MHz for codes
 0 to 3 at tt, 177.7 to 147.9 MHz at ss_cold and 220.2 to 185.2 MHz at ff_hot
-(run B). Neighbouring codes overlap by at least 99 MHz, so the band is
+(run C). Neighbouring codes overlap by at least 99 MHz, so the band is
 covered at every corner with the margin above.
 
 Curves
@@ -443,18 +439,18 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Carrier against ``vtune`` for bank codes 0 (top) to 3 at tt, ss_cold and
-   ff_hot, with the band edges dashed. Run B, extracted core.
+   ff_hot, with the band edges dashed. Run C, extracted core.
 
 .. figure:: datasheet_wakeup.png
 
    Differential tank voltage and frequency error after ``en`` at the corner
    with the longest wake-up, with the 0.1 % band dotted and the wake-up time
-   dashed. Run A, extracted core.
+   dashed. Run C, extracted core.
 
 .. figure:: datasheet_phase_noise.png
 
    Terms of the phase-noise estimate at 1 MHz offset, at the worse band edge
-   of the code that covers the band, at each corner. Run A, extracted core, estimate.
+   of the code that covers the band, at each corner. Run C, extracted core, estimate.
 
 .. figure:: duftank_core_layout.png
 

@@ -1054,6 +1054,14 @@ LVS still matches. In a patched copy the ``model`` bench read 0.877 % at tt,
 the fit's linear bank term cannot follow codes whose steps are no longer
 binary.
 
+That fault runs only with ``signoff run --release``, and no release run was
+made on the benches of this step's CI cuts. After that CI, on a clean clone
+of commit "Design notes: the CI time cuts, the wake-up's final span and the
+CPU table from make cpu of 2026-12-26" with the fault's patch applied and
+``make extract`` rerun, ``signoff sim signoff/duftank.toml model --corner
+tt`` still read 0.8769 % against the 0.5 % limit (2026-12-26, 188 s of
+CPU). ss_cold and ff_hot were not rerun.
+
 CPU time
 --------
 
@@ -1228,3 +1236,11 @@ runs add up to 152.5 run-minutes (wake 46.6, tune 35.9, whole 23.1, rewake
 12.6, pnoise 11.6, the rest 22.7), each taken from its deck to its last log
 line while up to eleven ran at once, and the core's three runs to 16.4, so
 with the tests the run used about 171 core-minutes.
+
+The clean-clone ``.ci/run`` at commit "Design notes: the CI time cuts, the
+wake-up's final span and the CPU table from make cpu of 2026-12-26" (empty
+HOME, 8 cores, 2026-12-26 from 03:12, nothing else running) passed in 21.0
+minutes, with 9205 s user and 72 s system, 154.6 CPU minutes, against 30
+and 200. The clean-clone run before these cuts took
+35.4 minutes and about 254 CPU minutes (see "CI over its time budget on a
+slower day").

@@ -389,4 +389,8 @@ core.
        time-step record, ci_time off the pending list" passed in 20.6
        minutes on 8 cores. Its runs add up to about 169 run-minutes
        (152.5 for the macro, 16.4 for the core), about 171 core-minutes with
-       the tests.
+       the tests. The model, the flow and a slower machine took a later clean-clone
+       run to 35.4 minutes and about 254 CPU minutes; after the cuts of the
+       design note "CI over its time budget on a slower day", the clean-clone
+       ``.ci/run`` of 2026-12-26 passed in 21.0 minutes with 154.6 CPU
+       minutes, and ``make cpu`` sums to about 177 core-minutes.

@@ -51,13 +51,11 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, holds the full results, the
-phase-noise terms and the main curves. The figures below come from its two
-runs: A, `signoff run --release` of both configurations at commit "Pending
-list after the model, logic and flow, with the tuning budgets and the
-detector clock found on the way" (2026-12-25, 8 cores), and B, the tune
-bench of commit "Tune bench at 9.7 ps with the trapezoidal bias removed per
-plateau, the bank fault at release only, one shared step correction" run by
-`signoff sim` at the three corners. The extracted core is Magic's
+phase-noise terms and the main curves. The figures below come from its run
+C, `make test` in the clean-clone `.ci/run` at commit "Design notes: the CI
+time cuts, the wake-up's final span and the CPU table from make cpu of
+2026-12-26" (2026-12-26, 8 cores): `signoff run` of both configurations,
+every bench at tt, ss_cold and ff_hot. The extracted core is Magic's
 extraction of the drawn core, with its parallel fingers merged back into
 the schematic's devices, and the other blocks run as schematics. The
 phase-noise figure is an estimate: Leeson's term plus the FM terms of the
@@ -66,32 +64,33 @@ edges of the code that covers the band.
 
 | Figure | Limit | Value | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning: best code's margin beyond the band edges | at least 0 MHz | 18.2 MHz | ss_cold (29.1 tt, 50.4 ff_hot) | extracted core | B | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 53.0 ns | ff_hot (45.9 tt, 43.1 ss_cold) | extracted core | A | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 55.1 ns | tt | extracted core | A | met |
-| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -115.0 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | A | met |
-| test count error | at most 1 count | 0.53 | tt (0.30 ss_cold, 0.11 ff_hot) | extracted core | A | met |
-| carrier at typical | 2400 to 2483.5 MHz | 2449.0 MHz | tt | extracted core | A | met |
-| oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | A | met |
-| power-down current, counter included | at most 2 uA | 1.42 uA | ff_hot | extracted core, routed counter | A | met |
-| enabled power, test mode on, counter included | at most 14 mW | 10.38 mW | tt | extracted core, routed counter | A | met |
-| model agreement | at most 0.5 % | 0.150 % | ss_cold (0.127 tt, 0.113 ff_hot) | model against extracted core | A | met |
-| logic bench failures, reset unknowns | 0, 0 | 0, 0 | no corner | model and counter RTL | A | met |
-| counter setup and hold slack, 5 % derate | at least 0 ns | 0.30 ns, 0.11 ns | slow and fast Liberty | routed counter | A | met |
-| router violations | 0 | 0 | no corner | routed counter | A | met |
-| HD2 at the buffer output (stretch) | at most -35 dBc | -55.3 dBc | ss_cold | extracted core | A | met |
-| phase noise at typical (stretch) | at most -116 dBc/Hz | -115.6 dBc/Hz | tt | extracted core | A | missed |
+| tuning: best code's margin beyond the band edges | at least 0 MHz | 18.2 MHz | ss_cold (29.1 tt, 50.4 ff_hot) | extracted core | C | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 55.0 ns | ff_hot (47.1 tt, 43.1 ss_cold) | extracted core | C | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 56.7 ns | tt | extracted core | C | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -114.9 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | C | met |
+| test count error | at most 1 count | 0.53 | tt (0.30 ss_cold, 0.11 ff_hot) | extracted core | C | met |
+| carrier at typical | 2400 to 2483.5 MHz | 2449.0 MHz | tt | extracted core | C | met |
+| oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | C | met |
+| power-down current, counter included | at most 2 uA | 1.42 uA | ff_hot | extracted core, routed counter | C | met |
+| enabled power, test mode on, counter included | at most 14 mW | 10.38 mW | tt | extracted core, routed counter | C | met |
+| model agreement | at most 0.5 % | 0.150 % | ss_cold (0.127 tt, 0.113 ff_hot) | model against extracted core | C | met |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | no corner | model and counter RTL | C | met |
+| counter setup and hold slack, 5 % derate | at least 0 ns | 0.30 ns, 0.11 ns | slow and fast Liberty | routed counter | C | met |
+| router violations | 0 | 0 | no corner | routed counter | C | met |
+| HD2 at the buffer output (stretch) | at most -35 dBc | -55.3 dBc | ss_cold | extracted core | C | met |
+| phase noise at typical (stretch) | at most -116 dBc/Hz | -115.6 dBc/Hz | tt | extracted core | C | missed |
 
 The drawn core itself is signed off by `signoff run signoff/duftank_core.toml`
 in the same run: zero DRC errors, an LVS match, and its own tuning row on
-the extracted core with the coil and its real loads (SIGNOFF PASS in run A).
+the extracted core with the coil and its real loads (SIGNOFF PASS in run C).
 
 Rows of the project's own, from the design review, are met at every corner
 except one, which stands on the pending list after three recorded attempts:
 the largest terminal voltage of the varactors, 2.03 V at ff_hot and 1.97 V at
-tt (1.91 V at ss_cold) against 1.95 V (run B). It is the only failure of run
-A's `--release` verdict on `signoff/duftank.toml`. The design notes give its
-cause.
+tt (1.91 V at ss_cold) against 1.95 V (run C). It is the only failure of run
+C, whose verdict on `signoff/duftank.toml` is therefore SIGNOFF OPEN, and
+the reason why `signoff run --release`, which allows nothing open, cannot
+pass yet. The design notes give its cause.
 
 ## Using it
 
