@@ -736,7 +736,11 @@ CI over its time budget on a slower day
      script does: the margin reads 50.8, 42.9 and 40.3 MHz at tt, ss_cold
      and ff_hot against 49.4, 41.6 and 41.4 MHz, every frequency 0.04 to
      0.06 % higher, which is the bias that the 5 ps bench left in; 173 s of
-     CPU against 278 s;
+     CPU against 278 s. The correction was first written in the deck, a
+     second copy of the tune bench's tested procedures without tests of its
+     own; the core bench now writes its four runs and ``tb/post_core.tcl``
+     measures them with those procedures, and reads 50.77 MHz at tt
+     (``signoff sim`` core, 2026-12-26) against 50.8 MHz from the deck;
    - the pnoise bench's two transients at 9.7 ps, the carrier corrected in
      the deck, where it places the band edges, and in the post script, where
      it gives the pushing: the estimate reads -115.63, -114.90 and

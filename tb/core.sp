@@ -68,10 +68,6 @@ xdetector tank_p tank_n vthr ref en flag vdd 0 duftank_detector
 xflag flag vdd 0 logic_input
 
 .control
-let band_low = 2400
-let band_high = 2483.5
-let best = -1e9
-let failed = 0
 let code = 0
 while code < 4
   let bit0 = code % 2
@@ -80,55 +76,16 @@ while code < 4
   alter vcode1 dc = $&bit1
   save v(tank_p) v(tank_n)
   * 9.7 ps takes about 0.6 times the CPU time of 5 ps. Trapezoidal integration then reads the
-  * carrier about 0.2 % low, (w h)^2 / 12, which is removed below with the effective
-  * step of each window, sqrt(sum h^3 / sum h), as the tune bench's post script does.
+  * carrier about 0.2 % low, which the post script removes from each window.
   tran 1p 180n 0 9.7p
 
-  * 30 carrier periods in the last 15 ns of each plateau
+  * record the carrier for the post script
   let vdiff = v(tank_p) - v(tank_n)
-  let t = time
-  let last_index = length(t) - 1
-  let h = t[1,last_index] - t[0,last_index - 1]
-  let h_end = t[1,last_index]
-  let low_first = 0
-  let low_last = 0
-  let high_first = 0
-  let high_last = 0
-  meas tran low_first when vdiff=0 rise=1 from=105n
-  meas tran low_last when vdiff=0 rise=31 from=105n
-  meas tran high_first when vdiff=0 rise=1 from=165n
-  meas tran high_last when vdiff=0 rise=31 from=165n
-  if low_first <= 0 | low_last <= 0 | low_last > 120e-9 | high_first <= 0 | high_last <= 0
-    echo "core: code $&code has no carrier to measure"
-    set code_margin = -1e9
-    set code_failed = 1
-  else
-    let in_low = (h_end gt low_first) * (h_end le low_last)
-    let in_high = (h_end gt high_first) * (h_end le high_last)
-    let step_low = sqrt(mean(h * h * h * in_low) / mean(h * in_low))
-    let step_high = sqrt(mean(h * h * h * in_high) / mean(h * in_high))
-    let f_low_raw = 30 / (low_last - low_first)
-    let f_high_raw = 30 / (high_last - high_first)
-    let f_low = f_low_raw / (1 - (2 * pi * f_low_raw * step_low)^2 / 12) / 1e6
-    let f_high = f_high_raw / (1 - (2 * pi * f_high_raw * step_high)^2 / 12) / 1e6
-    let step_ps = step_low * 1e12
-    echo "step_low_ps_code$&code = $&step_ps"
-    let margin = min(f_low - band_high, band_low - f_high)
-    echo "f_low_mhz_code$&code = $&f_low"
-    echo "f_high_mhz_code$&code = $&f_high"
-    echo "band_margin_mhz_code$&code = $&margin"
-    set code_margin = "$&margin"
-    set code_failed = 0
-  end
-
-  * keep the running results in the constant plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata core$&code vdiff
   destroy all
-  let best = max(best, $code_margin)
-  let failed = failed + $code_failed
   let code = code + 1
-end
-if failed = 0
-  echo "band_margin_mhz = $&best"
 end
 .endc
 .end
