@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work started, by working concrete cases
 through it at the worst corner. A second reading of the plan added three cases
-(R1 to R3), and a review of the first circuit added D1 to D15. This table
-keeps each finding with its severity, the fix now in the design, and the
-bench or run that covers it. "In CI" means that the bench runs at tt, ss_cold
+(R1 to R3), a review of the first circuit added D1 to D15, and a review of
+the drawn core added E1 to E7, which are still open (see the last section).
+The tables keep each finding with its severity, the fix now in the design,
+and the bench or run that covers it. "In CI" means that the bench runs at tt, ss_cold
 and ff_hot in ``signoff run signoff/duftank.toml``, as called by ``make test``,
 on the extracted core. Each such bench has run in ``.ci/run`` on a clean clone
 of main at the end of this step. Figures quoted here name their run.
@@ -389,8 +390,22 @@ core.
        time-step record, ci_time off the pending list" passed in 20.6
        minutes on 8 cores. Its runs add up to about 169 run-minutes
        (152.5 for the macro, 16.4 for the core), about 171 core-minutes with
-       the tests. The model, the flow and a slower machine took a later clean-clone
-       run to 35.4 minutes and about 254 CPU minutes; after the cuts of the
-       design note "CI over its time budget on a slower day", the clean-clone
-       ``.ci/run`` of 2026-12-26 passed in 21.0 minutes with 154.6 CPU
-       minutes, and ``make cpu`` sums to about 177 core-minutes.
+       the tests. The model, the flow and a slower machine took a later
+       clean-clone run to 35.4 minutes and about 254 CPU minutes; after the
+       cuts of the design note "CI over its time budget on a slower day",
+       the clean-clone ``.ci/run`` of 2026-12-26 passed in 21.0 minutes with
+       154.6 CPU minutes, and ``make cpu`` sums to about 177 core-minutes.
+
+Review of the drawn core
+------------------------
+
+A review of the drawn core found E1 to E7: the varactor bias as a ratio of
+vdd from a 200 ohm string (E1, serious), the detector's comparator clocked in
+normal operation (E2, serious), n-taps and substrate taps drawn but not wired
+(E3), the tuning row never run at the crossings (E4, serious), wake-up
+judged only with an ideal step of pin current (E5), a headroom row that does
+not judge the tail's saturation (E6) and drift at the benches' step in long
+runs (E7). None of them is fixed yet, and none of the benches or runs that
+would cover them has been built or run; they are the next step's work. E2
+stands on the pending list as ``detector_clock_normal_operation``.
+
