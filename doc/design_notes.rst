@@ -1247,4 +1247,9 @@ HOME, 8 cores, 2026-12-26 from 03:12, nothing else running) passed in 21.0
 minutes, with 9205 s user and 72 s system, 154.6 CPU minutes, against 30
 and 200. The clean-clone run before these cuts took
 35.4 minutes and about 254 CPU minutes (see "CI over its time budget on a
-slower day").
+slower day"). The clean-clone ``.ci/run`` at commit "Review: findings E1 to E7 of
+the drawn core listed as open, with no covering run yet" (empty HOME, 8
+cores, 2026-12-26 from 03:49), with the core bench measured by its post
+script, passed in 19.3 minutes with 8542 s user and 65 s system, 143.5 CPU
+minutes. Its macro figures equal those of the run before, and the core's
+margin reads 50.77, 42.88 and 40.31 MHz at tt, ss_cold and ff_hot.
