@@ -330,10 +330,16 @@ foreach {side name} {-1 xvp 1 xvn} {
     }
     rect m2 [expr {$side * 1.0}] [expr {$y_var_gate - 0.2}] [expr {$side * ($x_var_end - 0.6)}] [expr {$y_var_gate + 0.2}]
 }
+set y_well [expr {$y_var - 1.5}]
 foreach n {-2 -1 0 1 2} {
-    tap nsc [expr {$n * $var_step}] [expr {$y_var - $var_w / 2.0}] [expr {$y_var + $var_w / 2.0}]
+    set x [expr {$n * $var_step}]
+    tap nsc $x [expr {$y_var - $var_w / 2.0}] [expr {$y_var + $var_w / 2.0}]
+    strip_via $x $y_well
 }
 rect m2 [expr {-$x_var_end + 0.6}] [expr {$y_var - 0.5}] [expr {$x_var_end - 0.6}] [expr {$y_var + 0.5}]
+
+# Strap the well taps to vwell below the vtune bar, away from the gate bars
+rect m2 [expr {-$x_var_end - 0.3}] [expr {$y_well - 0.3}] [expr {$x_var_end + 0.3}] [expr {$y_well + 0.3}]
 label_on vtune m2 0 $y_var
 label_on vwell m1 0 [expr {$y_var + 1.5}]
 
@@ -422,12 +428,23 @@ foreach bit {1 0} {
     rect m4 [expr {$x_join - 0.5}] $y_bottom [expr {$x_join + 0.5}] $y_top
     label_on bank$bit m2 0 $y_top
 
-    # Substrate taps beside the switch
+    # Substrate taps beside the switch, joined across it on metal4 to the vss spine
+    # A metal2 bar across the switch would load the bit nodes.
+    # Each stack sits on the side away from its drain stack's metal3.
     foreach side {-1 1} {
-        tap psc [expr {$side * ($half + 0.9)}] [expr {$y - $switch_w / 2.0}] [expr {$y + $switch_w / 2.0}]
+        set x [expr {$side * ($half + 0.9)}]
+        tap psc $x [expr {$y - $switch_w / 2.0}] [expr {$y + $switch_w / 2.0}]
+        strip_via $x [expr {$y - $side * 0.45}]
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.75}] [expr {$x + 0.25}] [expr {$y + 0.75}]
+        stack $x [expr {$y + $side * 0.45}] 4
     }
+    rect m4 [expr {-$half - 0.9}] [expr {$y - 0.3}] [expr {$half + 0.9}] [expr {$y + 0.3}]
     set y_next [expr {$y + $side_length / 2.0 + 4.0}]
 }
+
+# vss spine on metal4 from the NMOS pair's source bar up the centre line to the bank switches
+stack 0 $y_nmos 4
+rect m4 -0.3 $y_nmos 0.3 [dict get $bank_y 0]
 
 # Bank bias resistors: bit node at the bottom, bank_off at the top, the outer
 # pair on the upper line
