@@ -782,6 +782,105 @@ Wake-up judged against the mean of the last 100 ns
    41.6, 33.7 and 53.0 ns. The wake bench stays at 170 ns. ``make
    timestep`` reads the effective step over the same last ref period.
 
+Well and substrate taps without metal
+   In the first drawn core only the centre n-tap of the varactor well
+   carried vwell. The other four were metal islands, and the substrate taps
+   beside the bank switches touched no metal at all. LVS merges such taps
+   through the well and the substrate, and the extraction keeps capacitance
+   only, so no bench saw them. A metal2 strap below the vtune bar now joins
+   every n-tap of the varactor well, and a metal4 spine on the centre line
+   takes vss from the NMOS pair's source bar up to the switches, whose taps
+   join it on metal4 rather than on a metal2 bar over the bit nodes. Every
+   tap of the core now reaches its net on metal alone. ``signoff run
+   signoff/duftank_core.toml --only drc,lvs`` passes, and the planted fault
+   ``rb_open_from_vgate`` still applies (6 lines further down) and still
+   fails LVS. The new metal adds a little over 1 fF of extracted
+   capacitance to each tank node, and the core bench's margin at tt reads
+   50.10 MHz (``signoff sim`` core at the commit below, extracted core)
+   against 50.77 MHz in the clean-clone CI before it.
+
+   The well between each varactor finger and its taps is still missing
+   from the extracted netlist. Each of the four varactor cells is 19.25 um
+   by 5 um of diffusion between two taps 20.76 um apart, so with the body
+   current spread evenly along the cell and drained at both ends, a cell
+   sees Rsh / W (a / 12 + g / 2), where a is the diffusion length and g the
+   0.67 um gap to each tap. With Rsh = 1700 ohm per square (SkyWater SKY130
+   PDK documentation, "Parasitic Layout Extraction", section "Resistance
+   Values") this is 659 ohm a cell, or 330 ohm for each varactor's two
+   cells. The kit's Magic extraction rules use 950 ohm per square (1350 at
+   the high corner), which would give 184 ohm. The figure is a lumped
+   estimate and holds to about a factor of two, because the well under the
+   p+ diffusion is thinner and the well around it is wider. With only the
+   centre tap on vwell, as drawn before, each varactor's well was drained
+   from one end over about 41 um, some 4.7 kohm by the same estimate.
+
+   The pnoise bench was run at tt without and with 330 ohm between each
+   varactor's body and vwell, both at commit "Core layout: varactor well
+   taps strapped to vwell on metal2, bank switch substrate taps to vss by a
+   metal4 spine" (2026-12-26, extracted core, other blocks schematic). The
+   run without is ``signoff sim signoff/duftank.toml pnoise --corner tt
+   --samples 0``. The run with is plain ngspice on a copy of that run's
+   deck, with the core replaced by a copy of the merged extraction that
+   holds the two resistors, and with the well probe moved from vwell to the
+   mean of the two bodies so that the resistors' own noise is counted. Both
+   were measured by ``tb/post_pnoise.tcl``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Without
+        - With 330 ohm
+      * - best code, worse edge
+        - 1, bottom
+        - 0, top
+      * - carrier, MHz
+        - 2396.6
+        - 2482.4
+      * - amplitude, V
+        - 1.188
+        - 1.138
+      * - loaded Q
+        - 8.20
+        - 8.23
+      * - Kvco, MHz/V
+        - 495
+        - 608
+      * - leeson_dbc
+        - -124.06
+        - -123.05
+      * - fm_varactor_dbc
+        - -117.92
+        - -116.14
+      * - fm_vgate_dbc
+        - -124.33
+        - -122.54
+      * - fm_well_dbc
+        - -137.63
+        - -130.66
+      * - fm_tail_dbc
+        - -124.56
+        - -122.47
+      * - pn_1mhz_dbc
+        - -115.62
+        - -113.83
+
+   The estimate is 1.79 dB worse, and the limit of -110 dBc/Hz is still
+   met, but only the small-signal resonance scan of the two runs compares
+   like for like. In depletion the varactor's capacitance sits behind the
+   well resistance, so at Vtune 0.2 V the resonance of every code rises by
+   18 to 24 MHz, while at 1.6 V, where the channel reaches vtune directly,
+   it moves by less than 0.1 MHz. That shift changes the bench's choice of
+   code. Its transients, which give the amplitude, the pushing and the
+   carrier's ratio to the resonance (1.0042 without, 0.9964 with), ran at
+   code 0 without and at code 1 with, and its noise runs at code 1 without
+   and at code 0 with. The columns therefore mix the well's effect with
+   that of the code. The resistors' own noise raises fm_well_dbc by 5.5 dB
+   against the noise at vwell alone, but that term stays 17 dB below the
+   total and adds 0.07 dB to it. A comparison at a fixed code would need a
+   further run, and the tuning benches have not been run with the well
+   resistance.
+
 Crossings
 ---------
 
