@@ -128,6 +128,11 @@ CROSSINGS := ss_cold_passives_low ff_hot_low_supply sf_cold_low_supply fs_cold_l
 CROSSING_BENCHES := control buffer divider detector wake
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench)_$(corner).log))
 
+# The tuning curve at ss and ff, both supply ends and both temperature ends
+TUNE_CROSSINGS := ss_cold_passives_low ss_cold_high_supply ss_hot_low_supply ss_hot_high_supply \
+	ff_cold_low_supply ff_cold_high_supply ff_hot_low_supply ff_hot_high_supply
+CROSSING_LOGS += $(foreach corner,$(TUNE_CROSSINGS),$(BUILD)/crossings/tune_$(corner).log)
+
 crossings: $(CROSSING_LOGS)
 	@rm -f $(BUILD)/crossings/summary.txt
 	@for log in $(CROSSING_LOGS); do \

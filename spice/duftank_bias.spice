@@ -137,30 +137,96 @@ xboost_switch boost_drain boost_on bias_int vss sky130_fd_pr__nfet_01v8 l=0.15 w
 xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* varactor well and gate bias from one string, drawn only while enabled
-* vwell sits at 0.945 vdd, above the highest Vtune at 1.71 V, and vgate at 0.17 vdd, the lowest
-* vgate that keeps the band at ss_cold. Gate to well still exceeds 1.95 V at tt and ff_hot with
-* the extracted core's gate swing, which the pending list carries. The string is only 1.3 kohm on
-* purpose: vgate moves both varactors with the full Kvco, near 380 MHz/V at the band edges,
-* and its 200 ohm source keeps the noise near 1.7 nV/rtHz at 1 MHz. A filtered high-value
-* divider would be quiet but would settle in microseconds.
-xwell_top1 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-xwell_top2 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-xwell_top3 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-xwell_top4 vdd vwell vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-xwell_gate1 string_mid vgate vss sky130_fd_pr__res_high_po w=5.73 l=31.3
-xwell_gate2 string_mid vgate vss sky130_fd_pr__res_high_po w=5.73 l=31.3
-xgate_bottom1 vgate vss vss sky130_fd_pr__res_high_po w=5.73 l=6.44
-xgate_bottom2 vgate vss vss sky130_fd_pr__res_high_po w=5.73 l=6.44
+* varactor well and gate bias, held by a high-value string on MIM filters
+* vwell sits at 0.94 vdd (1.607 V at 1.71 V, above the highest Vtune) and vgate at 0.22 vdd, so
+* vwell - vgate is 1.36 V at 1.89 V and gate to well stays below 1.95 V with the coupled swing.
+* The hold string draws 0.28 uA. Its 1 Mohm source on 60 pF leaves about 0.3 nV/rtHz on vgate at
+* 1 MHz and passes a two-thousandth of the supply there.
+xhold_top vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=382
+xhold_mid hold_mid vgate vss sky130_fd_pr__res_high_po w=0.35 l=4579
+xhold_bottom vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=1399
+xhold_switch hold_mid en_b vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* string switch under vwell, so in power-down vwell rests at vdd and vgate at vss
-* With the switch at the bottom, vgate rose to vdd at power-down and kicked the tank up
-* through Cc, and the tank's slow fall drew microamperes from vdd for a microsecond.
-* L = 0.35 um keeps its off-state leakage at ff and 85 C in the picoamperes.
+* filters, both MIM layers stacked over one area
+xgate_filter1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=6
+xgate_filter2 vgate vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50 m=6
+xwell_filter1 vwell vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=3
+xwell_filter2 vwell vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50 m=3
+
+* gate charge string, from the one-shot's start to about 20 ns past the boost
+* Its 115 ohm source charges vgate in about 8 ns. The charge paths' ratios match the hold
+* string's within 0.6 mV over process and -40 to 85 C (plain ngspice operating points), so
+* nothing is left to settle through the hold string's 60 us once they let go. The string stops
+* well before the tail gate must hold still, because its 2.7 mA drop in the LDO leaves vdd then,
+* and the tail gate and the diode node move with vdd.
+xcharge_head charge_head string_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=1000 nf=100 m=3
++ ad=145 as=146.5 pd=1029 ps=1031
+xcharge_upper charge_head charge_gate vss sky130_fd_pr__res_high_po w=13.3 l=20
+xcharge_lower charge_gate vss vss sky130_fd_pr__res_high_po w=46.96 l=20
+xgate_tap charge_gate tap_on vgate vss sky130_fd_pr__nfet_01v8 l=0.35 w=160 nf=16
++ ad=23.2 as=26.1 pd=185 ps=208
+* dummy, which takes back the charge that the tap leaves on vgate as it opens
+* It turns on only after the tap is open. Half size left vgate 2 to 4 mV low, because the tap's
+* overlap takes the gate's swing too, so it is near full size.
+xgate_tap_dummy vgate string_b vgate vss sky130_fd_pr__nfet_01v8 l=0.35 w=150 nf=15
++ ad=21.75 as=24.65 pd=173 ps=196
+
+* well charge divider, for the whole one-shot
+* vwell follows 0.94 of vdd, so it lets go only after the gate string's drop has left vdd.
+* Its own 0.5 mA then moves vwell by 0.5 mV as it stops.
+xwell_upper vdd charge_well vss sky130_fd_pr__res_high_po w=31.86 l=20
+xwell_lower charge_well well_foot vss sky130_fd_pr__res_high_po w=4 l=40
+xwell_foot well_foot well_on vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=40 nf=4
++ ad=5.8 as=6.5 pd=46.3 ps=52
+xwell_tap charge_well well_tap_b vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=50 nf=5
++ ad=7.25 as=8.7 pd=51.5 ps=61.8
+* half-size dummy, as on vgate; without it vwell ended 5 mV high
+xwell_tap_dummy vwell well_on vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=25 nf=5
++ ad=3.6 as=4.35 pd=26 ps=31
+
+* boost stretched by about 20 ns, 100 kohm on 0.3 pF
+* The charge paths take the one-shot's own signals, not those gated by the pin current, so
+* that they start at once.
+* L = 0.35 um throughout this drive, because every node rests at a rail in power-down.
+xdelay_n delay_b boost vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_p delay_top boost vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_r delay_top delay_b vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdelay_c delay_b vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* gate tap drive, the tap opening before its string stops
+xgate_inv1_n gate_on delay_b vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_inv1_p gate_on delay_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap_inv1_n tap_on_b gate_on vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap_inv1_p tap_on_b gate_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap_inv2_n tap_on tap_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap_inv2_p tap_on tap_on_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+xstring_inv_n string_b tap_on vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=16 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.8
+xstring_inv_p string_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=32 nf=8
++ ad=4.64 as=5.8 pd=34.4 ps=43
+
+* well tap drive from the one-shot, the tap opening before the footer
+xwell_inv1_n well_tap_b fast vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwell_inv1_p well_tap_b fast vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwell_inv2_n well_on well_tap_b vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwell_inv2_p well_on well_tap_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* enable inverter, L = 0.35 um on the pull-up for leakage
 xinv_en_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_en_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstring_switch string_mid en_b vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=160 nf=16
-+ ad=23.2 as=26.1 pd=185 ps=208
 .ends duftank_bias

@@ -241,13 +241,45 @@ while edge < 2
   op
   ac lin 1 1meg 1meg
   let source_z = abs(v(xdut.xcore.source_p))
+  let source_re = real(v(xdut.xcore.source_p))
+  let source_im = imag(v(xdut.xcore.source_p))
   echo "source_impedance_ohm_edge$&edge = $&source_z"
+  echo "source_impedance_re_edge$&edge = $&source_re"
+  echo "source_impedance_im_edge$&edge = $&source_im"
   destroy all
   setplot const
   alter @isource[acmag] = 0
 
+  * transfer from the LDO's output to vgate, vwell and the tail source, at 1 MHz and at 1 Hz
+  alter @vdd[acmag] = 1
+  let point = 0
+  while point < 2
+    let probe_hz = 1e6
+    if point = 1
+      let probe_hz = 1
+    end
+    op
+    ac lin 1 $&probe_hz $&probe_hz
+    let gate_re = real(v(xdut.vgate))
+    let gate_im = imag(v(xdut.vgate))
+    let well_re = real(v(xdut.vwell))
+    let well_im = imag(v(xdut.vwell))
+    let tail_re = real(v(xdut.xcore.source_p))
+    let tail_im = imag(v(xdut.xcore.source_p))
+    echo "supply_vgate_re_edge$&edge$&point = $&gate_re"
+    echo "supply_vgate_im_edge$&edge$&point = $&gate_im"
+    echo "supply_vwell_re_edge$&edge$&point = $&well_re"
+    echo "supply_vwell_im_edge$&edge$&point = $&well_im"
+    echo "supply_source_re_edge$&edge$&point = $&tail_re"
+    echo "supply_source_im_edge$&edge$&point = $&tail_im"
+    destroy all
+    setplot const
+    let point = point + 1
+  end
+  alter @vdd[acmag] = 0
+
   * resonance shifts for Kvco and the well sensitivity
-  * The well's string is about 70 ohm, so 200 uA moves it some 15 mV.
+  * The well's hold string is about 440 kohm, so 50 nA moves it some 20 mV.
   alter @iac[acmag] = 1
   let step = 0
   while step < 3
@@ -258,7 +290,7 @@ while edge < 2
     end
     alter vvtune dc = $&probe_tune
     if step = 2
-      alter iwell dc = 200u
+      alter iwell dc = 50n
     end
     op
     let well_v = v(xdut.vwell)

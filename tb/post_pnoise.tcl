@@ -37,8 +37,13 @@ puts "post_pnoise: reading $folder"
 set names {carrier_ratio best_code}
 foreach edge {0 1} {
     foreach name {tune_v noise_at_hz noise_total_v2 gate_noise_v2 vgate_noise_v2 well_noise_v2
-            source_noise_v2 source_impedance_ohm} {
+            source_noise_v2 source_impedance_ohm source_impedance_re source_impedance_im} {
         lappend names ${name}_edge$edge
+    }
+    foreach point {0 1} {
+        foreach node {vgate vwell source} {
+            lappend names supply_${node}_re_edge$edge$point supply_${node}_im_edge$edge$point
+        }
     }
     foreach step {0 1 2} {
         lappend names probe_well_v[expr {10 * $edge + $step}] probe_tune_v[expr {10 * $edge + $step}]
@@ -62,6 +67,9 @@ foreach run {nominal pushed} {
 }
 set pushing [expr {($frequency(pushed) - $frequency(nominal)) / ($tail(pushed) - $tail(nominal))}]
 set four_kt [expr {4.0 * $measure::boltzmann * $temperature}]
+
+# LDO output noise at 1 MHz that the supply FM term assumes, 20 nV/rtHz
+set supply_noise_v2 [expr {(20e-9) ** 2}]
 
 # Estimate each band edge of the code that covers the band
 # The noise factor compares the noise at the tank with what its passive loss alone would
@@ -115,6 +123,24 @@ foreach edge {0 1} {
         / [dict get $values source_impedance_ohm_edge$edge] ** 2}]
     set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
     set total_pn [measure::power_sum_db $leeson $varactor $gate_bias $well $tail_fm]
+
+    # Push the carrier from the supply through vgate, vwell and the tail, at 1 MHz and at DC
+    # vgate acts against Vtune, and the tail's share is the current that would move the tail
+    # source as far as the supply does.
+    set source_z [list [dict get $values source_impedance_re_edge$edge] \
+        [dict get $values source_impedance_im_edge$edge]]
+    foreach point {0 1} {
+        set paths {}
+        foreach {node gain} [list vgate [expr {-$kvco}] vwell $kwell] {
+            lappend paths [list $gain [list [dict get $values supply_${node}_re_edge$edge$point] \
+                [dict get $values supply_${node}_im_edge$edge$point]]]
+        }
+        set source_v [list [dict get $values supply_source_re_edge$edge$point] \
+            [dict get $values supply_source_im_edge$edge$point]]
+        lappend paths [list $pushing [vco::complex_divide $source_v $source_z]]
+        set supply_pushing($point) [vco::supply_pushing $paths]
+    }
+    set supply_fm [measure::fm_dbc $supply_pushing(0) $supply_noise_v2 $offset]
     vco::report pn_1mhz_dbc_edge$edge $total_pn
     set estimate($edge) [dict create carrier_mhz [expr {$carrier / 1e6}] \
         tune_v [dict get $values tune_v_edge$edge] loaded_q $quality \
@@ -122,6 +148,8 @@ foreach edge {0 1} {
         noise_factor_db $factor_db kvco_mhz_per_v [expr {abs($kvco) / 1e6}] \
         kwell_mhz_per_v [expr {abs($kwell) / 1e6}] leeson_dbc $leeson fm_varactor_dbc $varactor \
         fm_vgate_dbc $gate_bias fm_well_dbc $well fm_tail_dbc $tail_fm pn_1mhz_dbc $total_pn]
+    set supply($edge) [dict create pushing_supply_mhz_per_v [expr {$supply_pushing(0) / 1e6}] \
+        static_pushing_mhz_per_v [expr {$supply_pushing(1) / 1e6}] fm_supply_dbc $supply_fm]
 }
 
 # Report the worse edge
@@ -133,6 +161,14 @@ vco::report amplitude_v $amplitude(nominal)
 vco::report tail_ma [expr {$tail(nominal) * 1e3}]
 vco::report pushing_mhz_per_ma [expr {$pushing / 1e9}]
 dict for {name value} $estimate($worst) {
+    vco::report $name $value
+}
+
+# Report the supply's FM at the band edge where it is larger
+lassign [measure::worst_max [list [list 0 [dict get $supply(0) fm_supply_dbc]] \
+    [list 1 [dict get $supply(1) fm_supply_dbc]]]] supply_edge
+vco::report supply_edge $supply_edge %d
+dict for {name value} $supply($supply_edge) {
     vco::report $name $value
 }
 puts "post_pnoise: the phase noise is an estimate, Leeson's term plus the FM terms"

@@ -146,6 +146,49 @@ proc vco::settling {times vdiff t_ref final_span} {
         settle [expr {max($f_settle, $a_settle)}]]
 }
 
+# Divide two complex numbers, each a list of real and imaginary parts
+proc vco::complex_divide {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    foreach name {a_re a_im b_re b_im} {
+        if {![string is double -strict [set $name]]} {
+            error "vco::complex_divide: $name is not a number: [set $name]"
+        }
+    }
+    set norm [expr {$b_re ** 2 + $b_im ** 2}]
+    if {$norm == 0.0} {
+        error "vco::complex_divide: division by zero"
+    }
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] \
+        [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]]
+}
+
+# Sum the carrier's pushes from the supply along several paths, each a sensitivity of the
+# carrier to a node (Hz per volt or per ampere) and that node's complex transfer from the
+# supply, and return the magnitude of the sum in Hz per volt
+proc vco::supply_pushing {paths} {
+    if {[llength $paths] == 0} {
+        error "vco::supply_pushing: no paths"
+    }
+    set sum_re 0.0
+    set sum_im 0.0
+    foreach path $paths {
+        if {[llength $path] != 2 || [llength [lindex $path 1]] != 2} {
+            error "vco::supply_pushing: path is not a gain and a complex transfer: $path"
+        }
+        lassign $path gain transfer
+        lassign $transfer re im
+        foreach name {gain re im} {
+            if {![string is double -strict [set $name]]} {
+                error "vco::supply_pushing: $name is not a number: [set $name]"
+            }
+        }
+        set sum_re [expr {$sum_re + $gain * $re}]
+        set sum_im [expr {$sum_im + $gain * $im}]
+    }
+    return [expr {hypot($sum_re, $sum_im)}]
+}
+
 # Hold a figure, formatted the way the benches report them
 proc vco::report {name value {format %.6g}} {
     variable figures
