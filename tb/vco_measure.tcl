@@ -293,3 +293,125 @@ proc vco::check_steady {folder times vdiff data} {
     }
     return $targets
 }
+
+# Fit the cycle-by-cycle frequency between t0 and t1 with a mean, a linear drift and the
+# reference's first two harmonics, and give each harmonic's deviation and spur
+# Narrow-band FM puts a deviation d at offset f in each sideband at d / (2 f).
+proc vco::reference_spurs {times values t0 t1} {
+    set ref_period 31.25e-9
+    set offsets {32e6 64e6}
+    measure::need_number t0 $t0
+    measure::need_number t1 $t1
+    if {$t1 - $t0 < 8 * $ref_period * (1.0 - 1e-9)} {
+        error [format "vco::reference_spurs: window of %.2f ns, need eight ref periods (250 ns)" \
+            [expr {($t1 - $t0) * 1e9}]]
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "vco::reference_spurs: window from $t0 to $t1 runs past the data"
+    }
+
+    # Take the rising zero crossings inside the window
+    set rises {}
+    foreach t [measure::crossings $times $values 0.0 rise] {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend rises $t
+        }
+    }
+    if {[llength $rises] < 100} {
+        error "vco::reference_spurs: [llength $rises] rising crossings between $t0 and $t1, need 100"
+    }
+
+    # Form the frequency of every cycle, timed at its mid-point
+    set mid [expr {($t0 + $t1) / 2.0}]
+    set half [expr {($t1 - $t0) / 2.0}]
+    set first [expr {1.0 / ([lindex $rises 1] - [lindex $rises 0])}]
+    set pi [expr {acos(-1.0)}]
+    set rows {}
+    set targets {}
+    foreach a [lrange $rises 0 end-1] b [lrange $rises 1 end] {
+        set t [expr {($a + $b) / 2.0}]
+        set row [list 1.0 [expr {($t - $mid) / $half}]]
+        foreach offset $offsets {
+            set phase [expr {2.0 * $pi * $offset * $t}]
+            lappend row [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        lappend rows $row
+        lappend targets [expr {1.0 / ($b - $a) - $first}]
+    }
+
+    # Solve the normal equations
+    set coefficients [least_squares $rows $targets]
+    set residual 0.0
+    foreach row $rows target $targets {
+        set fit 0.0
+        foreach x $row c $coefficients {
+            set fit [expr {$fit + $x * $c}]
+        }
+        set residual [expr {$residual + ($target - $fit) ** 2}]
+    }
+
+    set result [dict create cycles [llength $rows] \
+        mean [expr {$first + [lindex $coefficients 0]}] \
+        drift [expr {[lindex $coefficients 1] / $half}] \
+        residual_rms [expr {sqrt($residual / [llength $rows])}]]
+    foreach offset $offsets {cosine sine} [lrange $coefficients 2 end] {
+        set name [expr {int(round($offset / 1e6))}]mhz
+        set deviation [expr {hypot($cosine, $sine)}]
+        if {$deviation == 0} {
+            error "vco::reference_spurs: deviation at $offset Hz is exactly zero"
+        }
+        dict set result deviation_$name $deviation
+        dict set result spur_${name}_dbc [expr {20.0 * log10($deviation / (2.0 * $offset))}]
+    }
+    return $result
+}
+
+# Solve the least-squares problem rows x = targets by its normal equations
+proc vco::least_squares {rows targets} {
+    set size [llength [lindex $rows 0]]
+    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $size} {incr i} {
+            set xi [lindex $row $i]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $xi * [lindex $row $j]}]
+            }
+            lset matrix $i $size [expr {[lindex $matrix $i $size] + $xi * $target}]
+        }
+    }
+
+    # Eliminate with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) < 1e-12 * [llength $rows]} {
+            error "vco::least_squares: the fit is singular"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+        }
+    }
+
+    # Substitute back
+    set solution [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i $size]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}

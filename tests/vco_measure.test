@@ -434,6 +434,132 @@ test steady_error-6 {target that is not a number} -body {
     vco::steady_error $times $node 0.9V 100e-9 110e-9
 } -returnCodes error -match glob -result {*target is not a number*}
 
+# reference_spurs
+
+# Carrier of 0.8 V peak at f0 on a 5 ps grid from 0 to t_end, its frequency moved by
+# each {offset deviation start} tone as deviation cos(2 pi offset t + start) and by a
+# linear drift in Hz/s
+proc fm_carrier {t_end f0 tones {drift 0.0}} {
+    set step 5e-12
+    set times {}
+    set values {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set t [expr {$i * $step}]
+        set phase [expr {$f0 * $t + 0.5 * $drift * $t * $t}]
+        foreach {offset deviation start} $tones {
+            set phase [expr {$phase + $deviation / (2.0 * $::pi * $offset)
+                             * sin(2.0 * $::pi * $offset * $t + $start)}]
+        }
+        lappend times $t
+        lappend values [expr {0.8 * sin(2.0 * $::pi * $phase)}]
+    }
+    list $times $values
+}
+
+proc spur_dbc {deviation offset} {
+    expr {20.0 * log10($deviation / (2.0 * $offset))}
+}
+
+# Spurs of a 2.45 GHz carrier over exactly eight ref periods, from 25 ns to 275 ns
+proc spurs_of {tones {drift 0.0}} {
+    lassign [fm_carrier 300e-9 2.45e9 $tones $drift] times values
+    vco::reference_spurs $times $values 25e-9 275e-9
+}
+
+test reference_spurs-1 {52 kHz at 32 MHz reads -61.8 dBc} -body {
+    set result [spurs_of {32e6 52e3 0.3}]
+    list [near [dict get $result spur_32mhz_dbc] -61.80 0.05] \
+        [near [dict get $result deviation_32mhz] 52e3 500] \
+        [expr {[dict get $result spur_64mhz_dbc] < -110}] \
+        [near [dict get $result mean] 2.45e9 1e3] [dict get $result cycles]
+} -result {1 1 1 1 611}
+
+test reference_spurs-2 {40 kHz at 64 MHz} -body {
+    set result [spurs_of {64e6 40e3 1.1}]
+    list [near [dict get $result spur_64mhz_dbc] [spur_dbc 40e3 64e6] 0.05] \
+        [expr {[dict get $result spur_32mhz_dbc] < -110}]
+} -result {1 1}
+
+test reference_spurs-3 {both tones, the larger at 32 MHz} -body {
+    set result [spurs_of {32e6 52e3 0.3 64e6 20e3 2.0}]
+    list [near [dict get $result spur_32mhz_dbc] [spur_dbc 52e3 32e6] 0.05] \
+        [near [dict get $result spur_64mhz_dbc] [spur_dbc 20e3 64e6] 0.05]
+} -result {1 1}
+
+test reference_spurs-4 {both tones, the larger at 64 MHz} -body {
+    set result [spurs_of {32e6 20e3 0.3 64e6 52e3 2.0}]
+    list [near [dict get $result spur_32mhz_dbc] [spur_dbc 20e3 32e6] 0.05] \
+        [near [dict get $result spur_64mhz_dbc] [spur_dbc 52e3 64e6] 0.05]
+} -result {1 1}
+
+# A drift of 4e12 Hz/s moves the carrier by 1 MHz over the window, and the mean is
+# read at the window's middle, 150 ns
+test reference_spurs-5 {spur and drift together} -body {
+    set result [spurs_of {32e6 52e3 0.3} 4e12]
+    list [near [dict get $result spur_32mhz_dbc] [spur_dbc 52e3 32e6] 0.05] \
+        [near [dict get $result drift] 4e12 0.01e12] \
+        [near [dict get $result mean] [expr {2.45e9 + 4e12 * 150e-9}] 1e3] \
+        [expr {[dict get $result spur_64mhz_dbc] < -110}]
+} -result {1 1 1 1}
+
+test reference_spurs-6 {plain carrier reads below -120 dBc at a 5 ps step} -body {
+    set result [spurs_of {}]
+    list [expr {[dict get $result spur_32mhz_dbc] < -120}] \
+        [expr {[dict get $result spur_64mhz_dbc] < -120}]
+} -result {1 1}
+
+test reference_spurs-7 {window shorter than eight ref periods} -body {
+    lassign [fm_carrier 300e-9 2.45e9 {32e6 52e3 0.3}] times values
+    vco::reference_spurs $times $values 25e-9 [expr {25e-9 + 7.9 * 31.25e-9}]
+} -returnCodes error -match glob -result {*window of 246.88 ns, need eight ref periods*}
+
+test reference_spurs-8 {window past the data} -body {
+    lassign [fm_carrier 200e-9 2.45e9 {}] times values
+    vco::reference_spurs $times $values 25e-9 275e-9
+} -returnCodes error -match glob -result {*runs past the data*}
+
+test reference_spurs-9 {garbled sample} -body {
+    lassign [fm_carrier 300e-9 2.45e9 {}] times values
+    lset values 30000 0.1x
+    vco::reference_spurs $times $values 25e-9 275e-9
+} -returnCodes error -match glob -result {*non-number*0.1x*}
+
+test reference_spurs-10 {no carrier} -body {
+    lassign [fm_carrier 300e-9 2.45e9 {}] times values
+    vco::reference_spurs $times [lrepeat [llength $times] 0.0] 25e-9 275e-9
+} -returnCodes error -match glob -result {*0 rising crossings*need 100*}
+
+# The same carrier through a wrdata file, as post_hd2 reads it
+proc write_fm_wrdata {name tones} {
+    lassign [fm_carrier 300e-9 2.45e9 $tones] times values
+    set text " time output vdiff \n"
+    foreach t $times v $values {
+        append text [format " %.12e %.8e %.8e \n" $t 0.0 $v]
+    }
+    makeFile $text $name
+}
+
+test reference_spurs-11 {spur read back from a wrdata file} -body {
+    set data [measure::read_wrdata [write_fm_wrdata spurs.txt {32e6 52e3 0.3}]]
+    set result [vco::reference_spurs [dict get $data time] [dict get $data vdiff] 25e-9 275e-9]
+    near [dict get $result spur_32mhz_dbc] -61.80 0.05
+} -result 1
+
+test reference_spurs-12 {missing file} -body {
+    set data [measure::read_wrdata [file join [temporaryDirectory] no_spurs.txt]]
+    vco::reference_spurs [dict get $data time] [dict get $data vdiff] 25e-9 275e-9
+} -returnCodes error -match glob -result {*no file*no_spurs.txt*}
+
+test reference_spurs-13 {garbled line in the file} -body {
+    set path [write_fm_wrdata garbled_spurs.txt {32e6 52e3 0.3}]
+    set lines [split [string trimright [read [set channel [open $path]]] \n] \n]
+    close $channel
+    lset lines 20000 " 9.99950000e-08 0.0 0.4 7"
+    makeFile [join $lines \n] garbled_spurs.txt
+    set data [measure::read_wrdata $path]
+    vco::reference_spurs [dict get $data time] [dict get $data vdiff] 25e-9 275e-9
+} -returnCodes error -match glob -result {*line 20001 has 4 fields, the header has 3*}
+
 set failures $::tcltest::numTests(Failed)
 
 cleanupTests
