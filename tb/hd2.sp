@@ -16,8 +16,9 @@ ibias ibias 0 pulse(0 100u 10n 1n 1n 2u 4u)
 
 .control
 save v(lo_p) v(lo_n) v(tank_p) v(tank_n)
-* The one-shot ends by 131 ns at every corner; the analysis takes the last 100 ns
-tran 5p 170n 0 5p
+* The one-shot ends by 131 ns at every corner. The spurs are fitted over eight ref
+* periods from 140 ns, and the harmonics over the last 100 carrier periods.
+tran 5p 392n 0 5p
 set wr_singlescale
 set wr_vecnames
 let output = v(lo_p) - v(lo_n)
