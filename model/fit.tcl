@@ -106,7 +106,8 @@ rthr thr_source vthr 10k
 * carrier at the tank's own common mode and frequency, decisions at 32.25, 63.5 and 94.75 ns
 vcarrier_p tank_p 0 sin(@COMMON@ {amplitude / 2} @FREQUENCY@ 18n)
 vcarrier_n tank_n 0 sin(@COMMON@ {-amplitude / 2} @FREQUENCY@ 18n)
-xdetector tank_p tank_n vthr ref en flag vdd 0 duftank_detector
+* run with en, as in test mode, so the comparator decides
+xdetector tank_p tank_n vthr ref en en flag vdd 0 duftank_detector
 xload_flag flag vdd 0 logic_input
 
 .control

@@ -1,6 +1,6 @@
 * Duftank detector
 
-.subckt duftank_detector tank_p tank_n vthr ref en flag vdd vss
+.subckt duftank_detector tank_p tank_n vthr ref en run flag vdd vss
 
 * buffer the enable
 xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1
@@ -47,14 +47,16 @@ xthr_cap thr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xzero_res zero vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* gate the reference with the enable
+* gate the reference with run
+* The followers stay on with en alone, so the tank sees the same load in normal
+* operation and in test mode, but each decision kicks the tank, so only run clocks them.
 xclk_nand_n1 clk_nand ref clk_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
-xclk_nand_n2 clk_mid en_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xclk_nand_n2 clk_mid run vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 xclk_nand_p1 clk_nand ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
-xclk_nand_p2 clk_nand en_high vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
+xclk_nand_p2 clk_nand run vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16
 xclk_inv_n clk clk_nand vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=3.16 ps=3.16

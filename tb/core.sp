@@ -64,7 +64,8 @@ xcoil tank_p tank_n duftank_coil
 xbuffer tank_p tank_n en lo_p lo_n vdd 0 duftank_buffer
 xmixer_p lo_p vdd 0 mixer_gate
 xmixer_n lo_n vdd 0 mixer_gate
-xdetector tank_p tank_n vthr ref en flag vdd 0 duftank_detector
+* run low, as in normal operation, so the comparator stays idle
+xdetector tank_p tank_n vthr ref en 0 flag vdd 0 duftank_detector
 xflag flag vdd 0 logic_input
 
 .control

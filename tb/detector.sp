@@ -8,12 +8,17 @@
 * differential peak of the carrier, set by the control script
 .param amplitude=0
 .param threshold=30m
+.param run_level=1
 
 vdd vdd 0 {vdd}
 
 * enable after 18 ns of power-down
 ven en_src 0 pwl(0 0 18n 0 18.1n {vdd})
 ren en_src en 1k
+
+* run with en in test mode, held low in the last trial
+vrun run_src 0 pwl(0 0 18n 0 18.1n {run_level * vdd})
+rrun run_src run 1k
 
 * 32 MHz reference with 0.5 ns edges, decisions at 32.25, 63.5 and 94.75 ns
 vref ref_src 0 pulse(0 {vdd} 1n 0.5n 0.5n 15.125n 31.25n)
@@ -28,7 +33,7 @@ vcarrier_n carrier_n 0 sin(0.65 {-amplitude / 2} 2.44g 18n)
 rcarrier_p carrier_p tank_p 100
 rcarrier_n carrier_n tank_n 100
 
-xdut tank_p tank_n vthr ref en flag vdd 0 duftank_detector
+xdut tank_p tank_n vthr ref en run flag vdd 0 duftank_detector
 
 * counter input on the flag
 xload_flag flag 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -58,17 +63,20 @@ let flag_zero = -1
 let flag_full = -1
 let flag_large = -1
 let flag_large_macro = -1
+let flag_run_low = -1
 let step_at_half = -1
 let step_at_full = -1
 let swing_ratio = -1
 let enabled_current = 1
 let powerdown_current = 1
+let idle_current = 1
 
 * trial 0 at no carrier, trial 1 at 500 mV, five halvings of the bracket, then 1.4 V
 * Trials 7 and 8 run above the largest swing of the tank at any corner, trial 8 at the
 * macro's threshold. There the comparator inputs are furthest apart, and a comparator
-* short of overdrive decides for side r.
-while trial lt 9
+* short of overdrive decides for side r. Trial 9 repeats trial 8 with run low, as in
+* normal operation, where the comparator must not decide.
+while trial lt 10
   if trial eq 0
     let const.level = 0
   end
@@ -84,7 +92,12 @@ while trial lt 9
   if trial eq 8
     alterparam threshold = $&macro_threshold
     echo "trial $&trial at $&level V differential peak, threshold $&macro_threshold V"
-  else
+  end
+  if trial eq 9
+    alterparam run_level = 0
+    echo "trial $&trial at $&level V differential peak, threshold $&macro_threshold V, run low"
+  end
+  if trial lt 8
     echo "trial $&trial at $&level V differential peak"
   end
   alterparam amplitude = $&level
@@ -136,6 +149,12 @@ while trial lt 9
   if trial eq 8
     let const.flag_large_macro = tripped
   end
+  if trial eq 9
+    let const.flag_run_low = tripped
+    let idle_mean = 1
+    meas tran idle_mean avg i(vdd) from=64n to=95.25n
+    let const.idle_current = -idle_mean
+  end
   if trial gt 1 and trial lt 7
     if tripped
       let const.high = level
@@ -151,7 +170,7 @@ if powerdown_current gt 0.5 or enabled_current gt 0.5 or swing_ratio lt 0
   echo "error: supply current or carrier swing not measured"
   let failures = failures + 1
 end
-if flag_large lt 0 or flag_large_macro lt 0
+if flag_large lt 0 or flag_large_macro lt 0 or flag_run_low lt 0
   echo "error: the 1.4 V trials did not run"
   let failures = failures + 1
 end
@@ -180,14 +199,17 @@ let margin_high = 500 - trip - 3 * sigma_trip - 30
 let large_both = flag_large * flag_large_macro
 let pd_na = powerdown_current * 1e9
 let run_ua = enabled_current * 1e6
+let idle_ua = idle_current * 1e6
 echo "flag_at_0mv = $&flag_zero"
 echo "flag_at_500mv = $&flag_full"
 echo "flag_at_1400mv = $&large_both"
+echo "flag_run_low = $&flag_run_low"
 echo "trip_mv = $&trip"
 echo "offset_sigma_mv = $&sigma_trip"
 echo "trip_margin_low_mv = $&margin_low"
 echo "trip_margin_high_mv = $&margin_high"
 echo "det_idd_ua = $&run_ua"
+echo "det_idle_idd_ua = $&idle_ua"
 echo "pd_idd_na = $&pd_na"
 .endc
 
