@@ -122,10 +122,11 @@ module duftank_model (
         end
     end
 
-    // Detector: the comparator decides on every rising reference edge while enabled
+    // Detector: the comparator decides on every rising reference edge while run is high
+    // With test low the flag keeps its value, and only a power-down clears it.
     always @(posedge ref_clk or negedge en) begin
-        if (!en) flag <= 1'b0;
-        else     flag <= amplitude_v > FLAG_TRIP_V;
+        if (!en)      flag <= 1'b0;
+        else if (run) flag <= amplitude_v > FLAG_TRIP_V;
     end
 
 endmodule

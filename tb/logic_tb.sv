@@ -325,6 +325,29 @@ module duftank_logic_tb;
         check_partial("carrier stopping in the window, flag under the trip", 0);
     endtask
 
+    // Carrier over the trip with test low, where the detector must not decide
+    task automatic test_low_case();
+        string name;
+
+        name = "flag low while test is low, then set in test mode";
+        power_down(110.6);
+        {band1, band0} = 2'd1;
+        vtune          = 0.9;
+        ibias          = IBIAS_ON_A;
+        test           = 1'b0;
+        en             = 1'b1;
+        #(20.3 * REF_PERIOD);
+        if (amplitude_v <= model.FLAG_TRIP_V) begin
+            report(name, 1'b0, $sformatf("amplitude %.3f V not over the trip", amplitude_v));
+        end else if (flag !== 1'b0) begin
+            report(name, 1'b0, $sformatf("flag %b after 20 reference periods with test low", flag));
+        end else begin
+            release_run();
+            receive_frame();
+            check_whole(name, 1);
+        end
+    endtask
+
     // Drop run, hold it low and raise it again; the next frame must be whole
     // in_frame drops it in the count bits, else in the window. by_enable drops en
     // (power-down, so the carrier restarts), else test (the carrier keeps running).
@@ -409,6 +432,9 @@ module duftank_logic_tb;
         clock_limit_case(170.0);
         late_carrier_case();
         stopped_carrier_case();
+
+        $display("logic bench: detector with test low");
+        test_low_case();
 
         $display("logic bench: run dropped and raised again");
         reentry_case("run dropped by test in mid-frame", 1'b1, 1'b0);
