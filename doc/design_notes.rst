@@ -782,6 +782,86 @@ Wake-up judged against the mean of the last 100 ns
    41.6, 33.7 and 53.0 ns. The wake bench stays at 170 ns. ``make
    timestep`` reads the effective step over the same last ref period.
 
+Detector's comparator ran in normal operation
+   The comparator's clock was ref gated with en alone, so with test low it
+   still decided every 31.25 ns, and each decision kicked the tank. The hd2
+   bench now runs to 392 ns with test low and fits the carrier's
+   cycle-by-cycle frequency over eight ref periods from 140 ns, after the
+   one-shot, with a mean, a drift and the first two harmonics of ref. Before
+   the fix the carrier rose by about 80 kHz for 5 ns after each rising ref
+   edge and fell by about 75 kHz for the next 3 ns. The fix takes the clock
+   NAND's enable from ``run`` (en and test) through a new port of the
+   detector. en still powers the followers and clears the flag, so the tank
+   sees the same load in normal operation and in test mode. These are the
+   spurs in dBc, before the fix at commit "Harmonic bench runs to 392 ns and
+   fits the reference spurs over eight ref periods with test low" and after
+   it at commit "Rows for the reference spurs at 32 and 64 MHz and for the
+   idle detector; detector clock off the pending list" (``signoff sim`` hd2
+   at each corner, extracted core, other blocks schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 32 MHz before
+        - 64 MHz before
+        - 32 MHz after
+        - 64 MHz after
+      * - tt
+        - -71.4
+        - -73.5
+        - -126.3
+        - -94.5
+      * - ss_cold
+        - -77.0
+        - -79.8
+        - -122.3
+        - -95.7
+      * - ff_hot
+        - -67.6
+        - -69.3
+        - -118.3
+        - -94.2
+
+   The rows ``spur_32mhz`` and ``spur_64mhz`` (at most -70 dBc) would have
+   failed at ff_hot before the fix. The earlier estimate of about -62 dBc
+   (52 kHz) at 32 MHz came from a sinusoid fitted to the settled part of a
+   wake run at tt, which ends at 170 ns and so holds the end of the
+   one-shot. That fit was not repeated, but a sinusoid fitted to the hd2
+   run at tt from 60 to 170 ns reads -57 dBc, so a window that holds the
+   one-shot's end reads high. The fit refuses a window shorter than eight
+   ref periods.
+   The detector bench's tenth trial repeats the 1.4 V trial with run low
+   (row ``detector_idle``). It reads flag 0 and 8.5 uA against 57.1 uA with
+   run high (tt), and with the clock gated by en again it reads flag 1 and
+   55.4 uA. The model's detector also decides only while run is high, and
+   the logic bench's case "flag low while test is low" fails on the old
+   model. At tt the whole bench still reads count 76, flag 1 and a count
+   error of 0.53 (0.30 at ss_cold, 0.11 at ff_hot), noosc reads count and
+   flag 0, the detector's trip stays at 194.93 mV, the model bench's
+   agreement is 0.124 % and the core bench's margin 50.78 MHz (``signoff
+   sim`` on the fix's commit).
+
+   A plain carrier of 2.37 to 2.50 GHz on a uniform 5 ps grid reads
+   -131 dBc or less at 32 MHz and -137 dBc or less at 64 MHz, so the
+   crossings and the fit add nothing near the limit. In the bench the floor
+   is set by the simulator. With ref from the same waveform in a B source,
+   which sets no breakpoints, the fixed macro reads -113.6 and -125.4 dBc at
+   tt, and with ref held at 0 V -122.6 and -124.9 dBc (plain ngspice copies
+   of the fixed tt run). The bench's 64 MHz line of about -95 dBc therefore
+   comes from the breakpoints at the edges of the ref pulse. The same
+   breakpoints lower the settled carrier from 2433.56 to 2431.58 MHz
+   (0.081 %) at the same effective step of 5.00 ps. Every macro bench that
+   takes ref from the harness carries this offset. The count rows compare the
+   count with the same run's carrier, so they are not affected. No bench was
+   changed for it.
+
+   Moving the harmonic window to the run's last 100 periods, after the
+   one-shot, moves HD2 from -56.6 to -57.5 dBc at tt (the same run cut at
+   170 ns). The bench took 128 and 149 CPU s in two identical runs at tt
+   after the fix, against 102 s at 170 ns, and 155 s before the fix, when
+   the comparator's edges added time steps.
+
 Crossings
 ---------
 
@@ -1138,10 +1218,10 @@ runs come only with ``make release``.
      - 1
      - 2.4
    * - hd2
-     - 170 ns at 5 ps
-     - 102
+     - 392 ns at 5 ps
+     - 149
      - 3
-     - 5.1
+     - 7.5
    * - buffer
      - block
      - 54
@@ -1153,7 +1233,7 @@ runs come only with ``make release``.
      - 3
      - 6.6
    * - detector
-     - block, 9 trials of 98.5 ns at 20 ps
+     - block, 10 trials of 98.5 ns at 20 ps
      - 15
      - 23
      - 5.6
@@ -1198,10 +1278,14 @@ runs come only with ``make release``.
      - 1
      - 0.1
 
-The runs add up to about 177 CPU minutes with the tests and the build,
-against the budget of 200. ``make release`` adds the bank fault's 12.2. A
-``signoff run --release`` of both configurations, timed whole with the
-5 ps tune bench and the bank fault on 2026-12-25, took 211 CPU minutes
+The hd2 row is the larger of two ``signoff sim`` runs at tt on 2026-12-26
+after that table, with the bench at 392 ns (see "Detector's comparator ran
+in normal operation"). The detector bench's tenth trial came in the same
+step, and the bench took 11.9 and 14.2 s at tt in its runs, within the 15 s
+of the table. The runs add up to about 180 CPU minutes with the tests and
+the build, against the budget of 200. ``make release`` adds the bank
+fault's 12.2. A ``signoff run --release`` of both configurations, timed
+whole with the 5 ps tune bench and the bank fault on 2026-12-25, took 211 CPU minutes
 (12587 s user and 74 s system, 27.6 minutes on 8 cores), which agreed with
 the table of that day before the cut of the tune bench.
 
