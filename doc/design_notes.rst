@@ -1248,7 +1248,7 @@ runs come only with ``make release``.
      - 3
      - 12.2
    * - logic
-     - Icarus, 30 cases
+     - Icarus, 31 cases
      - 1.0
      - 2
      - 0.03
