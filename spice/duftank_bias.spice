@@ -140,11 +140,12 @@ xpd_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1
 * varactor well and gate bias, held by a high-value string on MIM filters
 * vwell sits at 0.94 vdd (1.607 V at 1.71 V, above the highest Vtune) and vgate at 0.22 vdd, so
 * vwell - vgate is 1.36 V at 1.89 V and gate to well stays below 1.95 V with the coupled swing.
-* The hold string draws 0.28 uA. Its 1 Mohm source on 60 pF leaves about 0.3 nV/rtHz on vgate at
-* 1 MHz and passes a two-thousandth of the supply there.
-xhold_top vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=382
-xhold_mid hold_mid vgate vss sky130_fd_pr__res_high_po w=0.35 l=4579
-xhold_bottom vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=1399
+* The hold string draws 0.14 uA. Its 2 Mohm source on 60 pF leaves about 0.2 nV/rtHz on vgate at
+* 1 MHz and passes a four-thousandth of the supply there. In power-down vwell rises to vdd
+* through the top leg, which draws 0.2 uA at first; half this string's length doubled that.
+xhold_top vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=764
+xhold_mid hold_mid vgate vss sky130_fd_pr__res_high_po w=0.35 l=9158
+xhold_bottom vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=2798
 xhold_switch hold_mid en_b vwell vdd sky130_fd_pr__pfet_01v8 l=0.35 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -157,7 +158,7 @@ xwell_filter2 vwell vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50 m=3
 * gate charge string, from the one-shot's start to about 20 ns past the boost
 * Its 115 ohm source charges vgate in about 8 ns. The charge paths' ratios match the hold
 * string's within 0.6 mV over process and -40 to 85 C (plain ngspice operating points), so
-* nothing is left to settle through the hold string's 60 us once they let go. The string stops
+* nothing is left to settle through the hold string's 120 us once they let go. The string stops
 * well before the tail gate must hold still, because its 2.7 mA drop in the LDO leaves vdd then,
 * and the tail gate and the diode node move with vdd.
 xcharge_head charge_head string_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=1000 nf=100 m=3
@@ -175,7 +176,7 @@ xgate_tap_dummy vgate string_b vgate vss sky130_fd_pr__nfet_01v8 l=0.35 w=150 nf
 * well charge divider, for the whole one-shot
 * vwell follows 0.94 of vdd, so it lets go only after the gate string's drop has left vdd.
 * Its own 0.5 mA then moves vwell by 0.5 mV as it stops.
-xwell_upper vdd charge_well vss sky130_fd_pr__res_high_po w=31.86 l=20
+xwell_upper vdd charge_well vss sky130_fd_pr__res_high_po w=31.93 l=20
 xwell_lower charge_well well_foot vss sky130_fd_pr__res_high_po w=4 l=40
 xwell_foot well_foot well_on vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=40 nf=4
 + ad=5.8 as=6.5 pd=46.3 ps=52

@@ -241,16 +241,13 @@ while edge < 2
   op
   ac lin 1 1meg 1meg
   let source_z = abs(v(xdut.xcore.source_p))
-  let source_re = real(v(xdut.xcore.source_p))
-  let source_im = imag(v(xdut.xcore.source_p))
   echo "source_impedance_ohm_edge$&edge = $&source_z"
-  echo "source_impedance_re_edge$&edge = $&source_re"
-  echo "source_impedance_im_edge$&edge = $&source_im"
   destroy all
   setplot const
   alter @isource[acmag] = 0
 
-  * transfer from the LDO's output to vgate, vwell and the tail source, at 1 MHz and at 1 Hz
+  * transfer from the LDO's output to vgate, vwell and the core's current, at 1 MHz and at 1 Hz
+  * The core's current is the one that the pushing above was measured against.
   alter @vdd[acmag] = 1
   let point = 0
   while point < 2
@@ -258,20 +255,22 @@ while edge < 2
     if point = 1
       let probe_hz = 1
     end
+    let supply_ohm = @r.xdut.xwires.rcore_supply[r]
     op
     ac lin 1 $&probe_hz $&probe_hz
     let gate_re = real(v(xdut.vgate))
     let gate_im = imag(v(xdut.vgate))
     let well_re = real(v(xdut.vwell))
     let well_im = imag(v(xdut.vwell))
-    let tail_re = real(v(xdut.xcore.source_p))
-    let tail_im = imag(v(xdut.xcore.source_p))
+    let core_current = (v(vdd) - v(xdut.vdd_core)) / $&supply_ohm
+    let tail_re = real(core_current)
+    let tail_im = imag(core_current)
     echo "supply_vgate_re_edge$&edge$&point = $&gate_re"
     echo "supply_vgate_im_edge$&edge$&point = $&gate_im"
     echo "supply_vwell_re_edge$&edge$&point = $&well_re"
     echo "supply_vwell_im_edge$&edge$&point = $&well_im"
-    echo "supply_source_re_edge$&edge$&point = $&tail_re"
-    echo "supply_source_im_edge$&edge$&point = $&tail_im"
+    echo "supply_core_re_edge$&edge$&point = $&tail_re"
+    echo "supply_core_im_edge$&edge$&point = $&tail_im"
     destroy all
     setplot const
     let point = point + 1

@@ -37,11 +37,11 @@ puts "post_pnoise: reading $folder"
 set names {carrier_ratio best_code}
 foreach edge {0 1} {
     foreach name {tune_v noise_at_hz noise_total_v2 gate_noise_v2 vgate_noise_v2 well_noise_v2
-            source_noise_v2 source_impedance_ohm source_impedance_re source_impedance_im} {
+            source_noise_v2 source_impedance_ohm} {
         lappend names ${name}_edge$edge
     }
     foreach point {0 1} {
-        foreach node {vgate vwell source} {
+        foreach node {vgate vwell core} {
             lappend names supply_${node}_re_edge$edge$point supply_${node}_im_edge$edge$point
         }
     }
@@ -124,20 +124,14 @@ foreach edge {0 1} {
     set tail_fm [measure::fm_dbc [expr {abs($pushing)}] $tail_noise $offset]
     set total_pn [measure::power_sum_db $leeson $varactor $gate_bias $well $tail_fm]
 
-    # Push the carrier from the supply through vgate, vwell and the tail, at 1 MHz and at DC
-    # vgate acts against Vtune, and the tail's share is the current that would move the tail
-    # source as far as the supply does.
-    set source_z [list [dict get $values source_impedance_re_edge$edge] \
-        [dict get $values source_impedance_im_edge$edge]]
+    # Push the carrier from the supply through vgate, vwell and the core's current, at 1 MHz
+    # and at DC; vgate acts against Vtune
     foreach point {0 1} {
         set paths {}
-        foreach {node gain} [list vgate [expr {-$kvco}] vwell $kwell] {
+        foreach {node gain} [list vgate [expr {-$kvco}] vwell $kwell core $pushing] {
             lappend paths [list $gain [list [dict get $values supply_${node}_re_edge$edge$point] \
                 [dict get $values supply_${node}_im_edge$edge$point]]]
         }
-        set source_v [list [dict get $values supply_source_re_edge$edge$point] \
-            [dict get $values supply_source_im_edge$edge$point]]
-        lappend paths [list $pushing [vco::complex_divide $source_v $source_z]]
         set supply_pushing($point) [vco::supply_pushing $paths]
     }
     set supply_fm [measure::fm_dbc $supply_pushing(0) $supply_noise_v2 $offset]

@@ -146,23 +146,6 @@ proc vco::settling {times vdiff t_ref final_span} {
         settle [expr {max($f_settle, $a_settle)}]]
 }
 
-# Divide two complex numbers, each a list of real and imaginary parts
-proc vco::complex_divide {a b} {
-    lassign $a a_re a_im
-    lassign $b b_re b_im
-    foreach name {a_re a_im b_re b_im} {
-        if {![string is double -strict [set $name]]} {
-            error "vco::complex_divide: $name is not a number: [set $name]"
-        }
-    }
-    set norm [expr {$b_re ** 2 + $b_im ** 2}]
-    if {$norm == 0.0} {
-        error "vco::complex_divide: division by zero"
-    }
-    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] \
-        [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]]
-}
-
 # Sum the carrier's pushes from the supply along several paths, each a sensitivity of the
 # carrier to a node (Hz per volt or per ampere) and that node's complex transfer from the
 # supply, and return the magnitude of the sum in Hz per volt

@@ -418,18 +418,6 @@ test steady_error-3 {empty interval} -body {
     vco::steady_error $times $node $target 150e-9 100e-9
 } -returnCodes error -match glob -result {*empty interval*}
 
-test complex_divide-1 {known quotient} -body {
-    all_near [vco::complex_divide {1.0 2.0} {3.0 -4.0}] {-0.2 0.4} 1e-12
-} -result 1
-
-test complex_divide-2 {division by zero} -body {
-    vco::complex_divide {1.0 0.0} {0.0 0.0}
-} -returnCodes error -match glob -result {*division by zero*}
-
-test complex_divide-3 {garbled part} -body {
-    vco::complex_divide {1.0 x} {1.0 0.0}
-} -returnCodes error -match glob -result {*not a number*}
-
 test supply_pushing-1 {paths in phase add, a sign flip cancels} -body {
     list [near [vco::supply_pushing {{-5e8 {0.002 0.0}} {1.8e8 {0.01 0.0}}}] 8e5 1e-3] \
         [near [vco::supply_pushing {{5e8 {0.002 0.0}} {1.8e8 {0.01 0.0}}}] 2.8e6 1e-3]
