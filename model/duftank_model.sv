@@ -123,10 +123,12 @@ module duftank_model (
     end
 
     // Detector: the comparator decides on every rising reference edge while run is high
-    // With test low the flag keeps its value, and only a power-down clears it.
+    // As in the circuit, a flag once set holds until a power-down clears it.
     always @(posedge ref_clk or negedge en) begin
-        if (!en)      flag <= 1'b0;
-        else if (run) flag <= amplitude_v > FLAG_TRIP_V;
+        if (!en)
+            flag <= 1'b0;
+        else if (run && amplitude_v > FLAG_TRIP_V)
+            flag <= 1'b1;
     end
 
 endmodule

@@ -311,7 +311,8 @@ module duftank_logic_tb;
         check_partial("carrier starting in the window, flag over the trip", 1);
     endtask
 
-    // Carrier stopped about half way through the window; its amplitude is zero at the load
+    // Carrier stopped about half way through the window; its amplitude is zero at the load, but
+    // the flag that it set while running holds until a power-down
     task automatic stopped_carrier_case();
         power_down(133.3);
         {band1, band0} = 2'd2;
@@ -322,7 +323,7 @@ module duftank_logic_tb;
             #(26.3 * REF_PERIOD) ibias = 0.0;
             receive_frame();
         join
-        check_partial("carrier stopping in the window, flag under the trip", 0);
+        check_partial("carrier stopping in the window, flag held", 1);
     endtask
 
     // Carrier over the trip with test low, where the detector must not decide
