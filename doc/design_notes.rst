@@ -243,6 +243,73 @@ Terminal voltage of the varactors on the extracted core
    0.63 against 0.73, and the range then holds only with about 1.35 times
    the varactor in a redrawn core.
 
+Varactor bias on a supply string (review E1)
+   The string above held vwell at 0.945 vdd and vgate at 0.17 vdd from
+   about 200 ohm, so the LDO's noise reached the carrier through both, the
+   pair vwell - vgate grew with vdd until gate to well passed 1.95 V at
+   ff_hot, and the string drew 1.4 mA. vwell and vgate now sit on MIM
+   filters (30 and 60 pF) held by a 0.14 uA res_high_po string at 0.94 and
+   0.22 vdd, so vwell - vgate is 1.36 V at 1.89 V and vwell is 1.607 V at
+   1.71 V. Its 2 Mohm source leaves vgate quiet at 1 MHz, and the
+   filters pass about a four-thousandth (vgate) and a seventieth (vwell) of
+   the supply there. During the one-shot two switched strings with the
+   same ratios charge the filters: a 2.7 mA string for vgate, from the
+   one-shot's start to about 20 ns past the boost, and a 0.5 mA divider
+   for vwell, for the whole one-shot. Plain ngspice operating points of the
+   hold string and both charge paths, at every process corner from -40 to
+   85 C, put the charge paths within 0.24 mV (vgate) and 0.5 mV (vwell)
+   of the hold string, so nothing is left to settle through the hold
+   string's time constant of about 120 us.
+
+   These failures were met on the way (``signoff sim`` wake, extracted
+   core, other blocks schematic):
+
+   - A single 4.2 mA charge string for both nodes, on for the whole
+     one-shot, left vwell 9.5 mV from its DC target at tt. vdd sat 4 mV
+     lower while the string ran (the LDO's 1 ohm), and vwell follows 0.94
+     of it. The gate string now stops first, and the well's divider, which
+     draws only 0.5 mA, lets go at the one-shot's end.
+   - With the string's switch driven before its taps, the string stopped
+     while vgate's tap was still closed, and vgate fell by 42 mV into the
+     unpowered string. Each tap now opens one gate delay before its path
+     stops.
+   - The taps' channel charge left vgate 2.3 mV low and vwell 5 mV high.
+     Each tap has a dummy that turns on only after the tap is open. A
+     half-size dummy on vgate still left 2 to 4 mV, because the tap's
+     overlap also couples the gate's swing, so that dummy is near full size.
+   - With the gate string on for the whole one-shot, ``pgate_settle`` read
+     120 ns at tt. The tail gate and the diode node follow vdd, and the
+     string's 2.7 mV drop in the LDO left vdd as the one-shot ended. The
+     string now stops about 20 ns after the boost, once the oscillation has
+     grown and the varactor gates have taken their charge. ``pgate_settle``
+     reads 67.9, 75.9 and 75.9 ns at tt, ss_cold and ff_hot, a smaller
+     margin to its 80 ns than before.
+   - The hold string at 1.3 Mohm drew 0.35 uA from vdd at ff_hot in
+     power-down, while vwell rose back to vdd through its top leg, and the
+     power-down current read 1.87 uA against 1.42 uA before. At twice the
+     length it reads 1.70 uA (``signoff sim`` pd at ff_hot).
+
+   vgate was not made to track the varactor's threshold through a PMOS
+   replica. The charge paths must land within half a millivolt of the hold
+   string, and a replica's Vsg depends on its current density, which
+   differs by four decades between the 2.7 mA charge string and the hold
+   string. The crossings below check what the replica was for: the tuning
+   curve stays monotonic and covers the band at every crossing of ss and ff
+   with both supply and temperature ends.
+
+   The tune bench steps Vtune every 31.25 ns, far faster than the
+   filters. The charge that each step pushes through the varactors stays
+   on the filters, so over the sweep from 0.2 to 1.6 V vgate rises by
+   8.9 mV and vwell by 19.4 mV (plain ngspice copy of the tune deck, tt,
+   code 1, extracted core). Both raise the carrier. At 1.4 V, near the
+   bottom band edge, the offsets are 5.6 and 15.0 mV, which the pnoise
+   bench's sensitivities there (504 MHz/V for vgate, 197 MHz/V for vwell)
+   turn into some 2.8 and 3.0 MHz. The bench therefore reads the bottom of
+   each code's range a few megahertz high, so its band margin is
+   conservative where the bottom edge binds. The same offsets make the
+   flat part of the curve read as rising at the cold crossings (see
+   "Crossings").
+
 Tune bench read ripple as rising steps
    The detector's comparator, clocked by ref, pulls the carrier by 0.3 to
    0.5 MHz with a 31.25 ns period. With 0.1 V steps of 20 ns, the flat part
@@ -1044,6 +1111,79 @@ nanoseconds:
      - 114.7
      - 75.9
      - 62.6
+
+The tune bench joined ``make crossings`` with the quiet varactor bias (see
+"Varactor bias on a supply string"). It runs at ss and ff with both supply
+ends and both temperature ends, the passives low at -40 C and high at 85 C.
+These are its figures (``signoff sim`` on ``tb/crossings.toml`` at commit
+"Hold string at twice the length, charge paths retrimmed to it; supply
+pushing through the core's current; tests of the pushing sum", extracted
+core, other blocks schematic); ``terminal_v`` is not a row there and is
+shown for reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``band_margin_mhz``
+     - ``rising_steps``
+     - ``terminal_v``, V
+   * - ss, 1.71 V, -40 C, passives low
+     - 28.0
+     - 0
+     - 1.834
+   * - ss, 1.89 V, -40 C, passives low
+     - 11.4
+     - 4
+     - 1.990
+   * - ss, 1.71 V, 85 C, passives high
+     - -6.5
+     - 0
+     - 1.788
+   * - ss, 1.89 V, 85 C, passives high
+     - -9.6
+     - 0
+     - 1.960
+   * - ff, 1.71 V, -40 C, passives low
+     - 14.7
+     - 4
+     - 1.816
+   * - ff, 1.89 V, -40 C, passives low
+     - 13.8
+     - 4
+     - 1.964
+   * - ff, 1.71 V, 85 C, passives high
+     - -26.8
+     - 0
+     - 1.775
+   * - ff, 1.89 V, 85 C, passives high
+     - -27.0
+     - 0
+     - 1.924
+
+``tuning`` fails at the four hot crossings, where the passives are high.
+There the top of code 0, at Vtune 0.2 V, lies in the flat part of the C-V
+curve (2456.7 MHz at 0.2 V and 2456.1 MHz at 0.4 V at ff, 1.71 V, 85 C),
+so no gate bias can lift it: the fixed capacitance is too large for the
+band's top edge with the capacitors high and hot. The bank and the fixed
+capacitors were not resized in this step, and the case stands on the
+pending list.
+
+``tuning_monotonic`` fails at the three cold crossings other than ss,
+1.71 V, with four rising steps, one on every code from 0.2 to 0.4 V, of 49
+to 65 kHz. Their cause is the bench's sweep, not the C-V curve. Each Vtune
+step pushes charge through the varactors' junctions into vwell, whose
+filter holds it for tens of microseconds: a plain ngspice copy of the
+tune deck at tt, code 1, with vgate and vwell written out, shows vwell
+rising by 1.3 mV on the first step and by 19.4 mV over the whole sweep,
+and vgate by 0.25 mV and 8.9 mV. A higher vwell lowers the capacitance,
+and in the flat part of the curve that outweighs the curve's own fall. In
+the same deck at ff, 1.71 V, -40 C (code 0, first four plateaus, plain
+ngspice) with vwell and vgate held by sources at their DC targets, the
+carrier falls by 23 kHz from 0.2 to 0.4 V; with the well filter at 150 pF
+instead of 30 pF it falls by 43 kHz, but the well's charge divider then
+leaves vwell 13 mV above its target at the end of the one-shot. The case
+stands on the pending list with its attempts.
 
 The sf, 1.71 V, -40 C case cannot be a row of ``signoff/duftank.toml`` for
 the detector alone. ``signoff`` judges a row at every corner of its
