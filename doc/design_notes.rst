@@ -948,6 +948,13 @@ Well and substrate taps without metal
    further run, and the tuning benches have not been run with the well
    resistance.
 
+   The merged extraction gives one varactor the whole source-side junction
+   on vtune (as 145 um2, ps 1058 um) and the other none, with the drain
+   sides equal (ad 36.25 um2 each). Both varactors' sources, drains and
+   wells sit on the same nets, vtune and vwell, so the total junction
+   between those nets is what the circuit sees, and the split has no
+   effect on any bench.
+
 Detector's comparator ran in normal operation
    The comparator's clock was ref gated with en alone, so with test low it
    still decided every 31.25 ns, and each decision kicked the tank. The hd2
@@ -1180,10 +1187,22 @@ and vgate by 0.25 mV and 8.9 mV. A higher vwell lowers the capacitance,
 and in the flat part of the curve that outweighs the curve's own fall. In
 the same deck at ff, 1.71 V, -40 C (code 0, first four plateaus, plain
 ngspice) with vwell and vgate held by sources at their DC targets, the
-carrier falls by 23 kHz from 0.2 to 0.4 V; with the well filter at 150 pF
-instead of 30 pF it falls by 43 kHz, but the well's charge divider then
-leaves vwell 13 mV above its target at the end of the one-shot. The case
-stands on the pending list with its attempts.
+carrier falls by 23 kHz from 0.2 to 0.4 V. Two larger well filters were
+tried on a copy of the bias (not committed):
+
+- 150 pF with the 0.5 mA divider (plain ngspice, the same deck): the
+  carrier falls by 43 kHz, but the divider leaves vwell 13 mV above its
+  target at the end of the one-shot.
+- 150 pF with a 1.7 mA divider (``signoff sim`` tune at ff, 1.71 V,
+  -40 C, and wake at tt and ss_cold): no rising step, each code falling by
+  66 to 75 kHz from 0.2 to 0.4 V, but ``pgate_settle`` reads 112 and
+  120 ns against its 80 ns and vwell ends 1.6 mV from its target, because
+  the divider's drop leaves vdd as the one-shot ends.
+
+The static curve falls, so a bench that measured every plateau from its
+settled bias would read no rising step, but that needs a wake-up for every
+plateau, about three times the tune bench's CPU time. The case stands on
+the pending list with these three attempts.
 
 The sf, 1.71 V, -40 C case cannot be a row of ``signoff/duftank.toml`` for
 the detector alone. ``signoff`` judges a row at every corner of its
