@@ -65,7 +65,7 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED): $(BUILD)/layout/duftank_core.gds layout/merge_fingers.tcl spice/duftank_core.spice
 	$(SIGNOFF) extract $(CORE_CONFIG) duftank_core
-	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/duftank_core.spice $@ spice/duftank_core.spice
 
 # Take the counter through the stock OpenROAD flow and write its supply currents
 FLOW_SPICE := $(BUILD)/flow/duftank_counter_power.spice

@@ -28,7 +28,7 @@ Cw0 tank_p vss 4.1e-14
 proc devices {text} {
     set result [dict create]
     foreach line [split $text \n] {
-        if {[string match X* $line]} {
+        if {[string match -nocase x* $line]} {
             dict set result [lindex $line 0] [lrange $line 1 end]
         }
     }
@@ -72,6 +72,49 @@ test merge-7 {netlist with no transistor} -body {
 test merge-8 {missing file} -body {
     merge::write_file [file join $scratch none.spice] [file join $scratch out.spice]
 } -returnCodes error -match glob -result {*no file*none.spice*}
+
+# Schematic of the same core: the pair device, a twin of the long finger's device with the
+# gate on the other tank node, and the long device itself
+set schematic {* Duftank core
+.subckt duftank_core tank_p tank_n source_p vss
+xpp tank_p tank_n source_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12.5 nf=3
+xtwin source_p tank_p tank_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5
+xlong tank_p tank_n source_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.5
++ w=5
+.ends duftank_core
+}
+
+test merge-9 {merged transistors take the schematic's names, the dummy keeps its own} -body {
+    puts "merge_fingers.test: naming the merged devices after a schematic"
+    set merged [devices [merge::netlist $extracted $schematic]]
+    list [lsort [dict keys $merged]] [dict get $merged xpp] [dict get $merged xlong]
+} -result {{X4 X5 xlong xpp} {source_p tank_n tank_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12.5 nf=3 ad=1.95 as=2.225 pd=14.58 ps=11.29} {tank_p tank_n source_p source_p sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5 nf=1 ad=1 as=1 pd=1 ps=1}}
+
+test merge-10 {two schematic devices with the same nets leave the Magic name} -body {
+    set twins [string map {xtwin xlong2 "source_p tank_p tank_p" "tank_p tank_n source_p"} $schematic]
+    lsort [dict keys [devices [merge::netlist $extracted $twins]]]
+} -result {X3 X4 X5 xpp}
+
+test merge-11 {a schematic name already taken by another device} -body {
+    merge::netlist $extracted [string map {xlong x4} $schematic]
+} -returnCodes error -match glob -result {*two devices named X4 in duftank_core*}
+
+test merge-12 {a device of another subcircuit is not matched} -body {
+    set other [string map {".subckt duftank_core" ".subckt duftank_bias" ".ends duftank_core" ".ends duftank_bias"} $schematic]
+    lsort [dict keys [devices [merge::netlist $extracted $other]]]
+} -result {X0 X3 X4 X5}
+
+test merge-13 {schematic with no transistor} -body {
+    merge::netlist $extracted "* empty\n.subckt duftank_core a b\n.ends duftank_core"
+} -returnCodes error -match glob -result {*no transistor in the schematic*}
+
+test merge-14 {missing schematic file} -body {
+    set source [file join $scratch extracted.spice]
+    set channel [open $source w]
+    puts $channel $extracted
+    close $channel
+    merge::write_file $source [file join $scratch out.spice] [file join $scratch none_schematic.spice]
+} -returnCodes error -match glob -result {*no file*none_schematic.spice*}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests
