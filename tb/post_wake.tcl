@@ -52,5 +52,14 @@ vco::report vgs_n_v $common
 vco::report vgs_p_v [expr {$source_p - $common}]
 set supply [measure::final_value $times [dict get $data supply] $t_final]
 vco::report tail_vds_v [expr {$supply - $source_p}]
+
+# Judge saturation against the tail's own Vdsat at the enabled operating point
+# BSIM4 gives Vdsat as a positive magnitude for either device type.
+set vdsat [dict get [vco::logged $folder dc_tail_vdsat_v] dc_tail_vdsat_v]
+if {$vdsat <= 0} {
+    error "post_wake: the tail's Vdsat $vdsat V is not positive"
+}
+vco::report tail_vdsat_v $vdsat
+vco::report tail_vds_minus_vdsat_v [expr {$supply - $source_p - $vdsat}]
 vco::report tail_ma [expr {$tail_id * 1e3}]
 vco::print_figures

@@ -53,6 +53,9 @@ destroy all
 alter rldo = 1u
 alter vdd dc = $&supply_end
 op
+* read the tail's own saturation voltage from its BSIM4 operating point
+let dc_tail_vdsat = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+echo "dc_tail_vdsat_v = $&dc_tail_vdsat"
 let dc_diode = v(ibias)
 let dc_vgate = v(xdut.vgate)
 let dc_vwell = v(xdut.vwell)
