@@ -293,3 +293,71 @@ proc vco::check_steady {folder times vdiff data} {
     }
     return $targets
 }
+
+# Fit a straight line by least squares, giving {slope intercept}
+proc vco::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "vco::line_fit: [llength $xs] abscissae against [llength $ys] values"
+    }
+    if {[llength $xs] < 3} {
+        error "vco::line_fit: [llength $xs] points, need 3"
+    }
+    set count [llength $xs]
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        if {![measure::is_number $x] || ![measure::is_number $y]} {
+            error "vco::line_fit: '$x', '$y' is not a pair of numbers"
+        }
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+
+    # Centre the abscissae to keep the sums well conditioned
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set dx [expr {$x - $mean_x}]
+        set sxx [expr {$sxx + $dx * $dx}]
+        set sxy [expr {$sxy + $dx * ($y - $mean_y)}]
+    }
+    if {$sxx == 0.0} {
+        error "vco::line_fit: every abscissa is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Give the carrier's drift between t0 and t1 from a line fitted to its cycle-by-cycle
+# frequency: the fitted frequency at the window's middle in Hz, and the slope relative to
+# it in ppm/us
+proc vco::frequency_drift {times vdiff t0 t1} {
+    if {![measure::is_number $t0] || ![measure::is_number $t1] || $t1 <= $t0} {
+        error "vco::frequency_drift: '$t0' to '$t1' is not a window"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "vco::frequency_drift: the window $t0 to $t1 s lies outside the run,\
+            [lindex $times 0] to [lindex $times end] s"
+    }
+    set fit_times {}
+    set fit_values {}
+    foreach pair [cycle_frequency $times $vdiff] {
+        lassign $pair t f
+        if {$t >= $t0 && $t <= $t1} {
+            lappend fit_times $t
+            lappend fit_values $f
+        }
+    }
+    if {[llength $fit_times] < 10} {
+        error "vco::frequency_drift: [llength $fit_times] carrier cycles between $t0 and $t1 s, need 10"
+    }
+    lassign [line_fit $fit_times $fit_values] slope intercept
+    set middle [expr {$intercept + $slope * ($t0 + $t1) / 2.0}]
+    if {$middle <= 0} {
+        error "vco::frequency_drift: fitted frequency $middle Hz is not positive"
+    }
+    # Hz/s over Hz is 1/s, which is ppm/us
+    return [dict create frequency $middle ppm_per_us [expr {$slope / $middle}]]
+}

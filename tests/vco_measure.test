@@ -434,6 +434,77 @@ test steady_error-6 {target that is not a number} -body {
     vco::steady_error $times $node 0.9V 100e-9 110e-9
 } -returnCodes error -match glob -result {*target is not a number*}
 
+# Line fit
+
+test line_fit-1 {known slope and intercept, in either order of the points} -body {
+    list [vco::line_fit {1 2 3 4} {3 5 7 9}] [vco::line_fit {4 1 3 2} {9 3 7 5}]
+} -result {{2.0 1.0} {2.0 1.0}}
+
+test line_fit-2 {falling line with scatter that cancels} -body {
+    lassign [vco::line_fit {0 1 2 3} {10.1 7.9 6.1 3.9}] slope intercept
+    list [near $slope -2.04 1e-12] [near $intercept 10.06 1e-12]
+} -result {1 1}
+
+test line_fit-3 {every abscissa the same} -body {
+    vco::line_fit {2 2 2} {1 2 3}
+} -returnCodes error -match glob -result {*every abscissa is the same*}
+
+test line_fit-4 {too few points} -body {
+    vco::line_fit {1 2} {1 2}
+} -returnCodes error -match glob -result {*2 points, need 3*}
+
+test line_fit-5 {garbled value} -body {
+    vco::line_fit {1 2 3} {1 2x 3}
+} -returnCodes error -match glob -result {*'2', '2x' is not a pair of numbers*}
+
+test line_fit-6 {series of unequal length} -body {
+    vco::line_fit {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*3 abscissae against 2 values*}
+
+# Carrier drift
+
+# Carrier whose frequency moves linearly by drift (relative, per second) about f0 at t_mid,
+# sampled every step from 0 to t_end
+proc chirp {f0 drift t_mid step t_end} {
+    set times {}
+    set values {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set t [expr {$i * $step}]
+        set phase [expr {$f0 * ($t + $drift * ($t * $t / 2.0 - $t_mid * $t))}]
+        lappend times $t
+        lappend values [expr {0.8 * sin(2.0 * $::pi * $phase)}]
+    }
+    list $times $values
+}
+
+test frequency_drift-1 {falling carrier, -194 ppm/us about 2.44 GHz} -body {
+    puts "vco_measure.test: fitting the drift of a chirped carrier"
+    lassign [chirp 2.44e9 -194.0 100e-9 5e-12 200e-9] times values
+    set drift [vco::frequency_drift $times $values 20e-9 180e-9]
+    list [near [dict get $drift ppm_per_us] -194.0 1.0] [near [dict get $drift frequency] 2.44e9 2e3]
+} -result {1 1}
+
+test frequency_drift-2 {rising carrier, +14 ppm/us, over a window off the middle} -body {
+    lassign [chirp 2.44e9 14.0 100e-9 5e-12 200e-9] times values
+    set drift [vco::frequency_drift $times $values 100e-9 200e-9]
+    list [near [dict get $drift ppm_per_us] 14.0 1.0] [near [dict get $drift frequency] [expr {2.44e9 * (1 + 14.0 * 50e-9)}] 2e3]
+} -result {1 1}
+
+test frequency_drift-3 {window past the run} -body {
+    lassign [chirp 2.44e9 14.0 100e-9 5e-12 50e-9] times values
+    vco::frequency_drift $times $values 0 1e-6
+} -returnCodes error -match glob -result {*lies outside the run*}
+
+test frequency_drift-4 {window too short for ten cycles} -body {
+    lassign [chirp 2.44e9 14.0 100e-9 5e-12 50e-9] times values
+    vco::frequency_drift $times $values 10e-9 12e-9
+} -returnCodes error -match glob -result {*carrier cycles between*need 10*}
+
+test frequency_drift-5 {window that ends before it starts} -body {
+    lassign [chirp 2.44e9 14.0 100e-9 5e-12 50e-9] times values
+    vco::frequency_drift $times $values 40e-9 20e-9
+} -returnCodes error -match glob -result {*is not a window*}
+
 set failures $::tcltest::numTests(Failed)
 
 cleanupTests

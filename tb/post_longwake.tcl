@@ -1,0 +1,49 @@
+# Long wake run figures
+
+source [file join [file dirname [info script]] vco_measure.tcl]
+
+set folder [vco::environment SIGNOFF_DIR]
+set vdd [vco::environment SIGNOFF_VDD]
+puts "post_longwake: reading $folder/wake.txt"
+set data [measure::read_wrdata [file join $folder wake.txt]]
+foreach name {time v(tank_p) v(tank_n) v(en) pgate} {
+    if {![dict exists $data $name]} {
+        error "post_longwake: [file join $folder wake.txt] has no column $name"
+    }
+}
+set times [dict get $data time]
+set vdiff [vco::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]]
+set end [lindex $times end]
+set start [expr {$end - 1e-6}]
+
+# Keep the fit clear of the wake-up
+set en_edge [lindex [measure::crossings $times [dict get $data v(en)] [expr {$vdd / 2.0}] rise] 0]
+if {$en_edge eq "" || $start < $en_edge + 150e-9} {
+    error "post_longwake: the last microsecond does not start 150 ns after the en edge"
+}
+
+# Fit the carrier over the last microsecond
+set drift [vco::frequency_drift $times $vdiff $start $end]
+vco::report carrier_mhz [expr {[dict get $drift frequency] / 1e6}]
+vco::report carrier_drift_ppm_per_us [dict get $drift ppm_per_us]
+
+# Judge pgate against the diode node's DC target over whole periods in the last 20 ns
+set diode [dict get [vco::logged $folder dc_diode_v] dc_diode_v]
+set rises {}
+foreach t [measure::crossings $times $vdiff 0.0 rise] {
+    if {$t >= $end - 20e-9} {
+        lappend rises $t
+    }
+}
+if {[llength $rises] < 2} {
+    error "post_longwake: [llength $rises] carrier periods in the last 20 ns"
+}
+set pgate [dict get $data pgate]
+vco::report pgate_offset_mv [expr {1e3 * [vco::steady_error $times $pgate $diode [lindex $rises 0] [lindex $rises end]]}]
+
+# Fit pgate's drift over the last microsecond from 4 ns means
+lassign [vco::columns [vco::window_average $times $pgate 4e-9]] mean_times means
+lassign [vco::after_time $mean_times $means $start] mean_times means
+lassign [vco::line_fit $mean_times $means] slope
+vco::report pgate_drift_mv_per_us [expr {$slope * 1e-3}]
+vco::print_figures
