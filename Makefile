@@ -148,6 +148,32 @@ $(BUILD)/crossings/%.log: FORCE | rtl extract
 
 FORCE:
 
+# Run copies of the wake bench with slow and late pin currents, and long ones for drift
+# tb/wake_variants.tcl writes the copies from tb/wake.sp. Each run is its own target, so
+# make -j2 runs two side by side; the reports go to build/wake_variants.
+WAKE_VARIANTS := $(BUILD)/wake_variants
+PINWAKE_CORNERS := tt ss_cold
+PINWAKE_BENCHES := pin_step pin_tau20 pin_tau100 pin_delay200
+PINWAKE_LOGS := $(foreach corner,$(PINWAKE_CORNERS),$(foreach bench,$(PINWAKE_BENCHES),$(WAKE_VARIANTS)/$(bench)-$(corner).log))
+LONGWAKE_CORNERS := ss_cold sf_cold_low_supply
+LONGWAKE_LOGS := $(foreach corner,$(LONGWAKE_CORNERS),$(WAKE_VARIANTS)/longwake-$(corner).log)
+
+.PHONY: pinwake longwake wake-variant-decks
+
+pinwake: $(PINWAKE_LOGS)
+	tclsh tb/wake_variants.tcl pinwake $(WAKE_VARIANTS) $(PINWAKE_CORNERS)
+
+longwake: $(LONGWAKE_LOGS)
+	tclsh tb/wake_variants.tcl longwake $(WAKE_VARIANTS) $(LONGWAKE_CORNERS)
+
+wake-variant-decks:
+	tclsh tb/wake_variants.tcl decks $(WAKE_VARIANTS)
+
+$(WAKE_VARIANTS)/%.log: FORCE | rtl extract wake-variant-decks
+	@echo "wake variants: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
+	-@$(SIGNOFF) sim tb/wake_variants.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--samples 0 --out $(WAKE_VARIANTS)/$* > $@ 2>&1
+
 # Rerun the tune and wake benches at half their step and the tune bench at a tenth of its reltol
 timestep: extract
 	tclsh tests/timestep.tcl $(CONFIG) $(SIGNOFF)
