@@ -153,7 +153,7 @@ FORCE:
 # make -j2 runs two side by side; the reports go to build/wake_variants.
 WAKE_VARIANTS := $(BUILD)/wake_variants
 PINWAKE_CORNERS := tt ss_cold
-PINWAKE_BENCHES := pin_step pin_tau20 pin_tau100 pin_delay200
+PINWAKE_BENCHES := pin_step pin_tau20 pin_tau40 pin_tau100 pin_delay200
 PINWAKE_LOGS := $(foreach corner,$(PINWAKE_CORNERS),$(foreach bench,$(PINWAKE_BENCHES),$(WAKE_VARIANTS)/$(bench)-$(corner).log))
 LONGWAKE_CORNERS := ss_cold sf_cold_low_supply
 LONGWAKE_LOGS := $(foreach corner,$(LONGWAKE_CORNERS),$(WAKE_VARIANTS)/longwake-$(corner).log)

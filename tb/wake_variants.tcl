@@ -21,6 +21,8 @@ namespace eval wakevar {
         pin_step {title "pin current as the bench's 1 ns step" source "" length pin delay 0}
         pin_tau20 {title "pin current settling with a 20 ns time constant"
             source "exp(0 PIN EN 20n 2u 20n)" length pin delay 0}
+        pin_tau40 {title "pin current settling with a 40 ns time constant"
+            source "exp(0 PIN EN 40n 2u 40n)" length pin delay 0}
         pin_tau100 {title "pin current settling with a 100 ns time constant"
             source "exp(0 PIN EN 100n 2u 100n)" length pin delay 0}
         pin_delay200 {title "pin current stepping on 200 ns after en"
@@ -358,7 +360,7 @@ proc wakevar::pin_report {base corners} {
             dict with result {
                 lappend lines [format "%s %s (%s):" $corner $name [dict get $variants $name title]]
                 lappend lines [format "  wake-up %s (frequency %s, amplitude %s)" [time_text $settle_ns $delay] \
-                    [time_text $frequency_settle_ns $delay] [time_text $amplitude_settle_ns $delay]]
+                    [time_text $frequency_settle_ns] [time_text $amplitude_settle_ns]]
                 lappend lines [format "  one-shot %.1f ns, pgate within 1 %% of the tail current %s" \
                     $oneshot_ns [time_text $pgate_settle_ns $delay]]
                 lappend lines [format "  at the end: pgate %+.3f mV from the diode node (tail %+.2f %%),\

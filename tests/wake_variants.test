@@ -58,7 +58,7 @@ test decks-3 {long run with fewer columns} -body {
 test decks-4 {the bench's own deck gives every variant} -body {
     wakevar::write_decks [file join $scratch decks]
     lsort [glob -tails -directory [file join $scratch decks] *.sp]
-} -result {longwake.sp pin_delay200.sp pin_step.sp pin_tau100.sp pin_tau20.sp}
+} -result {longwake.sp pin_delay200.sp pin_step.sp pin_tau100.sp pin_tau20.sp pin_tau40.sp}
 
 test decks-5 {run that outlasts en} -body {
     wakevar::variant_deck [string map {"2u 4u)\nibias" "1u 4u)\nibias"} $deck] longwake
@@ -200,13 +200,17 @@ test pin_result-5 {garbled sample} -body {
 
 # Reports
 
-test pin_report-1 {report of a corner with two runs missing} -body {
+test pin_report-1 {report of a corner with two of its five runs missing} -body {
     puts "wake_variants.test: reporting the runs"
     lassign [wakevar::pin_report $runs tt] failed lines
     list $failed [lsearch -all -inline -glob $lines "tt pin_delay200: ERROR, no run folder*"] \
         [lsearch -all -inline -glob $lines "  at the end: pgate +2.000 mV from the diode node (tail -2.00 %), carrier 2441.22 MHz, +500 ppm*"] \
         [lsearch -all -inline -glob $lines "  wake-up not within the run (frequency not within the run, amplitude 17.6 ns)"]
-} -match glob -result {1 {{tt pin_delay200: ERROR, no run folder */runs/pin_delay200-tt/spec/pin_delay200/tt}} {{  at the end: pgate +2.000 mV from the diode node (tail -2.00 %), carrier 2441.22 MHz, +500 ppm from the step run's 2440.00 MHz}} {{  wake-up not within the run (frequency not within the run, amplitude 17.6 ns)}}}
+} -match glob -result {2 {{tt pin_delay200: ERROR, no run folder */runs/pin_delay200-tt/spec/pin_delay200/tt}} {{  at the end: pgate +2.000 mV from the diode node (tail -2.00 %), carrier 2441.22 MHz, +500 ppm from the step run's 2440.00 MHz}} {{  wake-up not within the run (frequency not within the run, amplitude 17.6 ns)}}}
+
+test pin_report-3 {times after a late pin current} -body {
+    list [wakevar::time_text 248.1 200e-9] [wakevar::time_text 47.12] [wakevar::time_text "" 200e-9]
+} -result {{248.1 ns (48.1 ns after the pin current)} {47.1 ns} {not within the run}}
 
 test pin_report-2 {corner without its step run} -body {
     lassign [wakevar::pin_report $runs ss_cold] failed lines
