@@ -28,7 +28,7 @@ tran 5p 170n 0 5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.
-* The diode's gm / Id stands in for the tail's, whose name the extracted core does not keep.
+* The diode's gm / Id stands in for the tail's.
 let tail_id = @r.xdut.xwires.rcore_supply[i]
 let gm_over_id = @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 let source_p = v(xdut.xcore.source_p)
