@@ -28,7 +28,7 @@ tran 5p 170n 0 5p
 set wr_singlescale
 set wr_vecnames
 * The core's supply carries the tail current, and Cf's current, which averages out.
-* The diode's gm / Id stands in for the tail's, whose name the extracted core does not keep.
+* The diode's gm / Id stands in for the tail's.
 let tail_id = @r.xdut.xwires.rcore_supply[i]
 let gm_over_id = @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[id]
 let source_p = v(xdut.xcore.source_p)
@@ -53,6 +53,9 @@ destroy all
 alter rldo = 1u
 alter vdd dc = $&supply_end
 op
+* read the tail's own saturation voltage from its BSIM4 operating point
+let dc_tail_vdsat = @m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+echo "dc_tail_vdsat_v = $&dc_tail_vdsat"
 let dc_diode = v(ibias)
 let dc_vgate = v(xdut.vgate)
 let dc_vwell = v(xdut.vwell)
