@@ -6,7 +6,7 @@ set folder [vco::environment SIGNOFF_DIR]
 set vdd [vco::environment SIGNOFF_VDD]
 puts "post_longwake: reading $folder/wake.txt"
 set data [measure::read_wrdata [file join $folder wake.txt]]
-foreach name {time v(tank_p) v(tank_n) v(en) pgate} {
+foreach name {time v(tank_p) v(tank_n) v(en) pgate vgate vwell} {
     if {![dict exists $data $name]} {
         error "post_longwake: [file join $folder wake.txt] has no column $name"
     }
@@ -27,8 +27,8 @@ set drift [vco::frequency_drift $times $vdiff $start $end]
 vco::report carrier_mhz [expr {[dict get $drift frequency] / 1e6}]
 vco::report carrier_drift_ppm_per_us [dict get $drift ppm_per_us]
 
-# Judge pgate against the diode node's DC target over whole periods in the last 20 ns
-set diode [dict get [vco::logged $folder dc_diode_v] dc_diode_v]
+# Judge pgate, vgate and vwell against their DC targets over whole periods in the last 20 ns,
+# and fit their drift over the last microsecond from 4 ns means
 set rises {}
 foreach t [measure::crossings $times $vdiff 0.0 rise] {
     if {$t >= $end - 20e-9} {
@@ -38,12 +38,14 @@ foreach t [measure::crossings $times $vdiff 0.0 rise] {
 if {[llength $rises] < 2} {
     error "post_longwake: [llength $rises] carrier periods in the last 20 ns"
 }
-set pgate [dict get $data pgate]
-vco::report pgate_offset_mv [expr {1e3 * [vco::steady_error $times $pgate $diode [lindex $rises 0] [lindex $rises end]]}]
-
-# Fit pgate's drift over the last microsecond from 4 ns means
-lassign [vco::columns [vco::window_average $times $pgate 4e-9]] mean_times means
-lassign [vco::after_time $mean_times $means $start] mean_times means
-lassign [vco::line_fit $mean_times $means] slope
-vco::report pgate_drift_mv_per_us [expr {$slope * 1e-3}]
+set targets [vco::logged $folder {dc_diode_v dc_vgate_v dc_vwell_v}]
+foreach {node target} {pgate dc_diode_v vgate dc_vgate_v vwell dc_vwell_v} {
+    set values [dict get $data $node]
+    set offset [vco::steady_error $times $values [dict get $targets $target] [lindex $rises 0] [lindex $rises end]]
+    vco::report ${node}_offset_mv [expr {$offset * 1e3}]
+    lassign [vco::columns [vco::window_average $times $values 4e-9]] mean_times means
+    lassign [vco::after_time $mean_times $means $start] mean_times means
+    lassign [vco::line_fit $mean_times $means] slope
+    vco::report ${node}_drift_mv_per_us [expr {$slope * 1e-3}]
+}
 vco::print_figures

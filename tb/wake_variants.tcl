@@ -28,7 +28,7 @@ namespace eval wakevar {
         pin_delay200 {title "pin current stepping on 200 ns after en"
             source "pulse(0 PIN EN+200n 1n 1n 2u 4u)" length pin delay 200e-9}
         longwake {title "long run for the drift of the tail gate and the carrier"
-            source "" length long delay 0 columns {v(tank_p) v(tank_n) v(en) pgate diode}}
+            source "" length long delay 0 columns {v(tank_p) v(tank_n) v(en) pgate diode vgate vwell}}
     }
 
     # Times of the pin runs' report
@@ -378,7 +378,8 @@ proc wakevar::long_report {base corners} {
     set lines [list "Long wake runs, [spice_time $long_length] at [spice_time $wakevar::step]\
         (signoff sim on tb/wake_variants.toml, extracted core, other blocks schematic)" ""]
     set failed 0
-    set names {pgate_offset_mv pgate_drift_mv_per_us carrier_drift_ppm_per_us carrier_mhz}
+    set names {pgate_offset_mv pgate_drift_mv_per_us vgate_offset_mv vgate_drift_mv_per_us
+        vwell_offset_mv vwell_drift_mv_per_us carrier_drift_ppm_per_us carrier_mhz}
     foreach corner $corners {
         if {[catch {vco::figures_in [file join [run_folder $base longwake $corner] post.log] $names} figures]} {
             lappend lines "$corner: ERROR, [regsub {^wake_variants: } $figures {}]"
@@ -387,8 +388,10 @@ proc wakevar::long_report {base corners} {
         }
         dict with figures {
             lappend lines [format "%s: pgate %+.3f mV from the diode node at the end, drifting %+.3f mV/us;\
+                vgate %+.3f mV and vwell %+.3f mV from their DC targets, drifting %+.4f and %+.4f mV/us;\
                 carrier %.2f MHz, drifting %+.1f ppm/us over the last microsecond" $corner \
-                $pgate_offset_mv $pgate_drift_mv_per_us $carrier_mhz $carrier_drift_ppm_per_us]
+                $pgate_offset_mv $pgate_drift_mv_per_us $vgate_offset_mv $vwell_offset_mv \
+                $vgate_drift_mv_per_us $vwell_drift_mv_per_us $carrier_mhz $carrier_drift_ppm_per_us]
         }
     }
     return [list $failed $lines]

@@ -53,7 +53,7 @@ test decks-3 {long run with fewer columns} -body {
     set text [wakevar::variant_deck $deck longwake]
     list [line_of $text {^tran.*$}] [line_of $text {^meas.*$}] [line_of $text {^wrdata.*$}] \
         [regexp -line {^\+} $text]
-} -result {{tran 2.5p 1200n 0 2.5p} {meas tran supply_end avg v(vdd) from=1180n to=1200n} {wrdata wake.txt v(tank_p) v(tank_n) v(en) pgate diode} 0}
+} -result {{tran 2.5p 1200n 0 2.5p} {meas tran supply_end avg v(vdd) from=1180n to=1200n} {wrdata wake.txt v(tank_p) v(tank_n) v(en) pgate diode vgate vwell} 0}
 
 test decks-4 {the bench's own deck gives every variant} -body {
     wakevar::write_decks [file join $scratch decks]
@@ -219,12 +219,12 @@ test pin_report-2 {corner without its step run} -body {
 
 test long_report-1 {figures of one corner, another corner's figure missing} -body {
     write_text [file join $runs longwake-ss_cold spec longwake ss_cold post.log] \
-        "post_longwake: reading\ncarrier_mhz = 2366.1\ncarrier_drift_ppm_per_us = -13.9\npgate_offset_mv = 0.3\npgate_drift_mv_per_us = 0.05\n"
+        "post_longwake: reading\ncarrier_mhz = 2366.1\ncarrier_drift_ppm_per_us = -13.9\npgate_offset_mv = 0.3\npgate_drift_mv_per_us = 0.05\nvgate_offset_mv = -0.2\nvgate_drift_mv_per_us = 0.004\nvwell_offset_mv = 0.4\nvwell_drift_mv_per_us = -0.003\n"
     write_text [file join $runs longwake-tt spec longwake tt post.log] \
         "carrier_mhz = 2431.6\ncarrier_drift_ppm_per_us = -3\npgate_offset_mv = 0.1\n"
     lassign [wakevar::long_report $runs {ss_cold tt}] failed lines
     list $failed [lrange $lines 2 end]
-} -match glob -result {1 {{ss_cold: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us}}}
+} -match glob -result {1 {{ss_cold: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; vgate -0.200 mV and vwell +0.400 mV from their DC targets, drifting +0.0040 and -0.0030 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us}}}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests
