@@ -150,12 +150,14 @@ FORCE:
 
 # Run copies of the wake bench with slow and late pin currents, and long ones for drift
 # tb/wake_variants.tcl writes the copies from tb/wake.sp. Each run is its own target, so
-# make -j2 runs two side by side; the reports go to build/wake_variants.
+# make -j2 runs two side by side; the reports go to build/wake_variants. The long run's
+# drift still moves with the step, so make longwake LONGWAKE_STEP=1.75p reruns it finer.
 WAKE_VARIANTS := $(BUILD)/wake_variants
 PINWAKE_CORNERS := tt ss_cold
 PINWAKE_BENCHES := pin_step pin_tau20 pin_tau40 pin_tau100 pin_delay200
 PINWAKE_LOGS := $(foreach corner,$(PINWAKE_CORNERS),$(foreach bench,$(PINWAKE_BENCHES),$(WAKE_VARIANTS)/$(bench)-$(corner).log))
 LONGWAKE_CORNERS := ss_cold sf_cold_low_supply
+LONGWAKE_STEP := 2.5p
 LONGWAKE_LOGS := $(foreach corner,$(LONGWAKE_CORNERS),$(WAKE_VARIANTS)/longwake-$(corner).log)
 
 .PHONY: pinwake longwake wake-variant-decks
@@ -167,7 +169,7 @@ longwake: $(LONGWAKE_LOGS)
 	tclsh tb/wake_variants.tcl longwake $(WAKE_VARIANTS) $(LONGWAKE_CORNERS)
 
 wake-variant-decks:
-	tclsh tb/wake_variants.tcl decks $(WAKE_VARIANTS)
+	tclsh tb/wake_variants.tcl decks $(WAKE_VARIANTS) $(LONGWAKE_STEP)
 
 $(WAKE_VARIANTS)/%.log: FORCE | rtl extract wake-variant-decks
 	@echo "wake variants: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"

@@ -10,8 +10,10 @@ namespace eval wakevar {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # The step follows the long runs: at the wake bench's 5 ps the tail gate drifts away
-    # from the diode node by some 1 mV/us once the one-shot has let it go.
+    # from the diode node by some 1 mV/us once the one-shot has let it go. The long run's
+    # step can be set apart, because its drift still moves with the step.
     variable step 2.5e-12
+    variable long_step 2.5e-12
     variable pin_length 400e-9
     variable long_length 1.2e-6
 
@@ -168,6 +170,7 @@ proc wakevar::set_columns {lines columns} {
 proc wakevar::variant_deck {text name} {
     variable variants
     variable step
+    variable long_step
     variable pin_length
     variable long_length
     if {![dict exists $variants $name]} {
@@ -182,8 +185,11 @@ proc wakevar::variant_deck {text name} {
     if {[dict get $variant source] ne ""} {
         set lines [set_pin $lines [dict get $variant source]]
     }
-    set length [expr {[dict get $variant length] eq "long" ? $long_length : $pin_length}]
-    set lines [set_length $lines $length $step]
+    if {[dict get $variant length] eq "long"} {
+        set lines [set_length $lines $long_length $long_step]
+    } else {
+        set lines [set_length $lines $pin_length $step]
+    }
     if {[dict exists $variant columns]} {
         set lines [set_columns $lines [dict get $variant columns]]
     }
@@ -372,30 +378,47 @@ proc wakevar::pin_report {base corners} {
     return [list $failed $lines]
 }
 
+# Give the stop time and the maximum step of a run's deck, in seconds
+proc wakevar::tran_times {folder} {
+    set lines [split [read_text [file join $folder run.sp]] \n]
+    lassign [only_line $lines {^\s*\.?tran\s} tran] index line
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 5} {
+        fail "the tran line is not 'tran step stop start maximum': $line"
+    }
+    return [list [number [lindex $fields 2]] [number [lindex $fields 4]]]
+}
+
 # Report the figures that post_longwake printed for each corner
 proc wakevar::long_report {base corners} {
-    variable long_length
-    set lines [list "Long wake runs, [spice_time $long_length] at [spice_time $wakevar::step]\
-        (signoff sim on tb/wake_variants.toml, extracted core, other blocks schematic)" ""]
+    set lines [list "Long wake runs (signoff sim on tb/wake_variants.toml, extracted core, other\
+        blocks schematic)" ""]
     set failed 0
     set names {pgate_offset_mv pgate_drift_mv_per_us carrier_drift_ppm_per_us carrier_mhz}
     foreach corner $corners {
-        if {[catch {vco::figures_in [file join [run_folder $base longwake $corner] post.log] $names} figures]} {
+        if {[catch {
+            set folder [run_folder $base longwake $corner]
+            lassign [tran_times $folder] stop step
+            vco::figures_in [file join $folder post.log] $names
+        } figures]} {
             lappend lines "$corner: ERROR, [regsub {^wake_variants: } $figures {}]"
             incr failed
             continue
         }
         dict with figures {
-            lappend lines [format "%s: pgate %+.3f mV from the diode node at the end, drifting %+.3f mV/us;\
-                carrier %.2f MHz, drifting %+.1f ppm/us over the last microsecond" $corner \
-                $pgate_offset_mv $pgate_drift_mv_per_us $carrier_mhz $carrier_drift_ppm_per_us]
+            lappend lines [format "%s, %s at %s: pgate %+.3f mV from the diode node at the end, drifting\
+                %+.3f mV/us; carrier %.2f MHz, drifting %+.1f ppm/us over the last microsecond" $corner \
+                [spice_time $stop] [spice_time $step] $pgate_offset_mv $pgate_drift_mv_per_us $carrier_mhz \
+                $carrier_drift_ppm_per_us]
         }
     }
     return [list $failed $lines]
 }
 
 proc wakevar::main {argv} {
-    set usage "usage: tclsh tb/wake_variants.tcl decks FOLDER | pinwake FOLDER CORNER... | longwake FOLDER CORNER..."
+    variable long_step
+    set usage "usage: tclsh tb/wake_variants.tcl decks FOLDER ?LONG_STEP? | pinwake FOLDER CORNER... |\
+        longwake FOLDER CORNER..."
     if {[llength $argv] < 2} {
         puts stderr $usage
         exit 2
@@ -403,6 +426,13 @@ proc wakevar::main {argv} {
     set corners [lassign $argv command base]
     switch $command {
         decks {
+            if {[llength $corners] > 1} {
+                puts stderr $usage
+                exit 2
+            }
+            if {[llength $corners] == 1} {
+                set long_step [number [lindex $corners 0]]
+            }
             write_decks $base
             return
         }

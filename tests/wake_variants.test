@@ -55,6 +55,14 @@ test decks-3 {long run with fewer columns} -body {
         [regexp -line {^\+} $text]
 } -result {{tran 2.5p 1200n 0 2.5p} {meas tran supply_end avg v(vdd) from=1180n to=1200n} {wrdata wake.txt v(tank_p) v(tank_n) v(en) pgate diode} 0}
 
+test decks-3b {long run at its own step, the pin runs at theirs} -body {
+    set wakevar::long_step 1.75e-12
+    set lines [list [line_of [wakevar::variant_deck $deck longwake] {^tran.*$}] \
+        [line_of [wakevar::variant_deck $deck pin_tau20] {^tran.*$}]]
+    set wakevar::long_step 2.5e-12
+    set lines
+} -result {{tran 1.75p 1200n 0 1.75p} {tran 2.5p 400n 0 2.5p}}
+
 test decks-4 {the bench's own deck gives every variant} -body {
     wakevar::write_decks [file join $scratch decks]
     lsort [glob -tails -directory [file join $scratch decks] *.sp]
@@ -217,14 +225,19 @@ test pin_report-2 {corner without its step run} -body {
     list $failed [lindex $lines end]
 } -match glob -result {1 {ss_cold: ERROR, the step run cannot be read: no run folder */runs/pin_step-ss_cold/spec/pin_step/ss_cold}}
 
-test long_report-1 {figures of one corner, another corner's figure missing} -body {
+test long_report-1 {figures of one corner, another corner's figure missing, a third's deck} -body {
+    foreach corner {ss_cold tt ff_hot} {
+        write_text [file join $runs longwake-$corner spec longwake $corner run.sp] \
+            [wakevar::variant_deck $deck longwake]
+    }
+    file delete [file join $runs longwake-ff_hot spec longwake ff_hot run.sp]
     write_text [file join $runs longwake-ss_cold spec longwake ss_cold post.log] \
         "post_longwake: reading\ncarrier_mhz = 2366.1\ncarrier_drift_ppm_per_us = -13.9\npgate_offset_mv = 0.3\npgate_drift_mv_per_us = 0.05\n"
     write_text [file join $runs longwake-tt spec longwake tt post.log] \
         "carrier_mhz = 2431.6\ncarrier_drift_ppm_per_us = -3\npgate_offset_mv = 0.1\n"
-    lassign [wakevar::long_report $runs {ss_cold tt}] failed lines
+    lassign [wakevar::long_report $runs {ss_cold tt ff_hot}] failed lines
     list $failed [lrange $lines 2 end]
-} -match glob -result {1 {{ss_cold: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us}}}
+} -match glob -result {2 {{ss_cold, 1200n at 2.5p: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us} {ff_hot: ERROR, no file */longwake-ff_hot/spec/longwake/ff_hot/run.sp}}}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests
