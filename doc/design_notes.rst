@@ -557,6 +557,8 @@ Long wake-up run at ss_cold
    2 f0 ripple. No run has shown it vanish at a small step. Over the 170 ns of the wake bench the drift
    at 3.5 ps adds about 0.13 mV, against the 1 mV that its steady-state
    check allows.
+   Later runs at finer steps found a drift that does not vanish (see "Long
+   wake runs").
 
 Benches started at the enabled operating point
    To cut CPU time, the tune, pnoise, hd2 and power decks were tried with en
@@ -781,6 +783,32 @@ Wake-up judged against the mean of the last 100 ns
    ff_hot, 56.7 ns at worst over the 20 samples, and the rewake's settling
    41.6, 33.7 and 53.0 ns. The wake bench stays at 170 ns. ``make
    timestep`` reads the effective step over the same last ref period.
+
+Tail not reachable by name on the extracted core
+   The wake bench took gm / Id from the bias diode, because the extracted
+   core's merged netlist kept Magic's device numbers, and the tail was
+   ``X10`` there (``make extract`` at commit "Review: findings E1 to E7 of
+   the drawn core listed as open, with no covering run yet"). Magic numbers
+   its devices anew when the layout changes, so a bench cannot probe
+   ``X10``. The finger merge now reads the core's schematic as well and gives
+   each merged transistor the name of the one schematic transistor with the
+   same model, length, gate, bulk and pair of drain and source nets, so the
+   tail is ``xtail`` in both views. Devices without exactly one match, such
+   as the dummies, keep Magic's name, and a name used twice fails the merge.
+   Only names changed, and the wake bench's figures at tt equal those of the
+   run before.
+
+Wake variants on the first try
+   The first ``tclsh tb/wake_variants.tcl decks`` stopped, because it
+   refused the wake deck's ``wrdata`` line for its continuation line. The
+   check for continuation lines now leaves out that line, which the long
+   deck replaces whole. The first test of ``tb/post_longwake.tcl`` read a
+   drift of 0.0005 ppm/us for -194 ppm/us, because the test wrote its carrier
+   with -194e-6 where the writer takes a relative rate per second, which is
+   -194. The test was wrong and now passes -194. A one-off copy of the long
+   deck that measured the tank's common mode as (v(tank_p)+v(tank_n))/2 in
+   a meas line was stopped, because ngspice's meas fails on an expression
+   (checked on a two-source deck). It measures each tank node instead.
 
 Crossings
 ---------
@@ -1008,6 +1036,294 @@ working tree of this change) passed every comparison: the wake-up at 2.5 ps
 within -0.017 % of 5 ps (47.11 ns against 47.12 ns), the settled carrier
 within +0.0006 % (raw +0.0370 %), and the tune bench as before, within
 -0.0093 % at half its step and -0.0054 % at a tenth of its reltol.
+
+Tail saturation
+---------------
+
+The row ``tail_headroom`` asks for a tail Vds of at least 0.15 V, which does
+not say whether the tail is saturated. The wake bench therefore also prints
+``tail_vdsat_v``, the tail's own Vdsat from its BSIM4 operating point in the
+enabled operating point after the transient, and ``tail_vds_minus_vdsat_v``,
+the tail's Vds over the last 50 ns of the transient less that Vdsat. These
+figures come from ``signoff sim signoff/duftank.toml wake --corner C
+--samples 0`` at commit "Wake bench prints the tail's Vds - Vdsat, with
+Vdsat from the tail's own BSIM4 operating point" (extracted core, other
+blocks schematic). The last column is the range of the tail's Vds under the
+2 f0 ripple over the last 20 ns, read from the same runs' ``wake.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail Vds, V
+     - Tail Vdsat, V
+     - Vds - Vdsat, V
+     - Vds over the ripple, V
+   * - tt
+     - 0.372
+     - 0.259
+     - 0.113
+     - 0.353 to 0.393
+   * - ss_cold
+     - 0.243
+     - 0.231
+     - 0.012
+     - 0.192 to 0.279
+   * - ff_hot
+     - 0.519
+     - 0.280
+     - 0.239
+     - 0.480 to 0.546
+
+At ss_cold the tail is saturated by 12 mV on average and runs in triode for
+part of every carrier period. The wake-up, the tail current and the phase
+noise estimate are met there (run C of the datasheet). No row judges the
+figure yet.
+
+Slow and late pin currents
+--------------------------
+
+Every bench drives ``ibias`` as a 1 ns step at the ``en`` edge. ``make
+pinwake`` writes copies of the wake deck with other pin currents into
+``build/wake_variants`` with ``tb/wake_variants.tcl`` and runs them at tt and
+ss_cold through ``signoff sim`` on ``tb/wake_variants.toml``, 400 ns long at a
+2.5 ps maximum step, two at a time. Each run is judged against the step run
+of its corner over the same last ref period, and pgate against the diode
+node's DC target. ``build/wake_variants/pinwake.txt`` holds the report. These
+figures come from its runs of 2026-12-26 from 04:50, with the decks of
+commits "make pinwake and make longwake: copies of the wake deck with slow,
+late and stepped pin currents and a long run, outside CI" and "make pinwake
+also runs a pin current settling with 40 ns" (extracted core, other blocks
+schematic). Each run took about 4.5 CPU minutes. The
+wake-up counts from the ``en`` edge, and the carrier's distance is that of
+the last ref period from the step run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin current
+     - Corner
+     - Wake-up, ns
+     - One-shot, ns
+     - pgate settled, ns
+     - pgate at the end, mV
+     - Carrier at the end, ppm
+   * - step
+     - tt
+     - 47.1
+     - 111.9
+     - 59.9
+     - +0.33
+     - 0
+   * - step
+     - ss_cold
+     - 43.1
+     - 121.2
+     - 55.9
+     - +0.33
+     - 0
+   * - 20 ns time constant
+     - tt
+     - 57.9
+     - 131.1
+     - 103.9
+     - +0.82
+     - +95
+   * - 20 ns time constant
+     - ss_cold
+     - 76.6
+     - 140.3
+     - 107.9
+     - +0.63
+     - +54
+   * - 40 ns time constant
+     - tt
+     - 370.2
+     - 150.0
+     - not settled
+     - +5.33
+     - +966
+   * - 40 ns time constant
+     - ss_cold
+     - 141.2
+     - 159.3
+     - not settled
+     - +3.73
+     - +618
+   * - 100 ns time constant
+     - tt
+     - not settled
+     - 195.5
+     - not settled
+     - +25.6
+     - +4957
+   * - 100 ns time constant
+     - ss_cold
+     - not settled
+     - 205.6
+     - not settled
+     - +20.4
+     - +3786
+   * - step 200 ns after ``en``
+     - tt
+     - 248.1
+     - 312.0
+     - 260.0
+     - +0.31
+     - -3
+   * - step 200 ns after ``en``
+     - ss_cold
+     - 243.4
+     - 321.2
+     - 256.0
+     - +0.34
+     - +4
+
+The one-shot's timer integrates a copy of the pin current, so a current that
+settles with a time constant tau stretches the one-shot by about tau, and
+the tail gate is let go while the current is still short by about
+exp(-1 - 112 ns / tau). That is 0.1 % for 20 ns, 2.3 % for 40 ns and 14 %
+for 100 ns at tt. The runs' waveforms agree: at the end of the one-shot the
+diode node is 4.1 and 24 mV above its DC target for 40 and 100 ns at tt,
+which the diode's gm / Id makes 2.7 % and 17 % of the current. After the one-shot,
+pgate follows the diode node only through Rf and Cf, some 30 us, so the tail
+current and the carrier keep that error for tens of microseconds. With 40 ns
+the carrier is still 0.097 % above the step run's at 400 ns at tt, with
+100 ns it is 0.50 % above it. With 20 ns the wake-up grows to 58 ns at tt and
+77 ns at ss_cold, because the carrier enters the 0.1 % band only once the
+pin current is within about 2 % of its final value, and the carrier ends
+within 95 ppm of the step run's. pgate then takes 104 to 108 ns to come
+within 1 % of the tail current and the one-shot 131 to 140 ns, beyond the
+80 ns of ``pgate_settle`` and the 130 ns of ``macro_oneshot``, whose limits
+are set for the step. A current that starts 200 ns after ``en`` keeps the
+one-shot running until its copy has timed it, and the macro then wakes up
+48.1 ns (tt) and 43.4 ns (ss_cold) after the current starts, as after a step
+at the ``en`` edge.
+
+Long wake runs
+--------------
+
+``make longwake`` writes a copy of the wake deck 1.2 us long at a 2.5 ps
+maximum step (``LONGWAKE_STEP``), with the supply's window moved to the
+run's last 20 ns and only the tank, ``en``, pgate and the diode node
+written, and runs it at ss_cold and at sf, 1.71 V, -40 C
+(``sf_cold_low_supply`` of ``tb/crossings.toml``) side by side.
+``tb/post_longwake.tcl`` prints pgate's offset from the diode node's DC
+target over whole carrier periods in the last 20 ns, pgate's drift from a
+line fitted to its 4 ns means over the last microsecond, and the carrier's
+drift from a line fitted to its cycle-by-cycle frequency over the same
+microsecond. ``build/wake_variants/longwake.txt`` holds the report. These
+figures come from its runs of 2026-12-26 from 05:14 (commit "make pinwake
+also runs a pin current settling with 40 ns", extracted core, other blocks
+schematic), which took 16 CPU minutes each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgate at the end, mV
+     - pgate drift, mV/us
+     - Carrier, MHz
+     - Carrier drift, ppm/us
+   * - ss_cold
+     - +0.399
+     - +0.108
+     - 2366.98
+     - +17.5
+   * - sf, 1.71 V, -40 C
+     - +0.358
+     - +0.076
+     - 2469.61
+     - +14.0
+
+The design review's finding E7 ran the same deck 1.5 us long at 3.5 ps at
+sf, 1.71 V, -40 C, where pgate crossed the diode node at about -1 mV/us and
+the carrier fell by 194 ppm/us over the last microsecond. At 2.5 ps both
+drifts have changed sign and are some ten times smaller, which looked like
+integration error that a finer step removes. Finer steps do not remove it.
+The same long deck was rerun at ss_cold with only its transient line or one
+added options line changed (one-off copies in ``build/wake_variants``, run
+by ``signoff sim`` on configurations written beside them, extracted core,
+other blocks schematic, 2026-12-26 from 05:40). The effective step over
+the last ref period equals the maximum step in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Integration, reltol
+     - pgate at the end, mV
+     - pgate drift, mV/us
+     - Carrier drift, ppm/us
+     - CPU, s
+   * - 2.5 ps
+     - trapezoidal, 1e-3
+     - +0.399
+     - +0.108
+     - +17.5
+     - about 970
+   * - 2.5 ps
+     - trapezoidal, 1e-4
+     - +0.395
+     - +0.106
+     - +17.2
+     - 928
+   * - 1.75 ps
+     - trapezoidal, 1e-3
+     - +0.677
+     - +0.363
+     - +62.4
+     - 1531
+   * - 1.75 ps
+     - trapezoidal, 1e-4
+     - +0.664
+     - +0.351
+     - +60.4
+     - 1243
+   * - 1.75 ps
+     - gear, 1e-3
+     - +0.572
+     - +0.277
+     - +47.2
+     - 1412
+   * - 1.25 ps
+     - trapezoidal, 1e-3
+     - +0.676
+     - +0.360
+     - +62.0
+     - 1694
+
+At sf, 1.71 V, -40 C the 1.75 ps run reads +0.674 mV, +0.363 mV/us and
++71.7 ppm/us. The drift does not depend on reltol, and at 1.75 and 1.25 ps
+it agrees within 1 %, so it has converged. The -1 mV/us at 3.5 ps is
+integration error, but the converged drift is not: pgate rises away from
+the diode node at about 0.36 mV/us, which on the 5 pF of pgate is a net
+1.8 nA into the node, against the 0.1 nA that Rf returns at 0.67 mV. The
+operating point puts pgate 11 uV from the diode node, so no DC path carries
+that current. If it held, pgate would settle some 11 mV above the diode node
+with the filter's 30 us, the tail would carry about 8 % less and the carrier
+would end some 0.2 % above its value at 1.2 us. The runs do not show where
+the current comes from.
+
+A copy of the 1.75 ps run that also measured the means of the slow nodes
+over 20 ns at 0.2, 0.7 and 1.18 us (ss_cold, same figures as the 1.75 ps
+run) found the supply, the diode node, vgate and vwell steady within
+0.05 mV. Meanwhile pgate rose by 0.32 mV, the tail current fell from
+2.2384 to 2.2329 mA, and the tail's drain fell by 0.76 mV and the tank's
+common mode by 0.44 mV. A falling drain would pull pgate down through the
+tail's gate-drain capacitance, so the drain does not drive the drift either.
+The same 1.75 ps deck on the schematic core (``--schematic``, ss_cold,
+1236 CPU s), where the tail's drain is on source_p rather than on vdd,
+drifts three times as fast: pgate ends 1.45 mV above the diode node and
+rises at 1.06 mV/us, and the carrier rises at 212 ppm/us. The drift is
+therefore no artefact of the extracted tail's reversed drain and source.
+
+The wake bench sees little of this drift, because it ends some 50 ns after
+the one-shot, in which pgate moves by about 0.02 mV at 0.36 mV/us. Use
+``make longwake LONGWAKE_STEP=1.75p`` for a converged figure (about
+25 CPU minutes a run). Finding the current needs the currents of the
+devices on pgate, averaged over a long run at 1.75 ps, which has not been
+done.
 
 Model records
 -------------
