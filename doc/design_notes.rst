@@ -1087,15 +1087,14 @@ Every bench drives ``ibias`` as a 1 ns step at the ``en`` edge. ``make
 pinwake`` writes copies of the wake deck with other pin currents into
 ``build/wake_variants`` with ``tb/wake_variants.tcl`` and runs them at tt and
 ss_cold through ``signoff sim`` on ``tb/wake_variants.toml``, 400 ns long at a
-2.5 ps maximum step, two at a time. Each run is judged against the step run
+2.5 ps maximum step (``make -j2 pinwake`` runs two at a time). Each run is judged against the step run
 of its corner over the same last ref period, and pgate against the diode
 node's DC target. ``build/wake_variants/pinwake.txt`` holds the report. These
 figures come from its runs of 2026-12-26 from 04:50, with the decks of
 commits "make pinwake and make longwake: copies of the wake deck with slow,
 late and stepped pin currents and a long run, outside CI" and "make pinwake
 also runs a pin current settling with 40 ns" (extracted core, other blocks
-schematic). Each run took about 4.5 CPU minutes. The
-wake-up counts from the ``en`` edge, and the carrier's distance is that of
+schematic). Each run took about 4.5 CPU minutes. The wake-up counts from the ``en`` edge, and the carrier's distance is that of
 the last ref period from the step run's.
 
 .. list-table::
@@ -1207,8 +1206,8 @@ Long wake runs
 maximum step (``LONGWAKE_STEP``), with the supply's window moved to the
 run's last 20 ns and only the tank, ``en``, pgate and the diode node
 written, and runs it at ss_cold and at sf, 1.71 V, -40 C
-(``sf_cold_low_supply`` of ``tb/crossings.toml``) side by side.
-``tb/post_longwake.tcl`` prints pgate's offset from the diode node's DC
+(``sf_cold_low_supply`` of ``tb/crossings.toml``), side by side with
+``make -j2 longwake``. ``tb/post_longwake.tcl`` prints pgate's offset from the diode node's DC
 target over whole carrier periods in the last 20 ns, pgate's drift from a
 line fitted to its 4 ns means over the last microsecond, and the carrier's
 drift from a line fitted to its cycle-by-cycle frequency over the same
