@@ -23,14 +23,15 @@ Block diagram
    +--------------+ pgate +---------------------------------+  tank_p  +---------+
    | bias: diode, |------>| core (drawn): PMOS tail, Cf,    |--+------>| buffer  |--> lo_p
    | Rf, fast sw.,| vwell | NMOS and PMOS lvt pairs,        |  | +---->|         |--> lo_n
-   | vwell, vgate |------>| varactors, Cc, Rb, bank         |--+-+     +----+----+
-   +--------------+ vgate +---------------------------------+  tank_n       | lo_p
+   | quiet vwell, |------>| varactors, Cc, Rb, bank         |--+-+     +----+----+
+   | vgate        | vgate
+   +--------------+       +---------------------------------+  tank_n       | lo_p
    vtune ----------------> core                                       +------v-----+ clk_div
    coil 3 nH, Q 10, outside the macro, between tank_p and tank_n      | TSPC / 16  |--------+
                                                                       +------------+        v
                      +----------+                                                    +-----------+
    vthr ------------>| detector |------------------- flag -------------------------->|  counter  |--> sout
-   ref ------------->| peak, SA |                   ref_gated (ref and run) -------->| (routed)  |
+   ref, run -------->| peak, SA |                   ref_gated (ref and run) -------->| (routed)  |
                      +----------+                                                    +-----------+
 
 The coil is not part of the macro. It connects between ``tank_p`` and
@@ -94,7 +95,11 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Bias current at ``ibias``
-     - 100 uA, drawn from the pin from the ``en`` edge on
+     - 100 uA, drawn from the pin from the ``en`` edge on or later, within 1 % of its final
+       value 90 ns after it starts (an exponential settling with a time constant of 20 ns
+       or less)
+   * - Supply noise
+     - 20 nV/rtHz at 1 MHz from the LDO, the figure that the supply's FM term assumes
    * - Reference
      - 32 MHz, edges of 0.5 ns
    * - Tuning voltage
@@ -111,7 +116,9 @@ Enable and power-down
 ---------------------
 
 In power-down (``en`` low) no path is left from ``vdd``: the tail gate is
-pulled to ``vdd``, the bank and the varactor bias dividers are open, the
+pulled to ``vdd``, the bank and the varactor bias dividers are open (vwell's
+filter returns to ``vdd`` through the divider's top leg, some 0.15 uA for
+tens of microseconds), the
 buffer's outputs are held low, the divider's supply is cut and ``clk_div``
 is clamped low, and the counter is held in reset with its reference gated
 off. The system must also stop the 100 uA at ``ibias``.
@@ -119,18 +126,31 @@ off. The system must also stop the 100 uA at ``ibias``.
 When ``en`` rises and the pin current starts, the one-shot holds the tail
 gate on its diode reference for 102 to 121 ns (wake bench, extracted core),
 and its early tap kicks the tank 34 to 40 ns after the edge (control bench,
-the control block's schematic), both from run C over the three corners. The
-carrier is within 0.1 % of its settled frequency, and its amplitude within
-10 % of its settled value, 43 to 55 ns after the ``en`` edge (wake bench,
-see Results).
+the control block's schematic), both from run D over the three corners.
+During the one-shot, switched strings charge the varactor bias filters to
+the values that a 0.14 uA string then holds. The carrier is within 0.1 %
+of its settled frequency, and its amplitude within 10 % of its settled
+value, 41 to 54 ns after the ``en`` edge (wake bench, see Results).
+
+The one-shot is timed from a copy of the pin current, so a pin current that
+starts after ``en`` only delays the wake-up: with a step 200 ns after the
+edge the carrier settles 40 ns (tt) and 43 ns (ss_cold) after the current
+starts. A current that is still settling when the one-shot ends leaves the
+tail short, and the tail gate then follows the pin only through its filter,
+some 30 us. With an exponential settling of 20 ns the wake-up is 58 ns at
+tt and 77 ns at ss_cold, and the carrier ends within 0.011 % of a step's;
+with 40 ns it is still 0.095 % off 400 ns after ``en`` at tt, and with
+100 ns 0.47 % (``make pinwake``, extracted core, outside the CI run).
 
 Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
 whole wake-up. The shortest low time that has been simulated is 5 ns: after
 an ``en`` low pulse of 5 ns the one-shot runs its full length, 98.5 to
 116.0 ns (control bench, the control block's schematic), and after low
-pulses of 60, 5 and 20 ns the carrier settles within 54 ns of the last
-rising edge at every corner (rewake bench, extracted core), both from run C.
-Keep ``en`` low for at least 5 ns.
+pulses of 60, 5 and 20 ns the carrier settles within 52 ns of the last
+rising edge at every corner (rewake bench, extracted core), both from run D.
+Keep ``en`` low for at least 5 ns. The pin current must settle again after
+each rising edge; short low pulses combined with a slowly settling pin
+current were not simulated.
 
 Test mode
 ---------
@@ -168,8 +188,10 @@ flag 0. A frame is sent once per rise of ``test`` (or of ``en`` with
 ``test`` high).
 
 The detector compares the tank's peak, rectified against its common mode,
-with ``vthr``, on every rising edge of ``ref`` while ``en`` is high. Its
-offset is not trimmed, and is quoted as simulated (run C, see Results):
+with ``vthr``, on every rising edge of ``ref`` while ``en`` and ``test`` are
+both high, so nothing is clocked by ``ref`` in normal operation. A flag once
+set holds until ``en`` falls. Its offset is not trimmed, and is quoted as
+simulated (run D, see Results):
 
 .. list-table::
    :header-rows: 1
@@ -207,10 +229,10 @@ one run:
 
    * - Run
      - What ran
-   * - C
-     - ``make test`` in the clean-clone ``.ci/run`` at commit "Design notes:
-       the CI time cuts, the wake-up's final span and the CPU table from make
-       cpu of 2026-12-26" (2026-12-26, 8 cores): ``signoff run`` of
+   * - D
+     - ``make test`` in the clean-clone ``.ci/run`` at commit "Long wake runs
+       also hold vgate and vwell against their DC targets and fit their
+       drift" (2026-12-26, 8 cores): ``signoff run`` of
        ``signoff/duftank.toml`` and ``signoff/duftank_core.toml``, every
        bench at tt, ss_cold and ff_hot
 
@@ -229,128 +251,149 @@ The worst corner is given first, the other corners in parentheses.
      - Status
    * - tuning: best code's margin beyond 2400 and 2483.5 MHz, Vtune 0.2 to 1.6 V
      - at least 0 MHz
-     - 18.2 MHz
-     - ss_cold (29.1 tt, 50.4 ff_hot)
+     - 15.1 MHz
+     - ss_cold (22.4 tt, 48.3 ff_hot)
      - extracted core
-     - C
+     - D
      - met
    * - wake-up from en to 0.1 % frequency and 10 % amplitude
      - at most 500 ns
-     - 55.0 ns
-     - ff_hot (47.1 tt, 43.1 ss_cold)
+     - 54.0 ns
+     - ff_hot (41.5 tt, 42.4 ss_cold)
      - extracted core
-     - C
+     - D
      - met
    * - wake-up, 20 mismatch samples
      - at most 500 ns
-     - 56.7 ns
+     - 55.3 ns
      - tt, worst sample
      - extracted core
-     - C
+     - D
      - met
    * - phase noise at 1 MHz, estimate
      - at most -110 dBc/Hz
-     - -114.9 dBc/Hz
-     - ss_cold (-115.6 tt, -116.7 ff_hot)
+     - -116.5 dBc/Hz
+     - ss_cold (-116.7 tt, -117.5 ff_hot)
      - extracted core
-     - C
+     - D
      - met
    * - test count against carrier x 500 ns / 16
      - at most 1 count
-     - 0.53
-     - tt (0.30 ss_cold, 0.11 ff_hot)
+     - 0.85
+     - tt (0.84 ss_cold, 0.19 ff_hot)
      - extracted core
-     - C
+     - D
      - met
    * - carrier at typical, code 0, Vtune 1.3 V
      - 2400 to 2483.5 MHz
-     - 2449.0 MHz
+     - 2468.9 MHz
      - tt
      - extracted core
-     - C
+     - D
      - met
    * - oscillation flag in the frame
      - 1
      - 1
      - every corner
      - extracted core
-     - C
+     - D
      - met
    * - power-down current, with the counter's leakage
      - at most 2 uA
-     - 1.42 uA
+     - 1.70 uA
      - ff_hot
      - extracted core, routed counter
-     - C
+     - D
      - met
    * - enabled power, test mode on, with the counter
      - at most 14 mW
-     - 10.38 mW
+     - 7.83 mW
      - tt
      - extracted core, routed counter
-     - C
+     - D
      - met
    * - model frequency error, Vtune points outside the fit
      - at most 0.5 %
-     - 0.150 %
-     - ss_cold (0.127 tt, 0.113 ff_hot)
+     - 0.136 %
+     - ss_cold (0.106 tt, 0.105 ff_hot)
      - model against extracted core
-     - C
+     - D
      - met
    * - logic bench failures, reset unknowns
      - 0, 0
      - 0, 0
      - no corner
      - model and counter RTL
-     - C
+     - D
      - met
    * - counter setup and hold slack, 5 % derate
      - at least 0 ns
      - 0.30 ns, 0.11 ns
      - slow and fast Liberty
      - routed counter
-     - C
+     - D
      - met
    * - router violations
      - 0
      - 0
      - no corner
      - routed counter
-     - C
+     - D
      - met
    * - largest voltage across a varactor or bank switch
      - at most 1.95 V
-     - 2.03 V
-     - ff_hot (1.97 tt, 1.91 ss_cold)
+     - 1.926 V
+     - ff_hot (1.890 tt, 1.838 ss_cold)
      - extracted core
-     - C
-     - missed
+     - D
+     - met
    * - settling after en low pulses of 60, 5 and 20 ns
      - at most 500 ns
-     - 53.0 ns
-     - ff_hot (41.6 tt, 33.2 ss_cold)
+     - 51.4 ns
+     - ff_hot (43.1 tt, 41.5 ss_cold)
      - extracted core
-     - C
+     - D
      - met
+   * - reference spur at 32 MHz offset, test low
+     - at most -70 dBc
+     - -113.0 dBc
+     - ss_cold (-127.4 tt, -115.2 ff_hot)
+     - extracted core
+     - D
+     - met
+   * - reference spur at 64 MHz offset, test low
+     - at most -70 dBc
+     - -93.3 dBc
+     - ff_hot (-95.0 tt, -95.5 ss_cold)
+     - extracted core
+     - D
+     - met
+   * - supply FM term, 20 nV/rtHz at 1 MHz
+     - at most -125 dBc/Hz
+     - -112.0 dBc/Hz
+     - ss_cold (-124.1 tt, -135.0 ff_hot)
+     - extracted core
+     - D
+     - missed
    * - HD2 at the buffer output (stretch)
      - at most -35 dBc
-     - -55.3 dBc
-     - ss_cold (-56.6 tt, -59.6 ff_hot)
+     - -55.2 dBc
+     - ss_cold (-57.3 tt, -58.7 ff_hot)
      - extracted core
-     - C
+     - D
      - met
    * - phase noise at typical, estimate (stretch)
      - at most -116 dBc/Hz
-     - -115.6 dBc/Hz
+     - -116.7 dBc/Hz
      - tt
      - extracted core
-     - C
-     - missed
+     - D
+     - met
 
-The largest voltage across the varactors exceeds the 1.95 V that the
-project holds its devices to at tt and ff_hot. It is the varactor well
-against a varactor gate at the peak of the coupled swing. Three changes
-have been tried without meeting it, and it stands as an open item.
+The varactors' gate bias sits 1.36 V below their well at 1.89 V, so the
+largest voltage across a varactor, the well against a gate at the peak of
+the coupled swing, stays below the 1.95 V that the project holds its
+devices to at every corner.
 
 The phase noise is an estimate, because ngspice's devices make no noise in a
 transient: Leeson's term from the loaded Q and the noise factor of ``.noise``
@@ -358,7 +401,7 @@ on the linearised core, plus the FM terms of the varactor gates, vgate, the
 varactor well and the tail bias, each a node's noise at 1 MHz times its own
 frequency sensitivity. It is taken at both band edges of the code that
 covers the band, and the worse edge is quoted. The terms at the worse edge
-(run C):
+(run D):
 
 .. list-table::
    :header-rows: 1
@@ -368,40 +411,80 @@ covers the band, and the worse edge is quoted. The terms at the worse edge
      - ss_cold
      - ff_hot
    * - Leeson
-     - -124.1
-     - -125.5
+     - -124.0
+     - -125.4
      - -122.4
    * - varactor gates
-     - -117.9
-     - -117.1
-     - -120.2
+     - -118.7
+     - -118.6
+     - -120.9
    * - vgate
-     - -124.3
-     - -123.5
-     - -126.6
+     - -135.9
+     - -137.0
+     - -136.8
    * - varactor well
-     - -137.7
-     - -137.1
-     - -139.9
+     - -139.2
+     - -141.5
+     - -139.3
    * - tail bias
-     - -124.5
-     - -122.6
-     - -124.3
+     - -124.4
+     - -122.5
+     - -124.6
    * - total
-     - -115.6
-     - -114.9
      - -116.7
+     - -116.5
+     - -117.5
    * - Kvco at that edge, MHz/V
-     - 494
-     - 587
-     - 370
+     - 504
+     - 552
+     - 381
    * - loaded Q
      - 8.20
-     - 8.44
-     - 8.12
+     - 8.42
+     - 8.17
+
+The supply reaches the carrier through vgate, vwell and the tail current.
+The pnoise bench drives the LDO's output with a small signal and sums the
+three paths, each a node's transfer from the supply times the carrier's
+sensitivity to it, at 1 MHz and at 1 Hz, at the band edge where the result
+is larger (run D):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pushing from the supply at 1 MHz, MHz/V
+     - 43.9
+     - 177.5
+     - 12.6
+   * - static pushing, MHz/V
+     - 103.5
+     - 153.7
+     - 185.1
+   * - FM term of 20 nV/rtHz, dBc/Hz
+     - -124.1
+     - -112.0
+     - -135.0
+   * - tail pushing, MHz/mA
+     - -25.2
+     - -44.4
+     - -20.4
+   * - tail Vds - Vdsat, V
+     - 0.113
+     - 0.013
+     - 0.240
+
+The tail carries most of it. At ss_cold the tail sits at the edge of
+triode, so vdd moves its current, and the supply's FM term misses the
+-125 dBc/Hz that the project asks for (an open item). The static pushing is
+the small-signal slope over the supply range, since vwell and vgate are
+ratios of vdd at DC.
 
 The model's own figures, printed by its fit bench beside the transistors'
-figures of the same runs (run C, code 2, Vtune 0.9 V):
+figures of the same runs (run D, code 2, Vtune 0.9 V):
 
 .. list-table::
    :header-rows: 1
@@ -411,27 +494,33 @@ figures of the same runs (run C, code 2, Vtune 0.9 V):
      - ss_cold
      - ff_hot
    * - amplitude, differential peak, model / transistors
-     - 1.153 / 1.135 V
-     - 1.157 / 1.141 V
-     - 1.101 / 1.081 V
+     - 1.155 / 1.136 V
+     - 1.157 / 1.140 V
+     - 1.105 / 1.084 V
    * - wake-up, model / transistors, worst code
-     - 49.5 / 49.5 ns
-     - 45.2 / 45.2 ns
-     - 58.6 / 58.6 ns
+     - 46.2 / 46.2 ns
+     - 46.0 / 46.0 ns
+     - 55.1 / 55.1 ns
    * - test count, model / carrier x 500 ns / 16
-     - 76 / 76.03
-     - 74 / 73.98
-     - 78 / 78.32
+     - 76 / 76.14
+     - 74 / 73.99
+     - 79 / 78.54
 
 The model's wake-up time is the transistors' figure by construction, because
 the fit sets it. The model bench's runs hold Vtune at 0.9 V during wake-up
 and step it in 10 ns plateaus afterwards, so its wake-up differs from the
 wake bench's.
 
-The Vtune range of one code is 200.9, 188.7, 177.5 and 167.6 MHz for codes
-0 to 3 at tt, 177.7 to 147.9 MHz at ss_cold and 220.2 to 185.2 MHz at ff_hot
-(run C). Neighbouring codes overlap by at least 99 MHz, so the band is
-covered at every corner with the margin above.
+The Vtune range of one code is 182.6, 171.7, 161.8 and 153.0 MHz for codes
+0 to 3 at tt, 156.4 to 130.2 MHz at ss_cold and 204.9 to 173.1 MHz at ff_hot
+(run D). Neighbouring codes overlap by at least 81 MHz, so the band is
+covered at every corner with the margin above. The tune bench steps Vtune
+faster than the varactor bias filters settle, which makes it read the
+bottom of each range a few megahertz high; the margin is conservative there.
+At the crossings of the process corners with the supply and temperature
+ends, the band is not covered with hot, high passives, where the top of
+code 0 falls 7 to 27 MHz short of 2483.5 MHz, an open item (``make
+crossings``, outside the CI run).
 
 Curves
 ------
@@ -439,20 +528,22 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Carrier against ``vtune`` for bank codes 0 (top) to 3 at tt, ss_cold and
-   ff_hot, with the band edges dashed. Run C, extracted core.
+   ff_hot, with the band edges dashed. Run D, extracted core.
 
 .. figure:: datasheet_wakeup.png
 
    Differential tank voltage and frequency error after ``en`` at the corner
    with the longest wake-up, with the 0.1 % band dotted and the wake-up time
-   dashed. Run C, extracted core.
+   dashed. Run D, extracted core.
 
 .. figure:: datasheet_phase_noise.png
 
    Terms of the phase-noise estimate at 1 MHz offset, at the worse band edge
-   of the code that covers the band, at each corner. Run C, extracted core, estimate.
+   of the code that covers the band, at each corner. Run D, extracted core, estimate.
 
 .. figure:: duftank_core_layout.png
 
    The drawn core: cross-coupled pairs in common centroid, varactors,
-   coupling capacitors, bank, tail device and filter capacitor.
+   coupling capacitors, bank, tail device and filter capacitor, with every
+   n-tap of the varactor well strapped to vwell and every substrate tap to
+   vss on metal.

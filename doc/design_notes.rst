@@ -243,6 +243,13 @@ Terminal voltage of the varactors on the extracted core
    0.63 against 0.73, and the range then holds only with about 1.35 times
    the varactor in a redrawn core.
 
+   The fourth attempt was the quiet varactor bias, which holds vwell - vgate
+   at 0.72 vdd, 1.36 V at 1.89 V, instead of 0.775 vdd (see "Varactor bias
+   on a supply string"). Run D reads 1.926 V at ff_hot, 1.890 V at tt and
+   1.838 V at ss_cold, so the row is met at every corner, and the tuning
+   margin stays at 15.1 MHz at ss_cold, where the top edge binds. The row
+   is off the pending list.
+
 Varactor bias on a supply string (review E1)
    The string above held vwell at 0.945 vdd and vgate at 0.17 vdd from
    about 200 ohm, so the LDO's noise reached the carrier through both, the
@@ -261,8 +268,11 @@ Varactor bias on a supply string (review E1)
    of the hold string, so nothing is left to settle through the hold
    string's time constant of about 120 us.
 
-   These failures were met on the way (``signoff sim`` wake, extracted
-   core, other blocks schematic):
+   Without the string's 1.4 mA the enabled power is 7.83 mW at tt against
+   10.38 mW, and the power-down current 1.70 uA at ff_hot against 1.42 uA,
+   the difference being vwell's filter returning to vdd (run D). These
+   failures were met on the way (``signoff sim`` wake, extracted core,
+   other blocks schematic):
 
    - A single 4.2 mA charge string for both nodes, on for the whole
      one-shot, left vwell 9.5 mV from its DC target at tt. vdd sat 4 mV
@@ -282,8 +292,8 @@ Varactor bias on a supply string (review E1)
      string's 2.7 mV drop in the LDO left vdd as the one-shot ended. The
      string now stops about 20 ns after the boost, once the oscillation has
      grown and the varactor gates have taken their charge. ``pgate_settle``
-     reads 67.9, 75.9 and 75.9 ns at tt, ss_cold and ff_hot, a smaller
-     margin to its 80 ns than before.
+     reads 67.9, 75.9 and 75.9 ns at tt, ss_cold and ff_hot (run D), a
+     smaller margin to its 80 ns than before.
    - The hold string at 1.3 Mohm drew 0.35 uA from vdd at ff_hot in
      power-down, while vwell rose back to vdd through its top leg, and the
      power-down current read 1.87 uA against 1.42 uA before. At twice the
@@ -678,6 +688,13 @@ Phase noise short of the stretch at typical
    full Kvco) or a lower Kvco at the band edges (a finer bank). Neither has
    been tried; the item stands on the pending list.
 
+   The quiet varactor bias (see "Varactor bias on a supply string") was the
+   first attempt, and it met the stretch: run D of the datasheet reads
+   -116.7 dBc/Hz at tt, with vgate's term at -135.9 dBc/Hz against -124.3
+   and the other terms within 0.8 dB of their values before (Leeson
+   -124.0, varactor gates -118.7, tail -124.4, well -139.2). The item is off
+   the pending list.
+
 Model fit stopped with "Timestep too small"
    At a 10 ps maximum step and a 10 ps print step, the ``model`` bench's
    ngspice runs stopped with "Timestep too small" at a ref edge (96.75 ns).
@@ -1035,6 +1052,32 @@ Detector's comparator ran in normal operation
    after the fix, against 102 s at 170 ns, and 155 s before the fix, when
    the comparator's edges added time steps.
 
+Tail not reachable by name on the extracted core
+   The wake bench took gm / Id from the bias diode, because the extracted
+   core's merged netlist kept Magic's device numbers, and the tail was
+   ``X10`` there (``make extract`` at commit "Review: findings E1 to E7 of
+   the drawn core listed as open, with no covering run yet"). Magic numbers
+   its devices anew when the layout changes, so a bench cannot probe
+   ``X10``. The finger merge now reads the core's schematic as well and gives
+   each merged transistor the name of the one schematic transistor with the
+   same model, length, gate, bulk and pair of drain and source nets, so the
+   tail is ``xtail`` in both views. Devices without exactly one match, such
+   as the dummies, keep Magic's name, and a name used twice fails the merge.
+   Only names changed, and the wake bench's figures at tt equal those of the
+   run before.
+
+Wake variants on the first try
+   The first ``tclsh tb/wake_variants.tcl decks`` stopped, because it
+   refused the wake deck's ``wrdata`` line for its continuation line. The
+   check for continuation lines now leaves out that line, which the long
+   deck replaces whole. The first test of ``tb/post_longwake.tcl`` read a
+   drift of 0.0005 ppm/us for -194 ppm/us, because the test wrote its carrier
+   with -194e-6 where the writer takes a relative rate per second, which is
+   -194. The test was wrong and now passes -194. A one-off copy of the long
+   deck that measured the tank's common mode as (v(tank_p)+v(tank_n))/2 in
+   a meas line was stopped, because ngspice's meas fails on an expression
+   (checked on a two-source deck). It measures each tank node instead.
+
 Crossings
 ---------
 
@@ -1204,6 +1247,10 @@ settled bias would read no rising step, but that needs a wake-up for every
 plateau, about three times the tune bench's CPU time. The case stands on
 the pending list with these three attempts.
 
+The control, buffer, divider, detector and wake benches of ``make
+crossings`` were not rerun on the quiet varactor bias; their figures above
+are those of the string bias.
+
 The sf, 1.71 V, -40 C case cannot be a row of ``signoff/duftank.toml`` for
 the detector alone. ``signoff`` judges a row at every corner of its
 configuration, a row's ``corners`` can only name corners that the
@@ -1347,6 +1394,424 @@ within -0.017 % of 5 ps (47.11 ns against 47.12 ns), the settled carrier
 within +0.0006 % (raw +0.0370 %), and the tune bench as before, within
 -0.0093 % at half its step and -0.0054 % at a tenth of its reltol.
 
+Tail saturation
+---------------
+
+The row ``tail_headroom`` asks for a tail Vds of at least 0.15 V, which does
+not say whether the tail is saturated. The wake bench therefore also prints
+``tail_vdsat_v``, the tail's own Vdsat from its BSIM4 operating point in the
+enabled operating point after the transient, and ``tail_vds_minus_vdsat_v``,
+the tail's Vds over the last 50 ns of the transient less that Vdsat. These
+figures come from run D of the datasheet (the clean-clone ``.ci/run`` at
+commit "Long wake runs also hold vgate and vwell against their DC targets
+and fit their drift", extracted core, other blocks schematic). The last
+column is the range of the tail's Vds under the 2 f0 ripple over the last
+20 ns, read from ``wake.txt`` of the first runs of the figure, at commit
+"Wake bench prints the tail's Vds - Vdsat, with Vdsat from the tail's own
+BSIM4 operating point", whose mean Vds and Vdsat agree with run D within
+2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail Vds, V
+     - Tail Vdsat, V
+     - Vds - Vdsat, V
+     - Vds over the ripple, V
+   * - tt
+     - 0.373
+     - 0.259
+     - 0.113
+     - 0.353 to 0.393
+   * - ss_cold
+     - 0.244
+     - 0.231
+     - 0.013
+     - 0.192 to 0.279
+   * - ff_hot
+     - 0.520
+     - 0.280
+     - 0.240
+     - 0.480 to 0.546
+
+At ss_cold the tail is saturated by 13 mV on average and runs in triode for
+part of every carrier period. This is kept as a choice: the headroom there,
+1.71 V less the two pairs' gate voltages, leaves no room for a tail that is
+saturated by a margin, and the tail current, the wake-up and the phase
+noise are met there. Its price is the supply's reach into the tail
+current. In run D's pnoise bench the core current moves by 1.92 mA per volt
+of supply at 1 MHz at tt, which the tail pushing of -25.2 MHz/mA turns into
+most of the 43.9 MHz/V from the supply. At ss_cold it moves by 4.00 mA/V
+(0.83 mA/V at ff_hot), the pushing is -44.4 MHz/mA, and the supply reaches
+the carrier with 177.5 MHz/V, so the
+supply's FM term, -112.0 dBc/Hz there, misses the row ``fm_supply`` (see
+"Supply FM term over its row"). No row judges Vds - Vdsat.
+
+Supply FM term over its row
+---------------------------
+
+The pnoise bench drives the LDO's output with a small signal at 1 MHz and
+at 1 Hz and sums three paths to the carrier, each a node's complex transfer
+from the supply times the carrier's sensitivity to it: vgate (against
+Vtune's Kvco), vwell (the bench's well probe) and the core's supply current
+(the tail pushing from two pin currents). The row ``fm_supply`` holds the FM
+term of 20 nV/rtHz at 1 MHz at or below -125 dBc/Hz at every corner. Run D
+reads, at the band edge where the term is larger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vgate from the supply at 1 MHz
+     - 0.0173
+     - 0.0293
+     - 0.0125
+   * - vwell from the supply at 1 MHz, magnitude
+     - 0.0070
+     - 0.0059
+     - 0.0085
+   * - core current from the supply at 1 MHz, mA/V
+     - 1.92
+     - 4.00
+     - 0.83
+   * - pushing from the supply at 1 MHz, MHz/V
+     - 43.9
+     - 177.5
+     - 12.6
+   * - FM term, dBc/Hz
+     - -124.1
+     - -112.0
+     - -135.0
+
+The hold string itself passes a four-thousandth of the supply to vgate at
+1 MHz. The 0.017 that the bench reads comes from the tank's common mode,
+which follows the supply through the tail and reaches the varactor gates
+through the coupling capacitors. The tail's share is the largest, and it
+grows at ss_cold, where the tail sits at the edge of triode. Three attempts
+were made on copies of the core and the bias, each read by ``signoff sim
+pnoise --corner tt --schematic`` (schematic core, 2026-12-26, not
+committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pushing, MHz/V
+     - FM term, dBc/Hz
+     - Phase noise, dBc/Hz
+   * - the quiet varactor bias as built (extracted core: 43.9, -124.1)
+     - 45.6
+     - -123.8
+     - -115.9
+   * - tail and bias diode 1.5 times wider, at lower Vdsat
+     - 37.8
+     - -125.4
+     - -115.8
+   * - tail and bias diode at L = 1 um and twice the width
+     - 47.9
+     - -123.4
+     - -116.4
+
+The wider tail meets the row at tt on the schematic, by 0.4 dB, but leaves
+ss_cold, where the tail is in triode, far from it, and it was not drawn.
+Meeting the row at every corner needs the tail saturated with margin at
+ss_cold, which the headroom does not give, or a supply path to the tail
+that the pushing cancels. The row stands on the pending list.
+
+The tune bench's plateaus were kept at one ref period. The detector no
+longer pulls the carrier with test low, but each plateau also gives the
+varactor gates 19 ns, about 3.7 times Rb (Cc + Cvar), to settle before its
+12 ns window, and a shorter plateau would cut that. ``make timestep`` was
+not rerun on the quiet bias.
+
+Slow and late pin currents
+--------------------------
+
+Every bench drives ``ibias`` as a 1 ns step at the ``en`` edge. ``make
+pinwake`` writes copies of the wake deck with other pin currents into
+``build/wake_variants`` with ``tb/wake_variants.tcl`` and runs them at tt and
+ss_cold through ``signoff sim`` on ``tb/wake_variants.toml``, 400 ns long at a
+2.5 ps maximum step. Each run is judged against the step run of its corner
+over the same last ref period, and pgate against the diode node's DC
+target. ``build/wake_variants/pinwake.txt`` holds the report. These figures
+come from ``make -j8 pinwake`` on 2026-12-26 from 06:42 at commit "Merge
+branch 'e567-wake'" (the quiet varactor bias, extracted core, other blocks
+schematic). The wake-up counts from the ``en`` edge, and the carrier's
+distance is that of the last ref period from the step run's. The first runs
+of the target, on the string bias before it, gave the same picture within a
+few nanoseconds and a few tens of ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin current
+     - Corner
+     - Wake-up, ns
+     - One-shot, ns
+     - pgate settled, ns
+     - pgate at the end, mV
+     - Carrier at the end, ppm
+   * - step
+     - tt
+     - 41.5
+     - 111.9
+     - 67.9
+     - +0.31
+     - 0
+   * - step
+     - ss_cold
+     - 42.4
+     - 121.2
+     - 75.9
+     - +0.37
+     - 0
+   * - 20 ns time constant
+     - tt
+     - 58.3
+     - 131.2
+     - 95.9
+     - +0.80
+     - +106
+   * - 20 ns time constant
+     - ss_cold
+     - 76.7
+     - 140.3
+     - 99.9
+     - +0.57
+     - +36
+   * - 40 ns time constant
+     - tt
+     - 147.1
+     - 150.1
+     - not settled
+     - +5.30
+     - +947
+   * - 40 ns time constant
+     - ss_cold
+     - 138.4
+     - 159.3
+     - not settled
+     - +3.75
+     - +587
+   * - 100 ns time constant
+     - tt
+     - not settled
+     - 195.5
+     - not settled
+     - +25.6
+     - +4709
+   * - 100 ns time constant
+     - ss_cold
+     - not settled
+     - 205.7
+     - not settled
+     - +20.3
+     - +3553
+   * - step 200 ns after ``en``
+     - tt
+     - 239.9
+     - 312.0
+     - 268.0
+     - +0.30
+     - +10
+   * - step 200 ns after ``en``
+     - ss_cold
+     - 243.1
+     - 321.3
+     - 276.0
+     - +0.34
+     - -3
+
+The one-shot's timer integrates a copy of the pin current, so a current that
+settles with a time constant tau stretches the one-shot by about tau, and
+the tail gate is let go while the current is still short by about
+exp(-1 - 112 ns / tau). That is 0.1 % for 20 ns, 2.3 % for 40 ns and 14 %
+for 100 ns at tt. The waveforms of the first runs agree: at the end of the one-shot the
+diode node is 4.1 and 24 mV above its DC target for 40 and 100 ns at tt,
+which the diode's gm / Id makes 2.7 % and 17 % of the current. After the one-shot,
+pgate follows the diode node only through Rf and Cf, some 30 us, so the tail
+current and the carrier keep that error for tens of microseconds. With 40 ns
+the carrier is still 0.095 % above the step run's at 400 ns at tt, with
+100 ns it is 0.47 % above it. With 20 ns the wake-up grows to 58 ns at tt and
+77 ns at ss_cold, because the carrier enters the 0.1 % band only once the
+pin current is within about 2 % of its final value, and the carrier ends
+within 106 ppm of the step run's. pgate then takes 96 to 100 ns to come
+within 1 % of the tail current and the one-shot 131 to 140 ns, beyond the
+80 ns of ``pgate_settle`` and the 130 ns of ``macro_oneshot``, whose limits
+are set for the step. A current that starts 200 ns after ``en`` keeps the
+one-shot running until its copy has timed it, and the macro then wakes up
+39.9 ns (tt) and 43.1 ns (ss_cold) after the current starts, as after a step
+at the ``en`` edge. The datasheet therefore asks for a pin current that
+settles to 1 % within the first 90 ns of the one-shot, a time constant of
+at most 20 ns, and allows it to start late.
+
+Long wake runs
+--------------
+
+``make longwake`` writes a copy of the wake deck 1.2 us long at a 2.5 ps
+maximum step (``LONGWAKE_STEP``), with the supply's window moved to the
+run's last 20 ns and only the tank, ``en``, pgate and the diode node
+written, and runs it at ss_cold and at sf, 1.71 V, -40 C
+(``sf_cold_low_supply`` of ``tb/crossings.toml``), side by side with
+``make -j2 longwake``. ``tb/post_longwake.tcl`` prints pgate's offset from the diode node's DC
+target over whole carrier periods in the last 20 ns, pgate's drift from a
+line fitted to its 4 ns means over the last microsecond, and the carrier's
+drift from a line fitted to its cycle-by-cycle frequency over the same
+microsecond. ``build/wake_variants/longwake.txt`` holds the report. These
+figures come from its runs of 2026-12-26 from 05:14 (commit "make pinwake
+also runs a pin current settling with 40 ns", extracted core, other blocks
+schematic), which took 16 CPU minutes each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgate at the end, mV
+     - pgate drift, mV/us
+     - Carrier, MHz
+     - Carrier drift, ppm/us
+   * - ss_cold
+     - +0.399
+     - +0.108
+     - 2366.98
+     - +17.5
+   * - sf, 1.71 V, -40 C
+     - +0.358
+     - +0.076
+     - 2469.61
+     - +14.0
+
+The design review's finding E7 ran the same deck 1.5 us long at 3.5 ps at
+sf, 1.71 V, -40 C, where pgate crossed the diode node at about -1 mV/us and
+the carrier fell by 194 ppm/us over the last microsecond. At 2.5 ps both
+drifts have changed sign and are some ten times smaller, which looked like
+integration error that a finer step removes. Finer steps do not remove it.
+The same long deck was rerun at ss_cold with only its transient line or one
+added options line changed (one-off copies in ``build/wake_variants``, run
+by ``signoff sim`` on configurations written beside them, extracted core,
+other blocks schematic, 2026-12-26 from 05:40). The effective step over
+the last ref period equals the maximum step in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Integration, reltol
+     - pgate at the end, mV
+     - pgate drift, mV/us
+     - Carrier drift, ppm/us
+     - CPU, s
+   * - 2.5 ps
+     - trapezoidal, 1e-3
+     - +0.399
+     - +0.108
+     - +17.5
+     - about 970
+   * - 2.5 ps
+     - trapezoidal, 1e-4
+     - +0.395
+     - +0.106
+     - +17.2
+     - 928
+   * - 1.75 ps
+     - trapezoidal, 1e-3
+     - +0.677
+     - +0.363
+     - +62.4
+     - 1531
+   * - 1.75 ps
+     - trapezoidal, 1e-4
+     - +0.664
+     - +0.351
+     - +60.4
+     - 1243
+   * - 1.75 ps
+     - gear, 1e-3
+     - +0.572
+     - +0.277
+     - +47.2
+     - 1412
+   * - 1.25 ps
+     - trapezoidal, 1e-3
+     - +0.676
+     - +0.360
+     - +62.0
+     - 1694
+
+At sf, 1.71 V, -40 C the 1.75 ps run reads +0.674 mV, +0.363 mV/us and
++71.7 ppm/us. The drift does not depend on reltol, and at 1.75 and 1.25 ps
+it agrees within 1 %, so it has converged. The -1 mV/us at 3.5 ps is
+integration error, but the converged drift is not: pgate rises away from
+the diode node at about 0.36 mV/us, which on the 5 pF of pgate is a net
+1.8 nA into the node, against the 0.1 nA that Rf returns at 0.67 mV. The
+operating point puts pgate 11 uV from the diode node, so no DC path carries
+that current. If it held, pgate would settle some 11 mV above the diode node
+with the filter's 30 us, the tail would carry about 8 % less and the carrier
+would end some 0.2 % above its value at 1.2 us. The runs do not show where
+the current comes from.
+
+A copy of the 1.75 ps run that also measured the means of the slow nodes
+over 20 ns at 0.2, 0.7 and 1.18 us (ss_cold, same figures as the 1.75 ps
+run) found the supply, the diode node, vgate and vwell steady within
+0.05 mV. Meanwhile pgate rose by 0.32 mV, the tail current fell from
+2.2384 to 2.2329 mA, and the tail's drain fell by 0.76 mV and the tank's
+common mode by 0.44 mV. A falling drain would pull pgate down through the
+tail's gate-drain capacitance, so the drain does not drive the drift either.
+The same 1.75 ps deck on the schematic core (``--schematic``, ss_cold,
+1236 CPU s), where the tail's drain is on source_p rather than on vdd,
+drifts three times as fast: pgate ends 1.45 mV above the diode node and
+rises at 1.06 mV/us, and the carrier rises at 212 ppm/us. The drift is
+therefore no artefact of the extracted tail's reversed drain and source.
+
+The wake bench sees little of this drift, because it ends some 50 ns after
+the one-shot, in which pgate moves by about 0.02 mV at 0.36 mV/us. Use
+``make longwake LONGWAKE_STEP=1.75p`` for a converged figure (about
+25 CPU minutes a run). Finding the current needs the currents of the
+devices on pgate, averaged over a long run at 1.75 ps, which has not been
+done.
+
+``make -j2 longwake`` was rerun on the quiet varactor bias, whose long deck
+also writes vgate and vwell, on 2026-12-26 from 07:23 at commit "Long wake
+runs also hold vgate and vwell against their DC targets and fit their
+drift", at 2.5 ps, while run D's CI shared the machine (extracted core,
+other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgate, mV; mV/us
+     - vgate, mV; mV/us
+     - vwell, mV; mV/us
+     - Carrier drift, ppm/us
+   * - ss_cold
+     - +0.495; +0.178
+     - -0.040; -0.123
+     - -0.857; -0.077
+     - +26.3
+   * - sf, 1.71 V, -40 C
+     - +0.451; +0.160
+     - +0.432; -0.112
+     - -0.670; -0.062
+     - +28.1
+
+Each pair is the node's offset from its DC target at the end and its drift
+over the last microsecond. The hold string returns vgate's offset of a few
+tenths of a millivolt in about 120 us, some 0.003 mV/us, so the drift of
+-0.12 mV/us is a net 7 nA out of vgate's 60 pF that its DC operating point
+does not have. Through the full Kvco it is worth some -25 ppm/us, and the
+carrier drifts faster than on the string bias (+26 against +17.5 ppm/us at
+ss_cold). One explanation is that the varactors' charge follows the
+amplitude, which moves with the tail current as pgate drifts; no run
+separated it from integration error, and the deck was not run at 1.75 ps on
+the quiet bias. So the runs do not show that the redesigned bias adds no
+drift of its own, and the drift of the long runs stands on the pending
+list.
+
 Model records
 -------------
 
@@ -1409,23 +1874,25 @@ CPU time
 
 ``make cpu`` times one ``signoff sim`` of every bench at typical with no
 mismatch samples, on the extracted core, one target a bench. The table is
-from ``make -j6 cpu`` on 2026-12-26 from 02:49, on the benches of this
-step's CI cut (tune and pnoise at 9.7 ps with the trapezoid correction,
-wake and rewake at 5 ps, core at 9.7 ps); the tune runs of ``make
-timestep`` shared the machine for its first minutes. The flow build's time
-is the one that ``make flow`` records, and the unit and d_cosim tests were
-timed on their own (``make unit``, ``make cosim-test``, 2026-12-26 03:11).
-The tune bench's log exits 1 because its ``terminal_voltage`` row is
-missed, not because the run failed. Runs that share the machine take 10 to
-20 % more CPU time than the same run alone (the tune bench took 629 s alone
-and 727 s under ``make -j6 cpu`` on the same deck), and the same deck timed
-an hour apart has differed by up to 30 %, so each figure carries that much
-spread: on this day the benches left unchanged (whole, pd, power, hd2) took
-4 to 28 % more than in the table of 2026-12-25, and the unit tests 13 %
-more. The runs column counts what ``make test`` runs: three corners, 20
-mismatch samples more for wake and detector, one corner for pd and power,
-and the planted control fault's three runs. The bank fault's three model
-runs come only with ``make release``.
+from ``make -j6 cpu`` on 2026-12-26 from 07:13, at commit "Merge branch
+'e567-wake'" (the quiet varactor bias, the detector clocked by run and the
+392 ns hd2 bench with its spur fit), with two ``signoff sim`` runs of another
+worktree sharing the machine. The flow build's time is the one that ``make
+flow`` records, and the unit and d_cosim tests were timed on their own
+(``make unit``, ``make cosim-test``, 2026-12-26 07:22). The pd and pnoise
+logs exit 1 because their runs at tt miss rows (``powerdown_current``, which
+is judged at ff_hot alone, reads 2.03 uA at tt; ``fm_supply`` is pending),
+not because the runs failed. Every bench took less CPU time than in the
+table of the step before. Part of that is the design: with test low the
+detector no longer clocks, which takes the time steps at its edges out of
+tune, wake, rewake and pnoise (wake 66.6 s against 108 s, rewake 169 s
+against 283 s). Part is the machine: the buffer and divider benches, whose
+decks did not change, took 34.4 and 94.4 s against 54 and 132 s. The same
+deck timed on different days has differed by up to 60 %, so each figure
+carries that much spread. The runs column counts what ``make test`` runs: three corners, 20 mismatch
+samples more for wake and detector, one corner for pd and power, and the
+planted control fault's three runs. The bank fault's three model runs come
+only with ``make release``.
 
 .. list-table::
    :header-rows: 1
@@ -1437,115 +1904,114 @@ runs come only with ``make release``.
      - CPU minutes in ``make test``
    * - tune
      - 4 x 325 ns at 9.7 ps, reltol 1e-4
-     - 550
+     - 375.4
      - 3
-     - 27.5
+     - 18.8
    * - wake
      - 170 ns at 5 ps
-     - 108
+     - 66.6
      - 23
-     - 41.5
+     - 25.5
    * - rewake
      - 460 ns at 5 ps
-     - 283
+     - 168.9
      - 3
-     - 14.2
+     - 8.4
    * - pnoise
-     - band scan, 2 x 200 ns at 9.7 ps, two band edges
-     - 224
+     - band scan, 2 x 200 ns at 9.7 ps, two band edges, supply transfer
+     - 123
      - 3
-     - 11.2
+     - 6.2
    * - whole
      - 1.46 us at 10 ps
-     - 601
+     - 438.2
      - 3
-     - 30.0
+     - 21.9
    * - noosc
      - 1.46 us at 50 ps
-     - 103
+     - 67.4
      - 3
-     - 5.1
+     - 3.4
    * - pd
      - 960 ns at 20 ps
-     - 136
+     - 75.8
      - 1
-     - 2.3
+     - 1.3
    * - power
      - 237.5 ns at 5 ps
-     - 143
+     - 99.5
      - 1
-     - 2.4
+     - 1.7
    * - hd2
      - 392 ns at 5 ps
-     - 149
+     - 158.7
      - 3
-     - 7.5
+     - 7.9
    * - buffer
      - block
-     - 54
+     - 34.4
      - 3
-     - 2.7
+     - 1.7
    * - divider
      - block, 2.7 and 3.3 GHz at 2 ps, two stopped-clock cases
-     - 132
+     - 94.4
      - 3
-     - 6.6
+     - 4.7
    * - detector
      - block, 10 trials of 98.5 ns at 20 ps
-     - 15
+     - 12.4
      - 23
-     - 5.6
+     - 4.8
    * - control
      - block
-     - 3
+     - 2.5
      - 6
-     - 0.3
+     - 0.2
    * - model
      - 4 codes x 170 ns at 9.7 ps, side by side, and a detector search
-     - 245
+     - 188.9
      - 3
-     - 12.2
+     - 9.4
    * - logic
      - Icarus, 31 cases
-     - 1.0
+     - 0.9
      - 2
-     - 0.03
+     - 0.0
    * - flow
      - reads the flow's reports
-     - 0.9
+     - 0.8
      - 1
-     - 0.02
+     - 0.0
    * - core (``signoff/duftank_core.toml``)
      - 4 codes x 180 ns at 9.7 ps
-     - 160
+     - 110.5
      - 3
-     - 8.0
+     - 5.5
    * - flow build (``make flow``)
      - OpenROAD flow and two OpenSTA power runs
-     - 72
+     - 43.2
      - 1
-     - 1.2
+     - 0.7
    * - unit tests
      - ``tclsh tests/run_tests.tcl``
-     - 69
+     - 83.3
      - 1
-     - 1.2
+     - 1.4
    * - d_cosim tests (``make cosim-test``)
      - three co-simulations of the counter
-     - 3.7
+     - 1.8
      - 1
-     - 0.1
+     - 0.0
 
-The hd2 row is the larger of two ``signoff sim`` runs at tt on 2026-12-26
-after that table, with the bench at 392 ns (see "Detector's comparator ran
-in normal operation"). The detector bench's tenth trial came in the same
-step, and the bench took 11.9 and 14.2 s at tt in its runs, within the 15 s
-of the table. The runs add up to about 180 CPU minutes with the tests and
-the build, against the budget of 200. ``make release`` adds the bank
-fault's 12.2. A ``signoff run --release`` of both configurations, timed
-whole with the 5 ps tune bench and the bank fault on 2026-12-25, took 211 CPU minutes
-(12587 s user and 74 s system, 27.6 minutes on 8 cores), which agreed with
-the table of that day before the cut of the tune bench.
+Run D's clean-clone ``.ci/run`` took 29.4 minutes on 8 cores and 164 CPU
+minutes (9774 s user, 80 s system), while two ``make longwake`` runs of
+about 16 CPU minutes each and runs of another worktree shared the machine,
+so its wall time is not that of the CI alone.
+
+The runs add up to about 124 CPU minutes with the tests and the build,
+against the budget of 200. At the 1.4 to 1.6 times slower speed of the
+block benches on the day of the table before, they would come to 174 to
+198 CPU minutes.
 
 The cuts of the step before, each checked against the CI run before it at
 the corner named (``signoff sim``, extracted core, other blocks

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work started, by working concrete cases
 through it at the worst corner. A second reading of the plan added three cases
 (R1 to R3), a review of the first circuit added D1 to D15, and a review of
-the drawn core added E1 to E7, which are still open (see the last section).
+the drawn core added E1 to E7 (see the last section).
 The tables keep each finding with its severity, the fix now in the design,
 and the bench or run that covers it. "In CI" means that the bench runs at tt, ss_cold
 and ff_hot in ``signoff run signoff/duftank.toml``, as called by ``make test``,
@@ -323,7 +323,8 @@ core.
        trapezoidal error alone, and did not cover start-up.
      - medium
      - ``make timestep`` removes the (w h)^2 / 12 error from every frequency
-       before it compares two runs, and the tune bench runs at reltol 1e-4. It reruns the tune bench at half its
+       before it compares two runs, and the tune bench runs at reltol 1e-4. It
+       reruns the tune bench at half its
        step and at a tenth of its reltol, and the wake bench at half its
        step, where it compares the wake-up time and the settled
        carrier.
@@ -399,13 +400,88 @@ core.
 Review of the drawn core
 ------------------------
 
-A review of the drawn core found E1 to E7: the varactor bias as a ratio of
-vdd from a 200 ohm string (E1, serious), the detector's comparator clocked in
-normal operation (E2, serious), n-taps and substrate taps drawn but not wired
-(E3), the tuning row never run at the crossings (E4, serious), wake-up
-judged only with an ideal step of pin current (E5), a headroom row that does
-not judge the tail's saturation (E6) and drift at the benches' step in long
-runs (E7). None of them is fixed yet, and none of the benches or runs that
-would cover them has been built or run; they are the next step's work. E2
-stands on the pending list as ``detector_clock_normal_operation``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - vwell and vgate were ratios of vdd from a 200 ohm string, so the LDO's
+       noise reached the carrier through them, gate to well passed 1.95 V
+       at ff_hot, and the string drew 1.4 mA.
+     - serious
+     - A 0.14 uA hold string on 30 and 60 pF MIM filters, charged by
+       switched strings during the one-shot (design note "Varactor bias on
+       a supply string"). vgate does not track the varactor's threshold;
+       the note gives the reason.
+     - In CI: pnoise (``fm_vgate_dbc``, ``fm_well_dbc``, ``fm_supply_dbc``
+       and the row ``fm_supply``, pending), tune (``terminal_voltage``,
+       met), wake (vgate and vwell against their DC targets), power and pd.
+       Outside CI: ``make crossings`` for the tuning curve (design notes,
+       "Crossings"). The datasheet's run D: ``terminal_voltage`` 1.926 V at
+       ff_hot, vgate's FM term -135.9 dBc/Hz at tt against -124.3, the phase
+       noise -116.7 dBc/Hz at tt (the stretch met), enabled power 7.83 mW,
+       ``fm_supply`` -112.0 dBc/Hz at ss_cold.
+   * - E2
+     - The detector's comparator was clocked with en alone, so ref kicked
+       the carrier with test low.
+     - serious
+     - The comparator's clock NAND takes ``run``; the model's detector
+       decides only while run is high and holds a set flag.
+     - In CI: hd2 (rows ``spur_32mhz`` and ``spur_64mhz``), detector (row
+       ``detector_idle``) and the logic bench's case "flag low while test
+       is low". The datasheet's run D: spurs at most -113.0 dBc at 32 MHz and
+       -93.3 dBc at 64 MHz, against -67.6 and -69.3 dBc at ff_hot before the
+       fix (design note "Detector's comparator ran in normal operation").
+   * - E3
+     - Four of five n-taps of the varactor well and the switches' substrate
+       taps were metal islands.
+     - medium
+     - Every n-tap strapped to vwell on metal2, every substrate tap to vss
+       on a metal4 spine.
+     - In CI: DRC and LVS of ``signoff/duftank_core.toml`` and its planted
+       LVS fault. Once: pnoise at tt with 330 ohm of estimated well
+       resistance (design note "Well and substrate taps without metal").
+       The extraction still holds no well resistance.
+   * - E4
+     - The tuning row never ran at the crossings.
+     - serious
+     - ``make crossings`` runs the tune bench at ss and ff with both supply
+       and temperature ends.
+     - Outside CI: ``make crossings`` (design notes, "Crossings"). tuning
+       misses at the four hot crossings with the passives high and
+       tuning_monotonic at three cold crossings; both stand on the pending
+       list.
+   * - E5
+     - Every bench drove the pin current as an ideal step.
+     - medium
+     - The datasheet states how fast the pin current must settle and how
+       long en must stay low.
+     - Outside CI: ``make pinwake`` at tt and ss_cold (design note "Slow
+       and late pin currents"). With a 20 ns time constant the wake-up is 58 ns
+       at tt and 77 ns at ss_cold; with 40 ns the carrier is still 0.095 % off
+       at 400 ns, with 100 ns 0.47 %; a step 200 ns late wakes 40 to 43 ns
+       after it.
+   * - E6
+     - ``tail_headroom`` asks for 0.15 V of Vds, not saturation.
+     - medium
+     - The wake bench prints the tail's Vds - Vdsat from its own operating
+       point; the tail's triode edge at ss_cold is kept as a choice, with
+       its pushing (design note "Tail saturation").
+     - In CI: wake (``tail_vds_minus_vdsat_v``) and pnoise (the core
+       current's share of ``pushing_supply_mhz_per_v``). The datasheet's run D:
+       Vds - Vdsat 0.113, 0.013 and 0.240 V at tt, ss_cold and ff_hot.
+   * - E7
+     - Long runs drifted at the benches' step.
+     - medium
+     - Not fixed. The drift at 3.5 ps is integration error, but at 1.75 and
+       1.25 ps pgate still drifts by +0.36 mV/us, and on the quiet bias vgate
+       and vwell drift too; the item stands on the pending list
+       (``long_run_drift``).
+     - Outside CI: ``make longwake`` at ss_cold and sf, 1.71 V, -40 C, and a
+       step study at ss_cold (design note "Long wake runs").
 

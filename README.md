@@ -9,7 +9,9 @@ while the tail gate charges. A boost leg that mirrors four times the pin
 current carries the filter capacitor's charge until an early tap of the
 one-shot, and that tap kicks one tank node through a small MIM, so the
 oscillation builds up while the tail gate is still held and start-up never
-rests on an initial condition. A test
+rests on an initial condition. The varactors' well and gate biases sit on
+MIM filters held by a 0.14 uA string, so they are quiet at 1 MHz and the
+same one-shot charges them. A test
 mode divides the carrier by 16, counts it over 16 cycles of the 32 MHz
 reference and shifts the count and an oscillation flag out on a slow pin.
 
@@ -21,14 +23,15 @@ reference and shifts the count and an oscillation flag out on a slow pin.
         | bias: mirror   | pgate   +-----------------------------------+ tank_p  +---------+
         | diode, boost,  +-------->| core (drawn): PMOS tail, Cf,      +--+----->| buffer  +--> lo_p (50 fF)
         | Rf, fast sw.,  | vwell,  | NMOS and PMOS lvt pairs,          |  | +--->| (AC     +--> lo_n (50 fF)
-        | vwell, vgate   +-vgate-->| varactors, Cc, Rb, switched bank  +--+-+    | coupled)|
+        | quiet vwell,   +-vgate-->| varactors, Cc, Rb, switched bank  +--+-+    | coupled)|
+        | vgate          |
         +----------------+         +-----------------------------------+  |      +----+----+
    vtune ----------------------------> core           tank_n -------------+           | lo_p
    coil 3 nH, Q 10 (outside the core) between tank_p and tank_n                  +----v-----+ clk_div +---------+
                                                                                  | TSPC /16 +-------->| counter |--> sout
                                         +----------+                             +----------+         | (System-|
                           vthr -------->| detector +--------- flag ---------------------------------->| Verilog)|
-                          ref --------->| peak, SA |                       ref_gated (ref, en, test) ->|         |
+                          ref, run ---->| peak, SA |                       ref_gated (ref, en, test) ->|         |
                                         +----------+                                                  +---------+
 ```
 
@@ -52,9 +55,9 @@ reference and shifts the count and an oscillation flag out on a slow pin.
 
 The datasheet, `doc/datasheet.rst`, holds the full results, the
 phase-noise terms and the main curves. The figures below come from its run
-C, `make test` in the clean-clone `.ci/run` at commit "Design notes: the CI
-time cuts, the wake-up's final span and the CPU table from make cpu of
-2026-12-26" (2026-12-26, 8 cores): `signoff run` of both configurations,
+D, `make test` in the clean-clone `.ci/run` at commit "Long wake runs also
+hold vgate and vwell against their DC targets and fit their drift"
+(2026-12-26, 8 cores): `signoff run` of both configurations,
 every bench at tt, ss_cold and ff_hot. The extracted core is Magic's
 extraction of the drawn core, with its parallel fingers merged back into
 the schematic's devices, and the other blocks run as schematics. The
@@ -64,33 +67,36 @@ edges of the code that covers the band.
 
 | Figure | Limit | Value | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
-| tuning: best code's margin beyond the band edges | at least 0 MHz | 18.2 MHz | ss_cold (29.1 tt, 50.4 ff_hot) | extracted core | C | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 55.0 ns | ff_hot (47.1 tt, 43.1 ss_cold) | extracted core | C | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 56.7 ns | tt | extracted core | C | met |
-| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -114.9 dBc/Hz | ss_cold (-115.6 tt, -116.7 ff_hot) | extracted core | C | met |
-| test count error | at most 1 count | 0.53 | tt (0.30 ss_cold, 0.11 ff_hot) | extracted core | C | met |
-| carrier at typical | 2400 to 2483.5 MHz | 2449.0 MHz | tt | extracted core | C | met |
-| oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | C | met |
-| power-down current, counter included | at most 2 uA | 1.42 uA | ff_hot | extracted core, routed counter | C | met |
-| enabled power, test mode on, counter included | at most 14 mW | 10.38 mW | tt | extracted core, routed counter | C | met |
-| model agreement | at most 0.5 % | 0.150 % | ss_cold (0.127 tt, 0.113 ff_hot) | model against extracted core | C | met |
-| logic bench failures, reset unknowns | 0, 0 | 0, 0 | no corner | model and counter RTL | C | met |
-| counter setup and hold slack, 5 % derate | at least 0 ns | 0.30 ns, 0.11 ns | slow and fast Liberty | routed counter | C | met |
-| router violations | 0 | 0 | no corner | routed counter | C | met |
-| HD2 at the buffer output (stretch) | at most -35 dBc | -55.3 dBc | ss_cold | extracted core | C | met |
-| phase noise at typical (stretch) | at most -116 dBc/Hz | -115.6 dBc/Hz | tt | extracted core | C | missed |
+| tuning: best code's margin beyond the band edges | at least 0 MHz | 15.1 MHz | ss_cold (22.4 tt, 48.3 ff_hot) | extracted core | D | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 54.0 ns | ff_hot (41.5 tt, 42.4 ss_cold) | extracted core | D | met |
+| wake-up over 20 mismatch samples | at most 500 ns | 55.3 ns | tt | extracted core | D | met |
+| phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -116.5 dBc/Hz | ss_cold (-116.7 tt, -117.5 ff_hot) | extracted core | D | met |
+| test count error | at most 1 count | 0.85 | tt (0.84 ss_cold, 0.19 ff_hot) | extracted core | D | met |
+| carrier at typical | 2400 to 2483.5 MHz | 2468.9 MHz | tt | extracted core | D | met |
+| oscillation flag on the slow pin | 1 | 1 | every corner | extracted core | D | met |
+| power-down current, counter included | at most 2 uA | 1.70 uA | ff_hot | extracted core, routed counter | D | met |
+| enabled power, test mode on, counter included | at most 14 mW | 7.83 mW | tt | extracted core, routed counter | D | met |
+| model agreement | at most 0.5 % | 0.136 % | ss_cold (0.106 tt, 0.105 ff_hot) | model against extracted core | D | met |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | no corner | model and counter RTL | D | met |
+| counter setup and hold slack, 5 % derate | at least 0 ns | 0.30 ns, 0.11 ns | slow and fast Liberty | routed counter | D | met |
+| router violations | 0 | 0 | no corner | routed counter | D | met |
+| HD2 at the buffer output (stretch) | at most -35 dBc | -55.2 dBc | ss_cold | extracted core | D | met |
+| phase noise at typical (stretch) | at most -116 dBc/Hz | -116.7 dBc/Hz | tt | extracted core | D | met |
 
 The drawn core itself is signed off by `signoff run signoff/duftank_core.toml`
 in the same run: zero DRC errors, an LVS match, and its own tuning row on
-the extracted core with the coil and its real loads (SIGNOFF PASS in run C).
+the extracted core with the coil and its real loads (SIGNOFF PASS in run D).
 
 Rows of the project's own, from the design review, are met at every corner
 except one, which stands on the pending list after three recorded attempts:
-the largest terminal voltage of the varactors, 2.03 V at ff_hot and 1.97 V at
-tt (1.91 V at ss_cold) against 1.95 V (run C). It is the only failure of run
-C, whose verdict on `signoff/duftank.toml` is therefore SIGNOFF OPEN, and
-the reason why `signoff run --release`, which allows nothing open, cannot
-pass yet. The design notes give its cause.
+the FM term of 20 nV/rtHz of LDO noise at 1 MHz, -112.0 dBc/Hz at ss_cold and
+-124.1 dBc/Hz at tt (-135.0 dBc/Hz at ff_hot) against -125 dBc/Hz (run D),
+because the tail sits at the edge of triode at ss_cold and the supply moves
+its current. It is the only failure of run D, whose verdict on
+`signoff/duftank.toml` is therefore SIGNOFF OPEN, and the reason why
+`signoff run --release`, which allows nothing open, cannot pass yet. The
+largest terminal voltage of the varactors, open until this step, is now
+1.926 V at ff_hot against 1.95 V. The design notes give the causes.
 
 ## Using it
 
@@ -117,7 +123,9 @@ datasheet-plots` also needs gnuplot.
 | `make model-curves` | writes the model's tuning curve of every code at every corner at a 10 mV step under `build/model-curves` |
 | `make model-count` | drives the counter RTL with the model's clk_div across the band and prints the worst count error against f x 500 ns / 16 |
 | `make datasheet-plots` | redraws the datasheet's curves from the last `signoff run` of the macro |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
+| `make crossings` | runs each block's shortest bench, and the tune bench at ss and ff with both supply and temperature ends, at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
+| `make pinwake` | runs copies of the wake bench with the pin current settling in 20, 40 and 100 ns, stepping 200 ns after en, and as a step, at tt and ss_cold, outside CI; the report is `build/wake_variants/pinwake.txt` |
+| `make longwake` | runs the wake bench 1.2 us long at ss_cold and at sf, 1.71 V, -40 C, at a 2.5 ps step (`LONGWAKE_STEP`), and prints the drift of pgate, vgate, vwell and the carrier over the last microsecond, outside CI |
 | `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
 | `make layout-png` | redraws `doc/duftank_core_layout.png` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 
