@@ -258,8 +258,9 @@ Varactor bias on a supply string (review E1)
    filters (30 and 60 pF) held by a 0.14 uA res_high_po string at 0.94 and
    0.22 vdd, so vwell - vgate is 1.36 V at 1.89 V and vwell is 1.607 V at
    1.71 V. Its 2 Mohm source leaves vgate quiet at 1 MHz, and the
-   filters pass about a four-thousandth (vgate) and a seventieth (vwell) of
-   the supply there. During the one-shot two switched strings with the
+   string and filters pass about 0.0003 (vgate) and 0.007 (vwell) of the
+   supply there; the tank's common mode adds more to vgate through the
+   coupling capacitors (see "Supply FM term over its row"). During the one-shot two switched strings with the
    same ratios charge the filters: a 2.7 mA string for vgate, from the
    one-shot's start to about 20 ns past the boost, and a 0.5 mA divider
    for vwell, for the whole one-shot. Plain ngspice operating points of the
