@@ -46,16 +46,6 @@ proc wakevar::say {message} {
     flush stdout
 }
 
-proc wakevar::read_text {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc wakevar::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -202,7 +192,7 @@ proc wakevar::variant_deck {text name} {
 proc wakevar::write_decks {folder} {
     variable root
     variable variants
-    set text [read_text [file join $root tb wake.sp]]
+    set text [measure::read_text [file join $root tb wake.sp]]
     file mkdir $folder
     foreach name [dict keys $variants] {
         set path [file join $folder $name.sp]
@@ -380,7 +370,7 @@ proc wakevar::pin_report {base corners} {
 
 # Give the stop time and the maximum step of a run's deck, in seconds
 proc wakevar::tran_times {folder} {
-    set lines [split [read_text [file join $folder run.sp]] \n]
+    set lines [split [measure::read_text [file join $folder run.sp]] \n]
     lassign [only_line $lines {^\s*\.?tran\s} tran] index line
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] != 5} {

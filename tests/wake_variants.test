@@ -237,7 +237,7 @@ test long_report-1 {figures of one corner, another corner's figure missing, a th
         "carrier_mhz = 2431.6\ncarrier_drift_ppm_per_us = -3\npgate_offset_mv = 0.1\n"
     lassign [wakevar::long_report $runs {ss_cold tt ff_hot}] failed lines
     list $failed [lrange $lines 2 end]
-} -match glob -result {2 {{ss_cold, 1200n at 2.5p: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; vgate -0.200 mV and vwell +0.400 mV from their DC targets, drifting +0.0040 and -0.0030 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us} {ff_hot: ERROR, no file */longwake-ff_hot/spec/longwake/ff_hot/run.sp}}}
+} -match glob -result {2 {{ss_cold, 1200n at 2.5p: pgate +0.300 mV from the diode node at the end, drifting +0.050 mV/us; vgate -0.200 mV and vwell +0.400 mV from their DC targets, drifting +0.0040 and -0.0030 mV/us; carrier 2366.10 MHz, drifting -13.9 ppm/us over the last microsecond} {tt: ERROR, vco::figures_in: */post.log did not report pgate_drift_mv_per_us} {ff_hot: ERROR, measure: no file */longwake-ff_hot/spec/longwake/ff_hot/run.sp}}}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests
