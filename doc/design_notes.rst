@@ -260,8 +260,8 @@ Varactor bias on a supply string (review E1)
    1.71 V. Its 2 Mohm source leaves vgate quiet at 1 MHz, and the
    string and filters pass about 0.0003 (vgate) and 0.007 (vwell) of the
    supply there; the tank's common mode adds more to vgate through the
-   coupling capacitors (see "Supply FM term over its row"). During the one-shot two switched strings with the
-   same ratios charge the filters: a 2.7 mA string for vgate, from the
+   coupling capacitors (see "Supply FM term over its row"). During the
+   one-shot two switched strings with the same ratios charge the filters: a 2.7 mA string for vgate, from the
    one-shot's start to about 20 ns past the boost, and a 0.5 mA divider
    for vwell, for the whole one-shot. Plain ngspice operating points of the
    hold string and both charge paths, at every process corner from -40 to
@@ -295,7 +295,7 @@ Varactor bias on a supply string (review E1)
      grown and the varactor gates have taken their charge. ``pgate_settle``
      reads 67.9, 75.9 and 75.9 ns at tt, ss_cold and ff_hot (run D), a
      smaller margin to its 80 ns than before.
-   - The hold string at 1.3 Mohm drew 0.35 uA from vdd at ff_hot in
+   - The hold string at half its length drew 0.35 uA from vdd at ff_hot in
      power-down, while vwell rose back to vdd through its top leg, and the
      power-down current read 1.87 uA against 1.42 uA before. At twice the
      length it reads 1.70 uA (``signoff sim`` pd at ff_hot).
@@ -304,9 +304,11 @@ Varactor bias on a supply string (review E1)
    replica. The charge paths must land within half a millivolt of the hold
    string, and a replica's Vsg depends on its current density, which
    differs by four decades between the 2.7 mA charge string and the hold
-   string. The crossings below check what the replica was for: the tuning
-   curve stays monotonic and covers the band at every crossing of ss and ff
-   with both supply and temperature ends.
+   string. The tune bench's crossings check what the replica was for (see
+   "Crossings"). The C-V transition stays inside the Vtune range at every
+   crossing of ss and ff with both supply and temperature ends, but the
+   band is missed at the hot crossings with high passives, and the sweep
+   reads rising steps at three cold ones; both stand on the pending list.
 
    The tune bench steps Vtune every 31.25 ns, far faster than the
    filters. The charge that each step pushes through the varactors stays
