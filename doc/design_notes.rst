@@ -2009,7 +2009,11 @@ only with ``make release``.
 Run D's clean-clone ``.ci/run`` took 29.4 minutes on 8 cores and 164 CPU
 minutes (9774 s user, 80 s system), while two ``make longwake`` runs of
 about 16 CPU minutes each and runs of another worktree shared the machine,
-so its wall time is not that of the CI alone.
+so its wall time is not that of the CI alone. A second clean-clone
+``.ci/run`` at commit "Pending list: the plan's varactor bias line, still
+ratios of vdd at DC and without threshold tracking", with nothing else
+running, took 20.0 minutes on 8 cores and 150.5 CPU minutes (8958 s user,
+69 s system), with every row's figure equal to run D's.
 
 The runs add up to about 124 CPU minutes with the tests and the build,
 against the budget of 200. At the 1.4 to 1.6 times slower speed of the
