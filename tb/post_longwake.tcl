@@ -29,19 +29,11 @@ vco::report carrier_drift_ppm_per_us [dict get $drift ppm_per_us]
 
 # Judge pgate, vgate and vwell against their DC targets over whole periods in the last 20 ns,
 # and fit their drift over the last microsecond from 4 ns means
-set rises {}
-foreach t [measure::crossings $times $vdiff 0.0 rise] {
-    if {$t >= $end - 20e-9} {
-        lappend rises $t
-    }
-}
-if {[llength $rises] < 2} {
-    error "post_longwake: [llength $rises] carrier periods in the last 20 ns"
-}
+lassign [vco::last_periods $times $vdiff 20e-9] first last
 set targets [vco::logged $folder {dc_diode_v dc_vgate_v dc_vwell_v}]
 foreach {node target} {pgate dc_diode_v vgate dc_vgate_v vwell dc_vwell_v} {
     set values [dict get $data $node]
-    set offset [vco::steady_error $times $values [dict get $targets $target] [lindex $rises 0] [lindex $rises end]]
+    set offset [vco::steady_error $times $values [dict get $targets $target] $first $last]
     vco::report ${node}_offset_mv [expr {$offset * 1e3}]
     lassign [vco::columns [vco::window_average $times $values 4e-9]] mean_times means
     lassign [vco::after_time $mean_times $means $start] mean_times means

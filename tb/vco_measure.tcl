@@ -280,6 +280,22 @@ proc vco::logged {folder names} {
     return [figures_in [file join $folder run.log] $names]
 }
 
+# Give the first and the last rising zero crossing of the carrier within the run's last
+# span, the whole periods over which a slow node is held against its target
+proc vco::last_periods {times vdiff span} {
+    set rises {}
+    foreach t [measure::crossings $times $vdiff 0.0 rise] {
+        if {$t >= [lindex $times end] - $span} {
+            lappend rises $t
+        }
+    }
+    if {[llength $rises] < 2} {
+        error [format "vco::last_periods: %d carrier periods in the last %.0f ns" \
+            [llength $rises] [expr {$span * 1e9}]]
+    }
+    return [list [lindex $rises 0] [lindex $rises end]]
+}
+
 # Judge every slow node against its DC target over whole carrier periods in the last
 # 20 ns, report each error, and fail a run that has not reached steady state. Give the
 # targets. The deck runs an operating point with en high after the transient. No DC current
@@ -289,15 +305,7 @@ proc vco::logged {folder names} {
 # 350 MHz/V Kvco budget.
 proc vco::check_steady {folder times vdiff data} {
     set targets [logged $folder {dc_diode_v dc_vgate_v dc_vwell_v}]
-    set check_rises {}
-    foreach t [measure::crossings $times $vdiff 0.0 rise] {
-        if {$t >= [lindex $times end] - 20e-9} {
-            lappend check_rises $t
-        }
-    }
-    if {[llength $check_rises] < 2} {
-        error "vco::check_steady: [llength $check_rises] carrier periods in the last 20 ns"
-    }
+    lassign [last_periods $times $vdiff 20e-9] first last
     foreach {node target limit} {
         pgate dc_diode_v 1e-3
         vwell dc_vwell_v 1.7e-3
@@ -309,7 +317,7 @@ proc vco::check_steady {folder times vdiff data} {
             error "vco::check_steady: no column $node"
         }
         set error_v [steady_error $times [dict get $data $node] [dict get $targets $target] \
-            [lindex $check_rises 0] [lindex $check_rises end]]
+            $first $last]
         if {abs($error_v) > $limit} {
             error [format "vco::check_steady: %s is %.2f mV from its DC target at the end of\
                 the run, more than %.1f mV, so the run has not reached steady state" \

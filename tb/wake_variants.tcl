@@ -302,16 +302,8 @@ proc wakevar::pin_result {run reference} {
 
     # Give pgate's offset over whole carrier periods in the last 20 ns; pgate above the
     # diode node leaves the PMOS tail short of its current
-    set rises {}
-    foreach t [measure::crossings $times [dict get $run vdiff] 0.0 rise] {
-        if {$t >= $end - 20e-9} {
-            lappend rises $t
-        }
-    }
-    if {[llength $rises] < 2} {
-        fail "[dict get $run folder]: [llength $rises] carrier periods in the last 20 ns"
-    }
-    set offset [vco::steady_error $times [dict get $run pgate] $diode [lindex $rises 0] [lindex $rises end]]
+    lassign [vco::last_periods $times [dict get $run vdiff] 20e-9] first last
+    set offset [vco::steady_error $times [dict get $run pgate] $diode $first $last]
     dict set result pgate_offset_mv [expr {$offset * 1e3}]
     dict set result tail_error_pct [expr {-100.0 * $gm_over_id * $offset}]
     return $result

@@ -401,6 +401,19 @@ proc steady_case {node_offset target_offset} {
     list $times $node $target_offset
 }
 
+# last_periods
+
+test last_periods-1 {first and last rise within the last 20 ns of a 100 MHz sine, none at the final sample} -body {
+    lassign [sine 1.0 100e6 400 0.0 100e-9] times values
+    lassign [vco::last_periods $times $values 20e-9] first last
+    list [near $first 80e-9 1e-12] [near $last 90e-9 1e-12]
+} -result {1 1}
+
+test last_periods-2 {span with one rise only} -body {
+    lassign [sine 1.0 100e6 400 0.0 100e-9] times values
+    vco::last_periods $times $values 12e-9
+} -returnCodes error -match glob -result {*1 carrier periods in the last 12 ns*}
+
 test steady_error-1 {node above its target, ripple of whole periods} -body {
     lassign [steady_case 0.902 0.9] times node target
     set error [vco::steady_error $times $node $target 100e-9 [expr {100e-9 + 10 / 2.44e9}]]
