@@ -196,21 +196,11 @@ proc merge::check_names {output groups} {
     }
 }
 
-proc merge::read_file {path} {
-    if {![::file isfile $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc merge::write_file {source target {schematic_path ""}} {
-    set text [read_file $source]
+    set text [measure::read_text $source]
     set schematic ""
     if {$schematic_path ne ""} {
-        set schematic [read_file $schematic_path]
+        set schematic [measure::read_text $schematic_path]
     }
     set merged [netlist $text $schematic]
     set channel [open $target w]
