@@ -6,11 +6,8 @@ set folder [vco::environment SIGNOFF_DIR]
 set vdd [vco::environment SIGNOFF_VDD]
 puts "post_longwake: reading $folder/wake.txt"
 set data [measure::read_wrdata [file join $folder wake.txt]]
-foreach name {time v(tank_p) v(tank_n) v(en) pgate vgate vwell} {
-    if {![dict exists $data $name]} {
-        error "post_longwake: [file join $folder wake.txt] has no column $name"
-    }
-}
+vco::need_columns $data {time v(tank_p) v(tank_n) v(en) pgate vgate vwell} \
+    [file join $folder wake.txt]
 set times [dict get $data time]
 set vdiff [vco::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]]
 set end [lindex $times end]

@@ -280,6 +280,15 @@ proc vco::logged {folder names} {
     return [figures_in [file join $folder run.log] $names]
 }
 
+# Fail unless a wrdata file's data holds every named column
+proc vco::need_columns {data names path} {
+    foreach name $names {
+        if {![dict exists $data $name]} {
+            error "vco::need_columns: $path has no column $name"
+        }
+    }
+}
+
 # Give the first and the last rising zero crossing of the carrier within the run's last
 # span, the whole periods over which a slow node is held against its target
 proc vco::last_periods {times vdiff span} {

@@ -225,11 +225,8 @@ proc wakevar::settle_or_none {times values final tol_rel t_ref} {
 # Read a wake run: the carrier cycle by cycle, pgate, the one-shot and the targets
 proc wakevar::read_run {folder} {
     set data [measure::read_wrdata [file join $folder wake.txt]]
-    foreach name {time v(tank_p) v(tank_n) v(en) fast pgate gm_over_id} {
-        if {![dict exists $data $name]} {
-            fail "[file join $folder wake.txt] has no column $name"
-        }
-    }
+    vco::need_columns $data {time v(tank_p) v(tank_n) v(en) fast pgate gm_over_id} \
+        [file join $folder wake.txt]
     set times [dict get $data time]
     set vdiff [vco::difference [dict get $data v(tank_p)] [dict get $data v(tank_n)]]
     set en [dict get $data v(en)]

@@ -401,6 +401,16 @@ proc steady_case {node_offset target_offset} {
     list $times $node $target_offset
 }
 
+# need_columns
+
+test need_columns-1 {every column there} -body {
+    vco::need_columns {time {0 1} pgate {0.5 0.5}} {time pgate} run.txt
+} -result {}
+
+test need_columns-2 {a column missing} -body {
+    vco::need_columns {time {0 1} pgate {0.5 0.5}} {time pgate vgate} run.txt
+} -returnCodes error -match glob -result {*run.txt has no column vgate*}
+
 # last_periods
 
 test last_periods-1 {first and last rise within the last 20 ns of a 100 MHz sine, none at the final sample} -body {
