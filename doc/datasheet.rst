@@ -140,7 +140,8 @@ tail short, and the tail gate then follows the pin only through its filter,
 some 30 us. With an exponential settling of 20 ns the wake-up is 58 ns at
 tt and 77 ns at ss_cold, and the carrier ends within 0.011 % of a step's;
 with 40 ns it is still 0.095 % off 400 ns after ``en`` at tt, and with
-100 ns 0.47 % (``make pinwake``, extracted core, outside the CI run).
+100 ns 0.47 % (``make pinwake``, copies of the wake bench, on 2026-12-26 at
+commit "Merge branch 'e567-wake'", extracted core, outside the CI run).
 
 Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
 whole wake-up. The shortest low time that has been simulated is 5 ns: after
@@ -354,21 +355,21 @@ The worst corner is given first, the other corners in parentheses.
      - extracted core
      - D
      - met
-   * - reference spur at 32 MHz offset, test low
+   * - reference spur at 32 MHz offset, test low (hd2 bench)
      - at most -70 dBc
      - -113.0 dBc
      - ss_cold (-127.4 tt, -115.2 ff_hot)
      - extracted core
      - D
      - met
-   * - reference spur at 64 MHz offset, test low
+   * - reference spur at 64 MHz offset, test low (hd2 bench)
      - at most -70 dBc
      - -93.3 dBc
      - ff_hot (-95.0 tt, -95.5 ss_cold)
      - extracted core
      - D
      - met
-   * - supply FM term, 20 nV/rtHz at 1 MHz
+   * - supply FM term, 20 nV/rtHz at 1 MHz (pnoise bench)
      - at most -125 dBc/Hz
      - -112.0 dBc/Hz
      - ss_cold (-124.1 tt, -135.0 ff_hot)
