@@ -5,12 +5,12 @@ Duftank is a 2.4 GHz LC VCO hard macro in SKY130 (1.8 V devices) for the
 radio of a duty-cycled sensor chip. Its core is a complementary
 cross-coupled pair with one PMOS tail, tuned by inversion-mode PMOS
 varactors and a 2-bit switched MIM bank. It wakes from power-down to a
-settled carrier in about 50 ns, far inside the 500 ns that the radio allows,
-because a one-shot timed from a copy of the bias current holds the tail gate
-on its diode while an early tap kicks the tank. A test mode divides the
-carrier by 16, counts it over 16 reference cycles and sends the count and an
-oscillation flag on a slow pin, so a production tester can read the
-frequency with no RF equipment.
+settled carrier in about 50 ns at bank code 2 and Vtune 0.9 V, far inside
+the 500 ns that the radio allows, because a one-shot timed from a copy of
+the bias current holds the tail gate on its diode while an early tap kicks
+the tank. A test mode divides the carrier by 16, counts it over 16
+reference cycles and sends the count and an oscillation flag on a slow pin,
+so a production tester can read the frequency with no RF equipment.
 
 Block diagram
 -------------
@@ -130,7 +130,15 @@ the control block's schematic), both from run D over the three corners.
 During the one-shot, switched strings charge the varactor bias filters to
 the values that a 0.14 uA string then holds. The carrier is within 0.1 %
 of its settled frequency, and its amplitude within 10 % of its settled
-value, 41 to 54 ns after the ``en`` edge (wake bench, see Results).
+value, 41 to 54 ns after the ``en`` edge (wake bench at bank code 2 and
+Vtune 0.9 V, see Results). The settling depends on the operating point,
+and the wake bench runs only this one.
+
+Keep ``en`` low while ``vdd`` ramps, and raise it only once ``vdd`` has
+settled within 1.71 to 1.89 V. The one-shot charges vwell, vgate and the
+tail gate for the supply that it sees, and they follow a later change of
+``vdd`` only over tens of microseconds. Every bench here starts with
+``vdd`` at its final value.
 
 The one-shot is timed from a copy of the pin current, so a pin current that
 starts after ``en`` only delays the wake-up: with a step 200 ns after the
@@ -140,15 +148,17 @@ tail short, and the tail gate then follows the pin only through its filter,
 some 30 us. With an exponential settling of 20 ns the wake-up is 58 ns at
 tt and 77 ns at ss_cold, and the carrier ends within 0.011 % of a step's;
 with 40 ns it is still 0.095 % off 400 ns after ``en`` at tt, and with
-100 ns 0.47 % (``make pinwake``, copies of the wake bench, on 2026-12-26 at
-commit "Merge branch 'e567-wake'", extracted core, outside the CI run).
+100 ns 0.47 % (``make pinwake``, copies of the wake bench at code 2 and
+Vtune 0.9 V, on 2026-12-26 at commit "Merge branch 'e567-wake'",
+extracted core, outside the CI run).
 
 Any ``en`` low pulse clears the one-shot, so the next rising edge repeats the
 whole wake-up. The shortest low time that has been simulated is 5 ns: after
 an ``en`` low pulse of 5 ns the one-shot runs its full length, 98.5 to
 116.0 ns (control bench, the control block's schematic), and after low
 pulses of 60, 5 and 20 ns the carrier settles within 52 ns of the last
-rising edge at every corner (rewake bench, extracted core), both from run D.
+rising edge at every corner (rewake bench at code 2 and Vtune 0.9 V,
+extracted core), both from run D.
 Keep ``en`` low for at least 5 ns. The pin current must settle again after
 each rising edge; short low pulses combined with a slowly settling pin
 current were not simulated.
@@ -257,14 +267,15 @@ The worst corner is given first, the other corners in parentheses.
      - extracted core
      - D
      - met
-   * - wake-up from en to 0.1 % frequency and 10 % amplitude
+   * - wake-up from en to 0.1 % frequency and 10 % amplitude, code 2,
+       Vtune 0.9 V
      - at most 500 ns
      - 54.0 ns
      - ff_hot (41.5 tt, 42.4 ss_cold)
      - extracted core
      - D
      - met
-   * - wake-up, 20 mismatch samples
+   * - wake-up, 20 mismatch samples, code 2, Vtune 0.9 V
      - at most 500 ns
      - 55.3 ns
      - tt, worst sample
@@ -348,7 +359,7 @@ The worst corner is given first, the other corners in parentheses.
      - extracted core
      - D
      - met
-   * - settling after en low pulses of 60, 5 and 20 ns
+   * - settling after en low pulses of 60, 5 and 20 ns, code 2, Vtune 0.9 V
      - at most 500 ns
      - 51.4 ns
      - ff_hot (43.1 tt, 41.5 ss_cold)
@@ -498,7 +509,7 @@ figures of the same runs (run D, code 2, Vtune 0.9 V):
      - 1.155 / 1.136 V
      - 1.157 / 1.140 V
      - 1.105 / 1.084 V
-   * - wake-up, model / transistors, worst code
+   * - wake-up at Vtune 0.9 V, model / transistors, worst of codes 0 to 3
      - 46.2 / 46.2 ns
      - 46.0 / 46.0 ns
      - 55.1 / 55.1 ns
@@ -518,10 +529,14 @@ The Vtune range of one code is 182.6, 171.7, 161.8 and 153.0 MHz for codes
 covered at every corner with the margin above. The tune bench steps Vtune
 faster than the varactor bias filters settle, which makes it read the
 bottom of each range a few megahertz high; the margin is conservative there.
-At the crossings of the process corners with the supply and temperature
-ends, the band is not covered with hot, high passives, where the top of
-code 0 falls 7 to 27 MHz short of 2483.5 MHz, an open item (``make
-crossings``, outside the CI run).
+``make crossings`` runs the tune bench at ss and ff with both supply ends
+and both temperature ends, the passives low at -40 C and high at 85 C,
+outside the CI run. The band is not covered at its four hot crossings,
+where the top of code 0 falls 7 to 27 MHz short of 2483.5 MHz. It is also
+not covered at ff, -40 C with the passives high, at 1.71 V and at 1.89 V,
+a crossing that ``make crossings`` does not run, so no figure is given
+for it. In both cases the fixed capacitance with the capacitors high is
+too large for the band's top edge. Both are open items.
 
 Curves
 ------
@@ -533,9 +548,9 @@ Curves
 
 .. figure:: datasheet_wakeup.png
 
-   Differential tank voltage and frequency error after ``en`` at the corner
-   with the longest wake-up, with the 0.1 % band dotted and the wake-up time
-   dashed. Run D, extracted core.
+   Differential tank voltage and frequency error after ``en`` at code 2 and
+   Vtune 0.9 V, at the corner with the longest wake-up, with the 0.1 % band
+   dotted and the wake-up time dashed. Run D, extracted core.
 
 .. figure:: datasheet_phase_noise.png
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work started, by working concrete cases
 through it at the worst corner. A second reading of the plan added three cases
 (R1 to R3), a review of the first circuit added D1 to D15, and a review of
-the drawn core added E1 to E7 (see the last section).
+the drawn core added E1 to E8 (see the last section).
 The tables keep each finding with its severity, the fix now in the design,
 and the bench or run that covers it. "In CI" means that the bench runs at tt, ss_cold
 and ff_hot in ``signoff run signoff/duftank.toml``, as called by ``make test``,
@@ -484,4 +484,10 @@ Review of the drawn core
        (``long_run_drift``).
      - Outside CI: ``make longwake`` at ss_cold and sf, 1.71 V, -40 C, and a
        step study at ss_cold (design note "Long wake runs").
-
+   * - E8
+     - Datasheet let en rise during the vdd ramp, omitted ff, -40 C with
+       high passives and the wake-up operating point.
+     - medium
+     - en low until vdd settles, crossing missed, code 2 and Vtune 0.9 V
+       named.
+     - No run.

@@ -68,8 +68,8 @@ edges of the code that covers the band.
 | Figure | Limit | Value | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
 | tuning: best code's margin beyond the band edges | at least 0 MHz | 15.1 MHz | ss_cold (22.4 tt, 48.3 ff_hot) | extracted core | D | met |
-| wake-up from en to 0.1 % frequency and 10 % amplitude | at most 500 ns | 54.0 ns | ff_hot (41.5 tt, 42.4 ss_cold) | extracted core | D | met |
-| wake-up over 20 mismatch samples | at most 500 ns | 55.3 ns | tt | extracted core | D | met |
+| wake-up from en to 0.1 % frequency and 10 % amplitude, code 2, Vtune 0.9 V | at most 500 ns | 54.0 ns | ff_hot (41.5 tt, 42.4 ss_cold) | extracted core | D | met |
+| wake-up over 20 mismatch samples, code 2, Vtune 0.9 V | at most 500 ns | 55.3 ns | tt | extracted core | D | met |
 | phase noise at 1 MHz, estimate | at most -110 dBc/Hz | -116.5 dBc/Hz | ss_cold (-116.7 tt, -117.5 ff_hot) | extracted core | D | met |
 | test count error | at most 1 count | 0.85 | tt (0.84 ss_cold, 0.19 ff_hot) | extracted core | D | met |
 | carrier at typical | 2400 to 2483.5 MHz | 2468.9 MHz | tt | extracted core | D | met |
@@ -123,7 +123,7 @@ datasheet-plots` also needs gnuplot.
 | `make model-curves` | writes the model's tuning curve of every code at every corner at a 10 mV step under `build/model-curves` |
 | `make model-count` | drives the counter RTL with the model's clk_div across the band and prints the worst count error against f x 500 ns / 16 |
 | `make datasheet-plots` | redraws the datasheet's curves from the last `signoff run` of the macro |
-| `make crossings` | runs each block's shortest bench, and the tune bench at ss and ff with both supply and temperature ends, at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
+| `make crossings` | runs each block's shortest bench, and the tune bench at ss and ff with both supply and temperature ends (passives low at -40 C, high at 85 C), at the crossings of the supply, temperature, process and passive ranges, outside CI (`make -j5 crossings` runs them side by side) |
 | `make pinwake` | runs copies of the wake bench with the pin current settling in 20, 40 and 100 ns, stepping 200 ns after en, and as a step, at tt and ss_cold, outside CI; the report is `build/wake_variants/pinwake.txt` |
 | `make longwake` | runs the wake bench 1.2 us long at ss_cold and at sf, 1.71 V, -40 C, at a 2.5 ps step (`LONGWAKE_STEP`), and prints the drift of pgate, vgate, vwell and the carrier over the last microsecond, outside CI |
 | `make timestep` | reruns the tune and wake benches at half their maximum step and the tune bench at a tenth of its reltol, and compares them with the trapezoidal frequency error removed, outside CI |
