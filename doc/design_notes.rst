@@ -849,6 +849,19 @@ CI over its time budget on a slower day
    "No rule to make target ... 2_1_floorplan.sdc". ``flow/run_flow.sh`` now
    runs it with ``-j1`` and without the caller's make flags.
 
+   The budget was missed again by the clean-clone ``.ci/run`` at commit
+   "Datasheet: en low while vdd ramps, the band missed at ff, -40 C with high
+   passives, and the wake-up figures' operating point" (empty HOME, 8 cores,
+   alone on the machine): 32.1 minutes and 245 CPU minutes, against 18.9
+   minutes and 144.9 CPU minutes for the clean-clone run at commit "One check
+   for the columns of a wake run's data, used by the long-run post script
+   and the wake variants", earlier the same day. The commits between the two
+   change only documents, and the wake-up, tuning and supply FM figures
+   read the same in both. The wake run at tt took 216 s of wall time
+   against the 66.6 s of CPU time in the table of "CPU time". ``make cpu``
+   was not rerun, so the day's bench times are not measured and the
+   budget's margin on this machine is open.
+
 Wake-up judged against the mean of the last 100 ns
    Cutting the wake run from 170 to 160 ns, to save CPU time, moved the
    wake-up from 45.9 to 42.6 ns at tt, 43.1 to 42.9 ns at ss_cold and 53.0 to
