@@ -857,10 +857,14 @@ CI over its time budget on a slower day
    for the columns of a wake run's data, used by the long-run post script
    and the wake variants", earlier the same day. The commits between the two
    change only documents, and the wake-up, tuning and supply FM figures
-   read the same in both. The wake run at tt took 216 s of wall time
-   against the 66.6 s of CPU time in the table of "CPU time". ``make cpu``
-   was not rerun, so the day's bench times are not measured and the
-   budget's margin on this machine is open.
+   read the same in both. A second clean-clone ``.ci/run``, at commit
+   "Pending list: the varactor bias row's C-V claim names the crossings that
+   make crossings runs, which leave out ff, -40 C with high passives" (empty
+   HOME, 8 cores, alone), passed in 37.3 minutes with 285 CPU minutes and
+   the same figures. ``make -j6 cpu`` after it timed every deck 1.5 to 2.1
+   times slower than the table of "CPU time", which puts ``make test`` at
+   about 223 core-minutes against 200. The budget is missed on this
+   machine as it ran that evening, and the item stands on the pending list.
 
 Wake-up judged against the mean of the last 100 ns
    Cutting the wake run from 170 to 160 ns, to save CPU time, moved the
@@ -2032,6 +2036,16 @@ The runs add up to about 124 CPU minutes with the tests and the build,
 against the budget of 200. At the 1.4 to 1.6 times slower speed of the
 block benches on the day of the table before, they would come to 174 to
 198 CPU minutes.
+
+``make -j6 cpu`` on the same decks in the evening of 2026-12-26, after the
+clean-clone ``.ci/run`` at commit "Pending list: the varactor bias row's
+C-V claim names the crossings that make crossings runs, which leave out ff,
+-40 C with high passives", with nothing else running, took 1.5 to 2.1
+times the CPU time of the table (tune 630 s, wake 139 s, rewake 329 s,
+pnoise 262 s, whole 760 s, hd2 264 s, model 302 s, core 182 s). With
+``make unit`` (132 s) and ``make cosim-test`` (3 s) timed on their own, the
+runs of ``make test`` add up to about 223 CPU minutes, over the budget of
+200. It stands on the pending list (``ci_time_budget``).
 
 The cuts of the step before, each checked against the CI run before it at
 the corner named (``signoff sim``, extracted core, other blocks
