@@ -396,6 +396,9 @@ core.
        cuts of the design note "CI over its time budget on a slower day",
        the clean-clone ``.ci/run`` of 2026-12-26 passed in 21.0 minutes with
        154.6 CPU minutes, and ``make cpu`` sums to about 177 core-minutes.
+       On unchanged decks that evening, ``make cpu`` summed to about 223
+       and a clean-clone ``.ci/run`` took 37.3 minutes, so the item stands
+       on the pending list (``ci_time_budget``).
 
 Review of the drawn core
 ------------------------
