@@ -532,7 +532,10 @@ bottom of each range a few megahertz high; the margin is conservative there.
 ``make crossings`` runs the tune bench at ss and ff with both supply ends
 and both temperature ends, the passives low at -40 C and high at 85 C,
 outside the CI run. The band is not covered at its four hot crossings,
-where the top of code 0 falls 7 to 27 MHz short of 2483.5 MHz. It is also
+where the top of code 0 falls 7 to 27 MHz short of 2483.5 MHz (``make
+crossings`` at commit "Hold string at twice the length, charge paths
+retrimmed to it; supply pushing through the core's current; tests of the
+pushing sum", extracted core). It is also
 not covered at ff, -40 C with the passives high, at 1.71 V and at 1.89 V,
 a crossing that ``make crossings`` does not run, so no figure is given
 for it. In both cases the fixed capacitance with the capacitors high is
